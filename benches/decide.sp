@@ -1,0 +1,127 @@
+decide: comparator (vcdl + pd_latch) decision time, DEC correctness, reset time
+* Inputs at 0.88 V common mode. Four races from CLKC falling (0.1 ns edges):
+*   race 1 at  50 ns: Vd = +1.5 mV    race 2 at 100 ns: Vd = -1.5 mV
+*   race 3 at 150 ns: Vd = +0.7 V     race 4 at 220 ns: Vd = -0.7 V   (full scale, DR11)
+* The inputs change only while CLKC is high (reset). Trim 0000. IBIAS: the Norton source.
+.include spice/vcdl.spice
+.include spice/pd_latch.spice
+.include spice/comparator.spice
+
+.param ibias_nom=0.5u
+.param vcm=0.88
+Vdd vdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+Ibias vdd ibias {ibias_nom}
+Rib vdd ibias 10Meg
+Cib ibias 0 2p
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+* differential input, half on each side
+Vdp vdh 0 PWL(0 0.75m 85n 0.75m 86n -0.75m 135n -0.75m 136n 0.35 205n 0.35 206n -0.35)
+Binp inp 0 V = {vcm} + v(vdh)
+Binn inn 0 V = {vcm} - v(vdh)
+Vclk clkc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 130n 0 130.1n {vdd}
++ 150n {vdd} 150.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0 270n 0 270.1n {vdd})
+* load of the routed logic on DEC and VALID
+Cdec dec 0 5f
+Cval valid 0 5f
+XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
+
+.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb)
+.control
+set num_threads=1
+tran 5p 290n 0 20p
+let vh = v(half)[0]
+* clock falling edges (race starts) and rising edges (reset starts)
+meas tran tf1 when v(clkc)=$&vh fall=1
+meas tran tf2 when v(clkc)=$&vh fall=2
+meas tran tf3 when v(clkc)=$&vh fall=3
+meas tran tf4 when v(clkc)=$&vh fall=4
+meas tran tr1 when v(clkc)=$&vh rise=1
+meas tran tr2 when v(clkc)=$&vh rise=2
+* VALID rising, one per race
+meas tran tv1 when v(valid)=$&vh rise=1
+meas tran tv2 when v(valid)=$&vh rise=2
+meas tran tv3 when v(valid)=$&vh rise=3
+meas tran tv4 when v(valid)=$&vh rise=4
+* VALID falling after the first two resets
+meas tran tvf1 when v(valid)=$&vh fall=1
+meas tran tvf2 when v(valid)=$&vh fall=2
+let tva = tv1 - tf1
+let tvb = tv2 - tf2
+let tvc = tv3 - tf3
+let tvd = tv4 - tf4
+let t_valid = tva
+if tvb > t_valid
+  let t_valid = tvb
+end
+let t_fs = tvc
+if tvd > t_fs
+  let t_fs = tvd
+end
+let t_reset = tvf1 - tr1
+if tvf2 - tr2 > t_reset
+  let t_reset = tvf2 - tr2
+end
+* DEC 0.5 ns after each VALID: 1, 0, 1, 0 expected
+let s1 = tv1 + 0.5n
+let s2 = tv2 + 0.5n
+let s3 = tv3 + 0.5n
+let s4 = tv4 + 0.5n
+meas tran d1 find v(dec) at=$&s1
+meas tran d2 find v(dec) at=$&s2
+meas tran d3 find v(dec) at=$&s3
+meas tran d4 find v(dec) at=$&s4
+let dec_ok = 0
+if d1 > vh
+  if d2 < vh
+    let dec_ok = 1
+  end
+end
+let dec_fs_ok = 0
+if d3 > vh
+  if d4 < vh
+    let dec_fs_ok = 1
+  end
+end
+* DEC's final crossing before VALID: DEC rising where INP wins; where INN wins DEC must stay
+* low (its maximum is checked) and the latch's final edge is its complement DECB rising
+meas tran c1 when v(dec)=$&vh cross=last from=$&tf1 to=$&tv1
+meas tran c3 when v(dec)=$&vh cross=last from=$&tf3 to=$&tv3
+meas tran c2 when v(xdut.xpd.decb)=$&vh cross=last from=$&tf2 to=$&tv2
+meas tran c4 when v(xdut.xpd.decb)=$&vh cross=last from=$&tf4 to=$&tv4
+meas tran m2 max v(dec) from=$&tf2 to=$&s2
+meas tran m4 max v(dec) from=$&tf4 to=$&s4
+if m2 > vh
+  let dec_ok = 0
+end
+if m4 > vh
+  let dec_fs_ok = 0
+end
+let mg = tv1 - c1
+if tv2 - c2 < mg
+  let mg = tv2 - c2
+end
+if tv3 - c3 < mg
+  let mg = tv3 - c3
+end
+if tv4 - c4 < mg
+  let mg = tv4 - c4
+end
+let t_valid_ns = t_valid * 1e9
+let t_valid_fs_ns = t_fs * 1e9
+let t_reset_ns = t_reset * 1e9
+let t_dec_margin_ns = mg * 1e9
+let tvp = tva * 1e9
+let tvn = tvb * 1e9
+echo "race at +1.5 mV: $&tvp ns, at -1.5 mV: $&tvn ns"
+echo "t_valid_ns = $&t_valid_ns"
+echo "dec_ok = $&dec_ok"
+echo "dec_fs_ok = $&dec_fs_ok"
+echo "t_dec_margin_ns = $&t_dec_margin_ns"
+echo "t_valid_fs_ns = $&t_valid_fs_ns"
+echo "t_reset_ns = $&t_reset_ns"
+.endc
+.end

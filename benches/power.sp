@@ -1,0 +1,47 @@
+partdsar power: the transistor ADC at 1 MS/s, average power into VDD, VREF and IBIAS
+* Row power (with the logic's OpenSTA power, which comes with the routed flow: until then this
+* bench prints analog_uw and no total). Power is current times pin voltage at each pin, averaged
+* over two whole 1 us periods (1.5 .. 3.5 us) after the discarded first one. The inputs are
+* held at Vd = -0.30 V, then +0.45 V from 2.2 us (mid-conversion), two ordinary mid-range codes.
+Vinp vinp_src 0 PWL(0 0.6 2.2u 0.6 2.201u 0.975)
+Vinn vinn_src 0 PWL(0 0.9 2.2u 0.9 2.201u 0.525)
+
+.include benches/fixture.sp
+.include spice/boot_sw.spice
+.include spice/cdac.spice
+.include spice/vcdl.spice
+.include spice/pd_latch.spice
+.include spice/settle_dly.spice
+.include spice/comparator.spice
+.include spice/partdsar.spice
+
+xadc VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE partdsar
+
+.save v(VDD) v(VREF) v(IBIAS) i(Vvdd) i(Vrefm) i(Vibm) v(DONE) v(half)
+.tran 0.5n 3.5u
+
+.control
+run
+let vh = v(half)[0]
+let p_vdd = -v(VDD) * i(Vvdd)
+let p_vref = v(VREF) * i(Vrefm)
+let p_ib = v(IBIAS) * i(Vibm)
+meas tran e_vdd integ p_vdd from=1.5u to=3.5u
+meas tran e_vref integ p_vref from=1.5u to=3.5u
+meas tran e_ib integ p_ib from=1.5u to=3.5u
+* Both measured periods must have converted: DONE rises once in each.
+let t_d1 = -1
+let t_d2 = -1
+meas tran t_d1 when v(DONE)=$&vh rise=1 from=1.5u to=2.5u
+meas tran t_d2 when v(DONE)=$&vh rise=1 from=2.5u to=3.5u
+let pvdd = e_vdd / 2u * 1e6
+let pvref = e_vref / 2u * 1e6
+let pib = e_ib / 2u * 1e6
+let analog = pvdd + pvref + pib
+echo "vdd_uw = $&pvdd"
+echo "vref_uw = $&pvref"
+echo "ibias_uw = $&pib"
+echo "analog_uw = $&analog"
+.endc
+.end

@@ -1,0 +1,148 @@
+trim: comparator input-referred offset before and after the trim search
+* One ngspice process (the mismatch draw stays): the offset at a trim code is the Vd at which
+* DEC flips, found by bisection on short transients (one race from reset: CLKC falls at 1 ns,
+* DEC read at 14 ns) over +/-32 mV to 1/2048 of the span (0.031 mV). First at 0000, then at
+* every code. The signed order is s = +mag for TRIM3 = 0 (pull-ups on line P, offset moves
+* up) and s = -mag for TRIM3 = 1 (line N); 1000 is s = 0 like 0000.
+* Printed: offset_raw_mv = |offset at 0000|; offset_mv = |offset| at the chosen code (the
+* smallest residual); trim_code (0..15); trim_step_min_mv, trim_step_max_mv (between adjacent
+* codes of s = -7..+7); trim_range_mv (the smaller of the spans s = 0..+7 and s = -7..0, what
+* the trim corrects on its weaker side); trim_monotonic (1 when every step is positive).
+.include spice/vcdl.spice
+.include spice/pd_latch.spice
+.include spice/comparator.spice
+
+.param ibias_nom=0.5u
+.param vcm=0.88
+Vdd vdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+Ibias vdd ibias {ibias_nom}
+Rib vdd ibias 10Meg
+Cib ibias 0 2p
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vinp inp 0 {vcm}
+Vinn inn 0 {vcm}
+Vclk clkc 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+Cdec dec 0 5f
+Cval valid 0 5f
+XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
+
+Vcmr cmr 0 {vcm}
+.save v(half) v(cmr) v(dec)
+.control
+set num_threads=1
+op
+let vh0 = v(half)
+let vc0 = v(cmr)
+set vhs = "$&vh0"
+set vcs = "$&vc0"
+* loop state lives in the const plot; each transient's plot is read, then destroyed
+setplot const
+destroy all
+let vh = $vhs
+let vhi = 2 * vh
+let vcm = $vcs
+* offsets of the 16 codes, in V
+let off = vector(16) * 0
+let code = 0
+while code < 16
+  let b3 = floor(code / 8)
+  let b2 = floor(code / 4) - 2 * b3
+  let b1 = floor(code / 2) - 4 * b3 - 2 * b2
+  let b0 = code - 8 * b3 - 4 * b2 - 2 * b1
+  let v3 = b3 * vhi
+  let v2 = b2 * vhi
+  let v1 = b1 * vhi
+  let v0 = b0 * vhi
+  alter vt3 = $&v3
+  alter vt2 = $&v2
+  alter vt1 = $&v1
+  alter vt0 = $&v0
+  let lo = -32m
+  let hi = 32m
+  let it = 0
+  while it < 11
+    let mid = (lo + hi) / 2
+    let vp = vcm + mid / 2
+    let vn = vcm - mid / 2
+    alter vinp = $&vp
+    alter vinn = $&vn
+    tran 10p 14n 0 20p
+    let dend = v(dec)[length(v(dec)) - 1]
+    set dvs = "$&dend"
+    setplot const
+    destroy all
+    let dd = $dvs
+    if dd > vh
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let off[code] = (lo + hi) / 2
+  let code = code + 1
+end
+* the signed order s = -7..+7: codes 15..9, 0, 1..7
+let sord = vector(15)
+let k = 0
+while k < 7
+  let sord[k] = off[15 - k]
+  let sord[8 + k] = off[1 + k]
+  let k = k + 1
+end
+let sord[7] = off[0]
+let smin = 1
+let smax = -1
+let mono = 1
+let k = 0
+while k < 14
+  let st = sord[k + 1] - sord[k]
+  if st < smin
+    let smin = st
+  end
+  if st > smax
+    let smax = st
+  end
+  if st <= 0
+    let mono = 0
+  end
+  let k = k + 1
+end
+let rup = sord[14] - sord[7]
+let rdn = sord[7] - sord[0]
+let rng = rup
+if rdn < rng
+  let rng = rdn
+end
+let best = 0
+let k = 1
+while k < 16
+  if abs(off[k]) < abs(off[best])
+    let best = k
+  end
+  let k = k + 1
+end
+let offset_raw_mv = abs(off[0]) * 1e3
+let offset_mv = abs(off[best]) * 1e3
+let trim_code = best
+let trim_step_min_mv = smin * 1e3
+let trim_step_max_mv = smax * 1e3
+let trim_range_mv = rng * 1e3
+let trim_monotonic = mono
+let offs_mv = off * 1e3
+let raw_signed_mv = off[0] * 1e3
+echo "signed offset at 0000 (mV): $&raw_signed_mv"
+echo "offsets of codes 0..15 (mV): $&offs_mv"
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_mv = $&offset_mv"
+echo "trim_code = $&trim_code"
+echo "trim_step_min_mv = $&trim_step_min_mv"
+echo "trim_step_max_mv = $&trim_step_max_mv"
+echo "trim_range_mv = $&trim_range_mv"
+echo "trim_monotonic = $&trim_monotonic"
+.endc
+.end

@@ -1,0 +1,49 @@
+* pd_latch: NAND SR latch phase detector with a VALID made from the first line to fire.
+*
+* INP, INN are vcdl's OUTP, OUTN: both low in reset, each rises when its line fires.
+* Reset (both low): Q = QB = 1, DEC = 0. The first input to rise pulls its own side low and
+* locks the other high; the later one changes nothing. DEC = NOT Q = 1 when INP fired first.
+* VALID = NOR(F, FD), F = NOR(INP, INN), FD = F with its falling edge delayed: VALID rises a
+* fixed delay after the FIRST line fires (it never waits for the second, which at full scale
+* may never come), long enough for the latch to resolve and DEC to settle; it falls at once
+* when the reset lines bring F back high. Minimum devices throughout (energy a decision).
+.subckt pd_latch VDD VSS INP INN DEC VALID
+
+*** cross-coupled NAND2 pair, matched halves, minimum size (lowest load on the lines)
+XQNA Q INP QN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQNB QN1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQPA Q INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQPB Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBNA QB INN BN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBNB BN1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBPA QB INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBPB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** output buffers: DEC from Q, a matched dummy DECB from QB so both latch nodes see one load;
+*** minimum: DEC drives the routed input buffer (~5 fF) in ~0.2 ns
+XODN DEC Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XODP DEC Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBN DECB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBP DECB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** F = NOR(INP, INN): falls when the first line fires; minimum nfets, pfet stack 2x
+XFNA F INP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFNB F INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFPA FP1 INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFPB F INN FP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+*** resolution delay: F falling -> D1 rising slowly (long-L pull-up) -> FD falling sharply
+* the slow pull-up sets the delay (~1.5 ns at tt); the nfet resets D1 at once
+XD1P D1 F VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1N D1 F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* skewed: strong nfet gives a sharp FD fall; the weak long pfet (reset edge only, with many ns
+* to spare) limits the crowbar current while D1 ramps
+XD2N FD D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2P FD D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** VALID = NOR(F, FD): drives the sequencer's clock input; pfet stack 2x
+XVNA VALID F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVNB VALID FD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVPA VP1 FD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XVPB VALID F VP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends pd_latch

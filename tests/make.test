@@ -1,0 +1,24 @@
+# tcltest of the Makefile's guards: a wrong corner name and the targets not built yet fail
+# with a clear message (they run no simulation).
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc make_says {args} {
+    set rc [catch {exec make -s -C $::root {*}$args 2>@1} out]
+    list $rc $out
+}
+
+test corner-nokit {an unknown corner name is a clear error} -body {
+    lassign [make_says ramp CORNER=nokit] rc out
+    list $rc [string match "*unknown corner 'nokit': the corners are tt ss_cold ff_hot*" $out]
+} -result {1 1}
+
+foreach t {core model logic linearity} {
+    test notbuilt-$t "make $t fails, saying it is not built yet" -body {
+        lassign [make_says $t] rc out
+        list $rc [string match "*make $t: not built yet*" $out]
+    } -result {1 1}
+}
+
+cleanupTests
