@@ -17,6 +17,7 @@ Vnconv nconv_n 0 {nconv}
 .save v(CLK) v(vinp_src) v(vinn_src) v(DONE) v(half)
 + v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 + v(xadc.xdac.lsbp) v(xadc.xdac.lsbn) v(xadc.vbn) v(xadc.busy) v(xadc.settled) v(nconv_n)
++ v(IBIAS) v(xadc.topp) v(xadc.topn) v(xadc.xdac.vcm)
 .tran 0.5n {0.5u + (nconv + 1) * 1u}
 
 .control
@@ -68,10 +69,21 @@ let lsb_headroom = lsb_min*(lsb_min le top_gap) + top_gap*(lsb_min gt top_gap)
 echo "lsb_min_v = $&lsb_min"
 echo "lsb_max_v = $&lsb_max"
 echo "lsb_headroom_v = $&lsb_headroom"
+* The top nodes (the comparator's inputs) and VCM over the same periods, for the record.
+meas tran topp_lo min v(xadc.topp) from=$&t0 to=$&t1
+meas tran topn_lo min v(xadc.topn) from=$&t0 to=$&t1
+let top_min = topp_lo*(topp_lo le topn_lo) + topn_lo*(topp_lo gt topn_lo)
+echo "top_min_v = $&top_min"
+meas tran vcm_avg avg v(xadc.xdac.vcm) from=$&t0 to=$&t1
+echo "vcm_v = $&vcm_avg"
 * DR3: VBN at settle_dly against the comparator's diode, and SETTLED falling t_settle after
 * the sample (BUSY falling with SMP) in the first measured period.
 meas tran vbn_sd avg v(xadc.vbn) from=$&t0 to=$&t1
+meas tran vdio avg v(IBIAS) from=$&t0 to=$&t1
+let vbn_gap = 1000 * abs(vbn_sd - vdio)
 echo "vbn_v = $&vbn_sd"
+echo "vdiode_v = $&vdio"
+echo "vbn_diode_mv = $&vbn_gap"
 let t_b = -1
 let t_s = -1
 meas tran t_b when v(xadc.busy)=$&vh fall=2

@@ -7,7 +7,7 @@ decide: comparator (vcdl + pd_latch) decision time, DEC correctness, reset time
 .include spice/pd_latch.spice
 .include spice/comparator.spice
 
-.param ibias_nom=0.5u
+.param ibias_nom=0.3u
 .param vcm=0.88
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}

@@ -11,7 +11,7 @@ energy: comparator energy per decision, run as the ADC runs it
 .include spice/pd_latch.spice
 .include spice/comparator.spice
 
-.param ibias_nom=0.5u
+.param ibias_nom=0.3u
 .param vcm=0.88
 .param race=1
 Vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 *
 * Nominal bias current into the IBIAS pin (the comparator's diode): chosen in the comparator's
 * design (spice/vcdl.spice) and stated in README.md.
-.param ibias_nom = 500n
+.param ibias_nom = 300n
 
 * Supply and ground of the macro.
 Vvdd VDD 0 {vdd}

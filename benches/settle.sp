@@ -6,7 +6,7 @@ settle: settle_dly alone, biased from the vcdl's VBN (IBIAS diode)
 .include spice/vcdl.spice
 .include spice/settle_dly.spice
 
-.param ibias_nom=0.5u
+.param ibias_nom=0.3u
 Vdd vdd 0 {vdd}
 Vds vdd vdds 0
 Vhalf half 0 {vdd/2}

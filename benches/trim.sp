@@ -12,7 +12,7 @@ trim: comparator input-referred offset before and after the trim search
 .include spice/pd_latch.spice
 .include spice/comparator.spice
 
-.param ibias_nom=0.5u
+.param ibias_nom=0.3u
 .param vcm=0.88
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}

@@ -12,11 +12,11 @@
 * copy of IBIAS; bit k's sources on AP (TRIM3 = 0) or AN (TRIM3 = 1) are on when TRIMk = 1; a pull-up
 * on a line slows it, i.e. moves the decision level of that line's input up by about
 * n x I_unit / gm. 0000 and 1000 are both zero trim.
-* IBIAS (0.5 uA nominal) sinks into the one diode XMD; VBN is its RC-filtered gate voltage.
+* IBIAS (0.3 uA nominal) sinks into the one diode XMD; VBN is its RC-filtered gate voltage.
 .subckt vcdl VDD VSS IBIAS CLKC INP INN TRIM3 TRIM2 TRIM1 TRIM0 VBN OUTP OUTN
 
 *** bias
-* the IBIAS diode; 0.5 uA puts it in moderate inversion (VBN ~ 0.6 V)
+* the IBIAS diode; 0.3 uA puts it in moderate inversion (VBN ~ 0.6 V)
 XMD IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * always-on series device (~100 kOhm): with XCB it filters race kicks off VBN and the pin
 XMF IBIAS VDD VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,11 +46,27 @@ XK3D PG CLKC K3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XK4N NPG PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK4P NPG PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+*** tail gate TG = NOR(CLKC, BOTH), BOTH = NOR(CP, CN): the tail stops once both lines have
+*** fired, so neither line node nor S is dragged to VSS in the rest of the race (at 1.5 mV that
+*** saves ~0.3 V on each line and ~0.1 V on S, whose ~95 fF the lines recharge from VDD in
+*** reset). Both have fired, so both first inverters are past their trip: no half-way state.
+*** At full scale the loser never fires and the tail runs until CLKC rises, as before.
+*** Minimum devices, the pfet stacks too (TG and BOTH each swing once a race).
+XBT1N BOTH CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBT2N BOTH CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBT1P BQ1 CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBT2P BOTH CN BQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTG1N TG CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTG2N TG BOTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTG1P TQ1 CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTG2P TG BOTH TQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 *** input pair and switched tail
-* tail source: 12 x the diode (6 uA in a race); 6 um2 only, so its channel charge kicks VBN little
-XMT M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* tail switch: on only in a race (no static current); ~20 mV drop at 6 uA
-XMS S CLKCB M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail source: 20 x the diode (6 uA in a race at IBIAS 0.3 uA); 10 um2, so its channel charge
+* kicks VBN little
+XMT M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail switch: on only in a race until both lines have fired (TG below); ~20 mV drop at 6 uA
+XMS S TG M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input devices: 8 um2 each (Vth sigma 1.2 mV, pair 1.7 mV); W = 4 keeps the line node small;
 * W/L = 2 gives gm/Id ~ 15 at 3 uA
 XM1 AP INP S VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,28 +83,28 @@ XMDN AN NPG AN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * first inverter L = 0.5: few uA of crowbar on the slow ramp, trip sigma ~ 7 mV, 3.5 fF on AP
 XI1PN BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1PP BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum inverters sharpen the edge for the latch
+* minimum inverters (pfet = nfet width: half the load of a 2:1 inverter) sharpen the edge for
+* the latch; the rising OUT edge is the one that matters and two stages give it
 XI2PN CP BP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2PP CP BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2PP CP BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3PN OUTP CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3PP OUTP CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3PP OUTP CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** line N: the same
 XI1NN BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1NP BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2NN CN BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2NP CN BN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2NP CN BN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3NN OUTN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3NP OUTN CN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3NP OUTN CN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** trim bias: a copy of IBIAS into a PMOS diode, so the pull-ups track the tail
-* W/L 0.05 against the diode's 0.5: ~0.1 uA static
-XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS diode of three unit instances, so a unit pull-up below carries a third of the bias
-* (~35 nA, a trim step of ~1.7 mV at tt); L = 2: flat output current while the line node falls
+* W/L 0.024 against the diode's 0.5: ~29 nA static at IBIAS 0.3 uA; L = 17.5 (not 14) keeps the
+* greatest step of 30 mismatch samples under 3.0 mV at tt (DR8)
+XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS diode of one unit, so a unit pull-up below carries the whole bias (~29 nA, a trim step
+* of ~2 mV at tt); L = 2: flat output current while the line node falls
 XMPB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** trim current sources: each line carries its own 1 + 2 + 4 unit instances (no m=), their drains
 *** always on the line node, so both lines see the same capacitance at every code; a bit is

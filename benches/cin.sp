@@ -1,0 +1,98 @@
+cin: comparator input capacitance at INP and INN, as the DAC top node sees it (AC small-signal)
+* Method: AC small-signal at two linearised operating points, each input in turn:
+*   reset: CLKC high (precharge on, tail off), at 1 MHz;
+*   race:  CLKC low (precharge off, tail on), each line node held at 1.1 V (between VDD and the
+*          first inverter's trip, where a race spends its time) through a 1 GH inductor, a DC
+*          short and an AC open, so the line nodes move as in a race; at 50 MHz, about
+*          1 / (2 pi x 3 ns), the time a line takes from VDD to its trip: the Miller part of the
+*          input devices' Cgd at the race's own time scale.
+* C = Im(I_in) / (2 pi f x 1 V) for a 1 V AC drive at one input, the other on its DC source.
+* cin_ff: the worst of the two inputs and the two phases. Inputs at the DAC's 0.88 V common
+* mode; trim 0000; IBIAS from its Norton source.
+.include spice/vcdl.spice
+.include spice/pd_latch.spice
+.include spice/comparator.spice
+
+.param ibias_nom=0.3u
+.param vcm=0.88
+.param ckv=1
+.param acp=1
+.param acn=0
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias_nom}
+Rib vdd ibias 10Meg
+Cib ibias 0 2p
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vclk clkc 0 {vdd*ckv}
+Vinp inp 0 DC {vcm} AC {acp}
+Vinn inn 0 DC {vcm} AC {acn}
+Cdec dec 0 5f
+Cval valid 0 5f
+XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
+* race bias of the line nodes (1 GH: open at the AC frequency, a short at DC); in reset the
+* precharge holds the nodes and the sources are set to VDD, so the inductors carry no current
+Vlp lpb 0 {1.1 + (vdd - 1.1)*ckv}
+Vln lnb 0 {1.1 + (vdd - 1.1)*ckv}
+Llp lpb xdut.xvcdl.ap 1G
+Lln lnb xdut.xvcdl.an 1G
+
+.control
+set num_threads=1
+let cw = 0
+* reset, INP
+ac lin 1 1meg 1meg
+let c_rp = -imag(i(vinp)) / (2 * pi * 1e6) * 1e15
+let c_rp0 = c_rp
+set s1 = "$&c_rp0"
+* reset, INN
+alterparam acp=0
+alterparam acn=1
+reset
+ac lin 1 1meg 1meg
+let c_rn = -imag(i(vinn)) / (2 * pi * 1e6) * 1e15
+let c_rn0 = c_rn
+set s2 = "$&c_rn0"
+* race, INN
+alterparam ckv=0
+reset
+op
+let vap = v(xdut.xvcdl.ap)
+let vs = v(xdut.xvcdl.s)
+let ilp = i(vlp)
+echo "race operating point: line P $&vap V, S $&vs V, holding current $&ilp A"
+ac lin 1 50meg 50meg
+let c_an = -imag(i(vinn)) / (2 * pi * 50e6) * 1e15
+let c_an0 = c_an
+set s3 = "$&c_an0"
+* race, INP
+alterparam acp=1
+alterparam acn=0
+reset
+ac lin 1 50meg 50meg
+let c_ap = -imag(i(vinp)) / (2 * pi * 50e6) * 1e15
+let c_ap0 = c_ap
+set s4 = "$&c_ap0"
+let cin_reset_p_ff = $s1
+let cin_reset_n_ff = $s2
+let cin_race_n_ff = $s3
+let cin_race_p_ff = $s4
+let cin_ff = cin_reset_p_ff
+if cin_reset_n_ff > cin_ff
+  let cin_ff = cin_reset_n_ff
+end
+if cin_race_p_ff > cin_ff
+  let cin_ff = cin_race_p_ff
+end
+if cin_race_n_ff > cin_ff
+  let cin_ff = cin_race_n_ff
+end
+echo "cin_reset_p_ff = $&cin_reset_p_ff"
+echo "cin_reset_n_ff = $&cin_reset_n_ff"
+echo "cin_race_p_ff = $&cin_race_p_ff"
+echo "cin_race_n_ff = $&cin_race_n_ff"
+echo "cin_ff = $&cin_ff"
+.endc
+.end
