@@ -77,9 +77,14 @@ XNE2N enb ena VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNE3P en enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives 18 NAND inputs, dummies, clamps
 XNE3N en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-***** VCM = VDD/2: two identical diode-connected PMOS, each in its own well at its source *****
-XVG1 vcm vcm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.3 uA at tt (0.5 uW): refills VCM within a period
-XVG2 VSS VSS vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ identical to XVG1
+***** VCM = VDD/2: two identical diode-connected NMOS, each with its body at its source *****
+* NMOS, not PMOS: at VDD/2 = 0.855 V a PMOS diode is below threshold at ss_cold (w=1 l=0.5 gave
+* 3.6 nA there, 0.2 uA at tt: VCM could not refill the track phase and sat 0.15-0.2 V low); an
+* NMOS diode is in moderate inversion at every corner: 0.26 uA at ss_cold, 0.46 uA at tt, 0.66 uA
+* at ff_hot (build/scratch/vcm_cand.sp).
+* The upper one sits in its own isolated p-well (deep n-well at VDD) at vcm: no body effect.
+XVG1 VDD VDD vcm vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.46 uA at tt (0.83 uW of the 1 uW budget)
+XVG2 vcm vcm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1
 * reservoir for the charge the top switches' well and injection take each period
 XCVCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
@@ -181,7 +186,10 @@ XSIP7 mp7 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 XSIP6 mp6 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 Cu
 XSIP5 mp5 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu
 XSIPD dp BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, 1 Cu
-* MSB plate drivers: PMOS to VREF (gate gp), NMOS to VSS (gate gn); both off in track
+* MSB plate drivers: PMOS to VREF (gate gp), NMOS to VSS (gate gn); both off in track.
+* Sized so that the plates going to VSS are no faster than those going to VREF: with the NMOS
+* 3.5x faster (first cut) the first trial at Vd = -1.46 V dragged TOPN to -0.48 V at ss_cold
+* before the slower PMOS lifted its plate; the PMOS (Vsg 1.5 V from VREF) is ~10x weaker a um.
 * bit 9: gp = NAND(EN, bb9), gn = NOR(ENB, bb9)
 XGPP9PA gpp9 en VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ x4 of minimum: same delay into its driver as every bit
 XGPP9PB gpp9 bb9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -191,8 +199,8 @@ XGNP9PA gnp9_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.
 XGNP9PB gnp9 bb9 gnp9_s VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XGNP9NA gnp9 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XGNP9NB gnp9 bb9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDPP9 mp9 gpp9 VREF VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 Cu: 0.2 um a unit
-XDNP9 mp9 gnp9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 16 Cu: PMOS/3.5, as fast as the PMOS
+XDPP9 mp9 gpp9 VREF VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 16 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNP9 mp9 gnp9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 8: gp = NAND(EN, bb8), gn = NOR(ENB, bb8)
 XGPP8PA gpp8 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ x2 of minimum: same delay into its driver as every bit
 XGPP8PB gpp8 bb8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -202,8 +210,8 @@ XGNP8PA gnp8_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 XGNP8PB gnp8 bb8 gnp8_s VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XGNP8NA gnp8 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNP8NB gnp8 bb8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDPP8 mp8 gpp8 VREF VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 8 Cu: 0.2 um a unit
-XDNP8 mp8 gnp8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 8 Cu: PMOS/3.5, as fast as the PMOS
+XDPP8 mp8 gpp8 VREF VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 8 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNP8 mp8 gnp8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 7: gp = NAND(EN, bb7), gn = NOR(ENB, bb7)
 XGPP7PA gpp7 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPP7PB gpp7 bb7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -213,8 +221,8 @@ XGNP7PA gnp7_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNP7PB gnp7 bb7 gnp7_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNP7NA gnp7 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNP7NB gnp7 bb7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPP7 mp7 gpp7 VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 Cu: 0.2 um a unit
-XDNP7 mp7 gnp7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 Cu: PMOS/3.5, as fast as the PMOS
+XDPP7 mp7 gpp7 VREF VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 4 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNP7 mp7 gnp7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 6: gp = NAND(EN, bb6), gn = NOR(ENB, bb6)
 XGPP6PA gpp6 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPP6PB gpp6 bb6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -224,8 +232,8 @@ XGNP6PA gnp6_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNP6PB gnp6 bb6 gnp6_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNP6NA gnp6 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNP6NB gnp6 bb6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPP6 mp6 gpp6 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: 0.2 um a unit
-XDNP6 mp6 gnp6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: PMOS/3.5, as fast as the PMOS
+XDPP6 mp6 gpp6 VREF VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNP6 mp6 gnp6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 5: gp = NAND(EN, bb5), gn = NOR(ENB, bb5)
 XGPP5PA gpp5 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPP5PB gpp5 bb5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -235,9 +243,9 @@ XGNP5PA gnp5_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNP5PB gnp5 bb5 gnp5_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNP5NA gnp5 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNP5NB gnp5 bb5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPP5 mp5 gpp5 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: 0.2 um a unit
-XDNP5 mp5 gnp5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: PMOS/3.5, as fast as the PMOS
-XDNPD dp en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy to VSS in conversion
+XDPP5 mp5 gpp5 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: minimum width, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNP5 mp5 gnp5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
+XDNPD dp en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy to VSS in conversion, as slow as a unit plate
 * LSB plate drivers: VREF/VSS inverter on one gate; parked in track (bit 4 on VREF, rest on VSS)
 * bit 4: g = NOR(ENB, bb4): plate = VREF in track, bb4 in conversion
 XGLP4PA glp4_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ x4 of minimum
@@ -374,8 +382,8 @@ XGNN9PA gnn9_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.
 XGNN9PB gnn9 B9 gnn9_s VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XGNN9NA gnn9 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XGNN9NB gnn9 B9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDPN9 mn9 gpn9 VREF VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 Cu: 0.2 um a unit
-XDNN9 mn9 gnn9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 16 Cu: PMOS/3.5, as fast as the PMOS
+XDPN9 mn9 gpn9 VREF VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 16 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNN9 mn9 gnn9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 8: gp = NAND(EN, B8), gn = NOR(ENB, B8)
 XGPN8PA gpn8 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ x2 of minimum: same delay into its driver as every bit
 XGPN8PB gpn8 B8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -385,8 +393,8 @@ XGNN8PA gnn8_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 XGNN8PB gnn8 B8 gnn8_s VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XGNN8NA gnn8 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNN8NB gnn8 B8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDPN8 mn8 gpn8 VREF VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 8 Cu: 0.2 um a unit
-XDNN8 mn8 gnn8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 8 Cu: PMOS/3.5, as fast as the PMOS
+XDPN8 mn8 gpn8 VREF VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 8 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNN8 mn8 gnn8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 7: gp = NAND(EN, B7), gn = NOR(ENB, B7)
 XGPN7PA gpn7 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPN7PB gpn7 B7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -396,8 +404,8 @@ XGNN7PA gnn7_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNN7PB gnn7 B7 gnn7_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNN7NA gnn7 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNN7NB gnn7 B7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPN7 mn7 gpn7 VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 Cu: 0.2 um a unit
-XDNN7 mn7 gnn7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 Cu: PMOS/3.5, as fast as the PMOS
+XDPN7 mn7 gpn7 VREF VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 4 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNN7 mn7 gnn7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 6: gp = NAND(EN, B6), gn = NOR(ENB, B6)
 XGPN6PA gpn6 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPN6PB gpn6 B6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -407,8 +415,8 @@ XGNN6PA gnn6_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNN6PB gnn6 B6 gnn6_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNN6NA gnn6 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNN6NB gnn6 B6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPN6 mn6 gpn6 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: 0.2 um a unit
-XDNN6 mn6 gnn6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: PMOS/3.5, as fast as the PMOS
+XDPN6 mn6 gpn6 VREF VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 Cu: 0.3 um a unit, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNN6 mn6 gnn6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
 * bit 5: gp = NAND(EN, B5), gn = NOR(ENB, B5)
 XGPN5PA gpn5 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x1 of minimum: same delay into its driver as every bit
 XGPN5PB gpn5 B5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -418,9 +426,9 @@ XGNN5PA gnn5_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XGNN5PB gnn5 B5 gnn5_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNN5NA gnn5 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNN5NB gnn5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDPN5 mn5 gpn5 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: 0.2 um a unit
-XDNN5 mn5 gnn5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: PMOS/3.5, as fast as the PMOS
-XDNND dn en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy to VSS in conversion
+XDPN5 mn5 gpn5 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: minimum width, PMOS from VREF (Vsg 1.5 V) sets the plate speed
+XDNN5 mn5 gnn5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu: long, no faster than the PMOS (a fast VSS side drags the top node below VSS)
+XDNND dn en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy to VSS in conversion, as slow as a unit plate
 * LSB plate drivers: VREF/VSS inverter on one gate; parked in track (bit 4 on VREF, rest on VSS)
 * bit 4: g = NOR(ENB, B4): plate = VREF in track, B4 in conversion
 XGLN4PA gln4_s enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ x4 of minimum

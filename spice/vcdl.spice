@@ -8,10 +8,12 @@
 * device is off and that line may never fire (pd_latch never waits for it).
 * CLKC high: AP, AN precharged to VDD, tail switched off, OUTP = OUTN = 0 (no node floats:
 * the tail source S is held by the pair, M by the tail source).
-* Trim: three binary PMOS current sources (4:2:1 unit instances) on each line, biased from a
-* copy of IBIAS; bit k's sources on AP (TRIM3 = 0) or AN (TRIM3 = 1) are on when TRIMk = 1; a pull-up
-* on a line slows it, i.e. moves the decision level of that line's input up by about
-* n x I_unit / gm. 0000 and 1000 are both zero trim.
+* Trim: three binary PMOS sources (4:2:1 unit instances) on each line, biased from a copy of
+* IBIAS; bit k's sources on AP (TRIM3 = 0) or AN (TRIM3 = 1) are on when TRIMk = 1. An on unit
+* slows its line, by its current (~13 nA) and, more, by its inverted channel, whose charge the
+* line must take as the unit leaves triode (the step is ~4x what the current alone gives, and
+* grows with the unit's gate area); both scale with the number of on units. 0000 and 1000 are
+* both zero trim.
 * IBIAS (0.3 uA nominal) sinks into the one diode XMD; VBN is its RC-filtered gate voltage.
 .subckt vcdl VDD VSS IBIAS CLKC INP INN TRIM3 TRIM2 TRIM1 TRIM0 VBN OUTP OUTN
 
@@ -99,12 +101,17 @@ XI3NN OUTN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XI3NP OUTN CN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** trim bias: a copy of IBIAS into a PMOS diode, so the pull-ups track the tail
-* W/L 0.024 against the diode's 0.5: ~29 nA static at IBIAS 0.3 uA; L = 17.5 (not 14) keeps the
-* greatest step of 30 mismatch samples under 3.0 mV at tt (DR8)
+* W/L 0.024 against the diode's 0.5: ~37-48 nA static over the corners at IBIAS 0.3 uA (bench)
 XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS diode of one unit, so a unit pull-up below carries the whole bias (~29 nA, a trim step
-* of ~2 mV at tt); L = 2: flat output current while the line node falls
+* PMOS diode of three unit instances (matched to the units, no m=): a unit carries 1/3 of the
+* bias (~13 nA at tt), which with the channel charge of a 0.42/2 unit gives a step of ~1.3 mV
+* (0.42/3 units gave ~2.1 mV, 0.42/8 ~7 mV: the step grows with the unit's area)
 XMPB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VBP decoupling to VDD, 10 x 10 um = 0.23 pF: VBP is a ~1 MOhm node; without it the race kicked
+* it through the on units' gate-drain capacitance, so a bit's weight depended on the other bits
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 *** trim current sources: each line carries its own 1 + 2 + 4 unit instances (no m=), their drains
 *** always on the line node, so both lines see the same capacitance at every code; a bit is
@@ -123,19 +130,30 @@ XUN2A AN GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 XUN2B AN GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUN2C AN GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUN2D AN GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*** gate selectors, minimum: pass VBP when selected (NS low), else pull the gate to VDD (S low)
-XGP0A GP0 NSP0 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP0B GP0 SP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP1A GP1 NSP1 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP1B GP1 SP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP2A GP2 NSP2 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP2B GP2 SP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN0A GN0 NSN0 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN0B GN0 SN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN1A GN1 NSN1 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN1B GN1 SN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN2A GN2 NSN2 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGN2B GN2 SN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*** gate selectors: a transmission gate passes VBP when selected (NS low, S high), a pull-up holds
+*** the gate at VDD otherwise (S low). One device of each pair is always off in series between
+*** VDD and VBP: at l = 0.15 each leaked ~5 nA into VBP at ff_hot (30 nA of the 37 nA bias, and
+*** a different device at each code: the non-monotonic trim), so the pfets are l = 1 (< 1 pA)
+*** and the nfet l = 0.5. The nfet is there because a pfet alone does not pass VBP at ss_cold
+*** (VBP ~0.6 V, under its threshold: the gate floated); the pfet passes it at ff_hot (VBP ~1.1 V).
+XGP0A GP0 NSP0 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP0N GP0 SP0 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP0B GP0 SP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP1A GP1 NSP1 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP1N GP1 SP1 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP1B GP1 SP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2A GP2 NSP2 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2N GP2 SP2 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2B GP2 SP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN0A GN0 NSN0 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN0N GN0 SN0 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN0B GN0 SN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN1A GN1 NSN1 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN1N GN1 SN1 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN1B GN1 SN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN2A GN2 NSN2 VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN2N GN2 SN2 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGN2B GN2 SN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** trim decode (static logic, minimum): NSPk = NAND(TRIMk, NOT TRIM3), NSNk = NAND(TRIMk, TRIM3),
 *** S = NOT NS

@@ -22,7 +22,8 @@ co-simulated in ngspice through d_cosim (Verilator). Full scale is 3 Vpp differe
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: generated -->
+<!-- end of results -->
 
 ## Commands
 
