@@ -1,9 +1,13 @@
 trim: comparator input-referred offset before and after the trim search
 * One ngspice process (the mismatch draw stays): the offset at a trim code is the Vd at which
 * DEC flips, found by bisection on short transients (one race from reset: CLKC falls at 1 ns,
-* DEC read at 14 ns) over +/-32 mV to 1/2048 of the span (0.031 mV). First at 0000, then at
-* every code. The signed order is s = +mag for TRIM3 = 0 (pull-ups on line P, offset moves
-* up) and s = -mag for TRIM3 = 1 (line N); 1000 is s = 0 like 0000.
+* DEC read at 10 ns: VALID comes by ~7.3 ns at ss_cold) to 0.031 mV. 0000 is searched over
+* +/-32 mV (11 halvings); every other code over a 4 mV window (7 halvings, the same 0.031 mV)
+* centred where its side's mean step so far puts it (code 1 at +1.3 mV, code 9 mirrors the P
+* side's mean); a window that never moves one edge is searched again over +/-32 mV. That is
+* ~120 transients a sample in place of 176 (~35 s in place of ~50 s). The signed order is
+* s = +mag for TRIM3 = 0 (pull-ups on line P, offset moves up) and s = -mag for TRIM3 = 1
+* (line N); 1000 is s = 0 like 0000.
 * Printed: offset_raw_mv = |offset at 0000|; offset_mv = |offset| at the chosen code (the
 * smallest residual); trim_code (0..15); trim_step_min_mv, trim_step_max_mv (between adjacent
 * codes of s = -7..+7); trim_range_mv (the smaller of the spans s = 0..+7 and s = -7..0, what
@@ -61,27 +65,76 @@ while code < 16
   alter vt2 = $&v2
   alter vt1 = $&v1
   alter vt0 = $&v0
-  let lo = -32m
-  let hi = 32m
-  let it = 0
-  while it < 11
-    let mid = (lo + hi) / 2
-    let vp = vcm + mid / 2
-    let vn = vcm - mid / 2
-    alter vinp = $&vp
-    alter vinn = $&vn
-    tran 10p 14n 0 20p
-    let dend = v(dec)[length(v(dec)) - 1]
-    set dvs = "$&dend"
-    setplot const
-    destroy all
-    let dd = $dvs
-    if dd > vh
-      let hi = mid
-    else
-      let lo = mid
+* the centre of a narrow window: the code's offset predicted from those found (pred = 1),
+* else the whole +/-32 mV (pred = 0)
+  let pred = 1
+  let ctr = 0
+  if code = 0
+    let pred = 0
+  end
+  if code = 1
+    let ctr = off[0] + 1.3m
+  end
+  if code > 1
+    if code < 8
+      let ctr = off[code - 1] + (off[code - 1] - off[0]) / (code - 1)
     end
-    let it = it + 1
+  end
+  if code = 8
+    let ctr = off[0]
+  end
+  if code = 9
+    let ctr = off[8] - (off[7] - off[0]) / 7
+  end
+  if code > 9
+    let ctr = off[code - 1] + (off[code - 1] - off[8]) / (code - 9)
+  end
+  let pass = pred
+  while pass >= 0
+    if pass = 1
+      let lo = ctr - 2m
+      let hi = ctr + 2m
+      let nit = 7
+    else
+      let lo = -32m
+      let hi = 32m
+      let nit = 11
+    end
+    let lo0 = lo
+    let hi0 = hi
+    let it = 0
+    while it < nit
+      let mid = (lo + hi) / 2
+      let vp = vcm + mid / 2
+      let vn = vcm - mid / 2
+      alter vinp = $&vp
+      alter vinn = $&vn
+      tran 10p 10n 0 20p
+      let dend = v(dec)[length(v(dec)) - 1]
+      set dvs = "$&dend"
+      setplot const
+      destroy all
+      let dd = $dvs
+      if dd > vh
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let it = it + 1
+    end
+* a window that never moved one of its edges did not hold the offset: search the whole span
+    let pass = pass - 1
+    if pass = 0
+      if lo = lo0
+        let pass = 0
+      else
+        if hi = hi0
+          let pass = 0
+        else
+          let pass = -1
+        end
+      end
+    end
   end
   let off[code] = (lo + hi) / 2
   let code = code + 1

@@ -10,7 +10,7 @@
 * the tail source S is held by the pair, M by the tail source).
 * Trim: three binary PMOS sources (4:2:1 unit instances) on each line, biased from a copy of
 * IBIAS; bit k's sources on AP (TRIM3 = 0) or AN (TRIM3 = 1) are on when TRIMk = 1. An on unit
-* slows its line, by its current (~13 nA) and, more, by its inverted channel, whose charge the
+* slows its line, by its current (~20 nA) and, more, by its inverted channel, whose charge the
 * line must take as the unit leaves triode (the step is ~4x what the current alone gives, and
 * grows with the unit's gate area); both scale with the number of on units. 0000 and 1000 are
 * both zero trim.
@@ -103,12 +103,12 @@ XI3NP OUTN CN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 *** trim bias: a copy of IBIAS into a PMOS diode, so the pull-ups track the tail
 * W/L 0.024 against the diode's 0.5: ~37-48 nA static over the corners at IBIAS 0.3 uA (bench)
 XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS diode of three unit instances (matched to the units, no m=): a unit carries 1/3 of the
-* bias (~13 nA at tt), which with the channel charge of a 0.42/2 unit gives a step of ~1.3 mV
-* (0.42/3 units gave ~2.1 mV, 0.42/8 ~7 mV: the step grows with the unit's area)
+* PMOS diode of two unit instances (matched to the units, no m=): a unit carries 1/2 of the
+* bias (~20 nA at tt), which with the channel charge of a 0.42/2 unit gives a step of ~1.5 mV
+* at tt (a three-unit diode gave ~1.25 mV and left ss_cold's range 0.14 mV over its raw offset;
+* 0.42/3 units gave ~2.1 mV, 0.42/8 ~7 mV: the step grows with the unit's area)
 XMPB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VBP decoupling to VDD, 10 x 10 um = 0.23 pF: VBP is a ~1 MOhm node; without it the race kicked
 * it through the on units' gate-drain capacitance, so a bit's weight depended on the other bits
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10

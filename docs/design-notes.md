@@ -17,3 +17,66 @@ Every design failure met on the way, a few lines each: what failed, its cause, t
   back to `verilated.so` for a `.sv`: the d_cosim wrapper is `rtl/sar_ctrl_cosim.v`, listed
   first. vlnggen exits 0 when Verilator fails, so the Makefile checks that the `.so` exists.
 - **`>` in `.control`.** `let code = 512*(b9 > vh)` is read as output redirection. Fix: `gt`.
+
+## Comparator (vcdl, pd_latch, settle_dly)
+
+- **Trim capacitance on the selected line.** Steering one current source between the lines put
+  its node's capacitance on the selected line: code 1 gave +6.7 mV and the codes did not add
+  up. Fix: each line has its own 1 + 2 + 4 units with their drains always on the line node, and
+  a bit switches the units' gates.
+- **Line node lifted above VDD at the race start.** The tail node S falls at the start of a race
+  and the input devices' channel charge (the kit's 40/60 split) lifts the line node to 1.9-2.1 V;
+  the trim pull-ups then conduct backwards (code 1 gave -2.3 mV, not monotonic) and an inverter
+  sees 2.1 V. Fix: the tail turns on first and the precharge releases about 2 ns later, with
+  dummies cancelling the release's injection; the node now peaks at 1.85 V for a moment.
+- **A drain-side line switch with the tail always on** let the formed channel soak up the line's
+  charge at the race start: the race was over in 0.3 ns. Dropped.
+- **VBN kicked by the race.** A 12/2 tail kicked VBN up 37 mV a race and doubled the tail
+  current. Fix: a 6/1 (then 10/1) tail and a 0.46 pF MIM on VBN.
+- **Energy over the 270 fJ budget.** Four recorded attempts (cmp2): 403 fJ (first cut), 328
+  (no precharge hold; lines lifted to 1.89 V), 306 (IBIAS 0.5 to 0.3 uA, the tail stopped once
+  both lines fired), 290 / 278 (a one-unit trim bias, fewer dummies; lines at 2.03 V, over the
+  1.98 V rule), 327 (the hold restored: the tree as left). Cause: without the ~2 ns precharge
+  hold the input pair's channel charge lifts the line nodes past 1.98 V; the hold's crowbar
+  costs about 50 fJ. Open: row cmp_energy_budget in signoff/pending.
+- **t_settle fell from 8.3 to 6.1 ns at 0.3 uA** with a 5/3 mirror: the mirror does not scale
+  with W/L at that bias. Fix: sized by simulation (1.22/2).
+- **Trim not monotonic over mismatch at ff_hot (12 of 30 samples), steps to 3.75 mV at tt.**
+  Cause: each bit's gate selector (a minimum pass pfet and pull-up) leaked about 5 nA at ff_hot
+  into VBP, about 30 of the 37 nA bias, and which device leaked changed with the code; VBP had no
+  capacitor, so a race kicked it through the on units. Fix: transmission-gate selectors at
+  l = 1 / 0.5 (leakage about 0.1 pA), a 0.23 pF MIM on VBP, a two-unit bias diode. A second
+  finding on the way: an on unit slows its line about 4x more through its channel charge than
+  through its current, so a larger unit (for matching) gives a larger step.
+- **A pfet-only trim selector left the unit gates floating at ss_cold** (VBP about 0.62 V, below
+  the pfet's threshold). Fix: the transmission gate.
+
+## DAC and sampling switches (boot_sw, cdac)
+
+- **Decision levels one LSB high in the DR1 deck's first run.** The trial code for the level of
+  code D was taken as B = 1023 - D, which is the step into D + 1; the level into D is that of
+  B = 1024 - D (benches/dac_levels.sp says why).
+- **0.2 LSB level errors at one input end** with ngspice's default reltol 1e-3: the DAC decks
+  use reltol 1e-5.
+- **Boost 0.95 VDD at ff_hot.** With the boost held under VDD the boost capacitor's top sits
+  below VDD at low IN, and a single charging pfet gated by BG leaked it up to VDD. Fix: two
+  series pfets (gates BG and SMPD) in a well switched to max(VDD, top).
+- **2.0-2.1 V gate-to-top at turn-off:** BG fell faster than the capacitor's bottom node. Fix: BG
+  discharges through the cascode into the bottom node, not to VSS.
+- **Bottom node, X, IN and the bus 0.3-0.5 V below VSS at track start:** the bottom node floated
+  while the top charged BG. Fix: a holding device on SMPD.
+- **X kicked to -0.4 V when BG fell** (the top-to-gate pfet stayed on; BG stalled at 0.14 V). Fix:
+  a stronger X pull-up against a 2 um pull-down.
+- **Floating plates pushed to about 2.1 V** when the top nodes jumped back to VCM while the plates
+  floated. Fix: EN falls only after the top switches have closed; drivers of equal speed.
+- **Bus and plates 0.25 V below VSS after boot_sw opened** (channel charge on a node with almost
+  no capacitance to ground). Fix: the bus clamps come on two stages after SMPD.
+- **VCM at 0.66 V at ss_cold** (VDD/2 = 0.855 V). Cause: two stacked PMOS diodes are below
+  threshold at ss_cold (3.6 nA against 0.20 uA at tt) and could not charge the top and LSB
+  nodes from start-up. Fix: two NMOS diodes (0.42/12), 0.26 uA at ss_cold, 0.46 uA at tt.
+- **TOPN at -0.48 V at the first trial, Vd = -1.46 V, ss_cold.** The drivers to VSS were about 3x
+  faster than the pfet drivers to VREF and enabled one inverter earlier, so the falling plates
+  dragged the whole top node below VSS before the rising ones lifted it. Fix: pfet drivers
+  widened to 0.3 um a unit, nfet drivers lengthened to match.
+- **A top-plate NMOS at VCM with its body at VSS has almost no overdrive at ss_cold.** Fix: the
+  top switches sit in an isolated p-well on VCM in track and on VSS in conversion.
