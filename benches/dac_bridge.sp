@@ -1,7 +1,8 @@
 dac_bridge: bridge compensation against LSB-node parasitic (DR4)
 * The cdac alone, driven as in dac_levels.sp. An extra Cx = 0, 0.5 and 1 Cu (Cu = 19.845 fF,
 * its tt value) sits on both LSB nodes, and cdac's cp is raised by the same Cx, so its bridge
-* is recomputed as Cb = (32 Cu + cp)/31. Levels (TOPP = TOPN) of the trial codes on either
+* is recomputed as Cb = (34 Cu + cp)/31 (32 Cu of array and terminating unit, cdac's 2 Cu
+* swing limiter, cp). Levels (TOPP = TOPN) of the trial codes on either
 * side of the two weight boundaries are found from two short transients each:
 *   31->32: B = 1023 - 31 = 992 (1111100000) and B = 1023 - 32 = 991 (1111011111): the LSB
 *           array full against MSB bit 5 (the bridge);

@@ -1,7 +1,8 @@
 * cdac: split-capacitor differential DAC of partdsar (architecture.md "DAC", "Conversion").
 * Per side: MSB array 16, 8, 4, 2, 1 Cu + 1 Cu sampling dummy on the top node (TOPP/TOPN),
-* bridge Cb = (32 Cu + cp)/31 to the LSB node (LSBP/LSBN), LSB array 16, 8, 4, 2, 1 Cu and a
-* 1 Cu terminating unit on the LSB node. Cu = cap_mim_m3_1 3 x 3 um (19.8 fF at tt).
+* bridge Cb = (34 Cu + cp)/31 to the LSB node (LSBP/LSBN), LSB array 16, 8, 4, 2, 1 Cu, a
+* 1 Cu terminating unit and a 2 Cu swing limiter (both plates on VSS) on the LSB node.
+* Cu = cap_mim_m3_1 3 x 3 um (19.8 fF at tt).
 *
 * Track (SMP high): TOPP, TOPN, LSBP, LSBN on VCM = VDD/2 and TOPP shorted to TOPN; MSB and
 * dummy plates on the buses SBP/SBN through NMOS on BGP/BGN; LSB array parked (its 16-unit
@@ -22,11 +23,24 @@
 *
 * cp: the LSB node's whole parasitic in farads. Default: the junction and overlap of the
 * LSB-node VCM switch (w = 0.5), about 0.5 fF, plus nothing else on that node (the MIM model
-* has no bottom-plate parasitic). Cb's length lb follows from it:
-*   Cb = 2 fF/um2 (3 + 0.15)(lb + 0.15) = (32 Cu + cp)/31, Cu = 2 fF/um2 x 3.15 x 3.15
+* has no bottom-plate parasitic). Cb's size wb x lb follows from it and the 2 Cu limiter:
+*   Cb = 2 fF/um2 (wb + 0.15)(lb + 0.15) = (32 Cu + 2 Cu + cp)/31, Cu = 2 fF/um2 x 3.15 x 3.15
+*
+* LSB-node swing (DR2): the LSB array is parked (16 Cu on VREF) in track, so in conversion an
+* LSB node moves by (k - 16)/C_lsb x VREF, k = 0..31 units on VREF, C_lsb = the node's total
+* in Cu. With C_lsb = 33 Cu that is -0.727 .. +0.68 V: from VCM = 0.855 V (ss_cold) the node
+* reached 0.128 V, and 0.099 V with the top node's coupling and driver skew, under DR2's 0.1 V.
+* The 2 Cu limiter makes C_lsb = 35 Cu: -0.686 .. +0.643 V, 41 mV more room each side.
 
 .subckt cdac VDD VSS VREF SMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 SBP SBN BGP BGN SMPD TOPP TOPN cp=0.5f
-.param lb = {(32*3.15 + cp/6.3e-15)/31 - 0.15}
+* Cb = ku Cu, ku = (34 Cu + cp)/(31 Cu), Cu = 2 fF/um2 x 3.15 x 3.15 = 19.845 fF (tt)
+.param ku = {(34*19.845e-15 + cp)/(31*19.845e-15)}
+* Cb drawn (wb + 0.15)(lb + 0.15) = ku 3.15^2 with the unit's area-to-perimeter ratio too,
+* (wb + lb + 0.3) = 2 ku 3.15: the kit's edge term (0.15 um at tt, 0.245 um cap-high) then
+* scales Cb and Cu alike. A 3 um wide Cb (first cut) moved the 31->32 step by +0.07 LSB at
+* cap-high and -0.09 LSB at cap-low (benches/dac_bridge.sp, no extra parasitic).
+.param wb = {3.15*(ku + sqrt(ku*ku - ku)) - 0.15}
+.param lb = {3.15*(ku - sqrt(ku*ku - ku)) - 0.15}
 
 ***** sampling sequence *****
 * (a) top gates: two fast inverters from SMP
@@ -77,16 +91,50 @@ XNE2N enb ena VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNE3P en enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives 18 NAND inputs, dummies, clamps
 XNE3N en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-***** VCM = VDD/2: two identical diode-connected NMOS, each with its body at its source *****
-* NMOS, not PMOS: at VDD/2 = 0.855 V a PMOS diode is below threshold at ss_cold (w=1 l=0.5 gave
-* 3.6 nA there, 0.2 uA at tt: VCM could not refill the track phase and sat 0.15-0.2 V low); an
-* NMOS diode is in moderate inversion at every corner: 0.26 uA at ss_cold, 0.46 uA at tt, 0.66 uA
-* at ff_hot (build/scratch/vcm_cand.sp).
-* The upper one sits in its own isolated p-well (deep n-well at VDD) at vcm: no body effect.
-XVG1 VDD VDD vcm vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.46 uA at tt (0.83 uW of the 1 uW budget)
-XVG2 vcm vcm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1
+***** VCM = VDD/2: NMOS-diode dividers and a start-up boost *****
+* Two identical diode-connected NMOS stacks, each device with its body at its own source side:
+* at VDD/2 = 0.855 V an NMOS diode is in moderate inversion at every corner (a PMOS diode is
+* below threshold at ss_cold: 3.6 nA). Alone they refill VCM too slowly: at power-up the top
+* and LSB nodes (2.6 pF) start near 0 V and are switched onto VCM at the first SMP; the old
+* 0.46 uA divider left VCM near 0.55 V (tt) / 0.45 V (ss_cold) at the first sampling instant,
+* so the first conversion put an LSB node at -0.18 V (tt) / -0.25 V (ss_cold) until the next
+* track (DR2). The boost below restores VCM in < 0.3 us. Whole VCM: 0.44 uA at tt (0.78 uW of
+* the 1 uW budget), 0.25 uA at ss_cold, 0.62 uA at ff_hot.
+* (1) vcm divider: 2 + 2 devices l = 12 in series, 0.23 uA at tt; holds VCM between boosts
+* and sinks charge when VCM is high. Upper pair in one isolated p-well (deep n-well at VDD)
+* at vcm, lower pair at VSS: v1 - vcm mirrors v2 - VSS, so the divider stays symmetric.
+XVG1A VDD VDD vg1 vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.23 uA at tt with XVG1B
+XVG1B vg1 VDD vcm vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the upper diode
+XVG2A vcm vcm vg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1A
+XVG2B vg2 vcm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1B
 * reservoir for the charge the top switches' well and injection take each period
 XCVCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+* (2) unloaded reference vr = VDD/2: 4 + 4 devices l = 12 in series (0.11 uA at tt), the
+* upper four in one isolated p-well at vr; it only drives gates, so VCM's load never moves it.
+XVR1A VDD VDD vr1 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.11 uA at tt, four in series
+XVR1B vr1 VDD vr3 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVR1C vr3 VDD vr5 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVR1D vr5 VDD vr vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVR2A vr vr vr2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1A
+XVR2B vr2 vr vr4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1B
+XVR2C vr4 vr vr6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1C
+XVR2D vr6 vr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1D
+* (3) boost: NMOS pair (vcm against vr) on a tail mirrored from XVR2A-D, PMOS mirror load,
+* PMOS pull-up XVPU from VDD onto vcm. XVB1 is two units against XVB2's one, so the pair
+* balances at vcm = vr - nVt ln 2 (about 25 mV low): at VDD/2 the pull-up is off (vbo near
+* VDD) and the loop has no gain to oscillate with; below that it turns on hard and refills
+* 2.6 pF from 0 V in < 0.3 us at every corner (build/scratch/dac3/vcm4.sp). Pull-up only: a
+* VCM that is high (rare) is brought back by the divider.
+XVBTA vbt vr vbt2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail = XVR2A-D current, 0.11 uA at tt
+XVBTB vbt2 vr vbt4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVBTC vbt4 vr vbt6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVBTD vbt6 vr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVB1A vbd vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm side, unit 1 of 2: sets the 25 mV trip offset
+XVB1B vbd vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm side, unit 2 of 2
+XVB2 vbo vr vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference side, one unit
+XVBP1 vbd vbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
+XVBP2 vbo vbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror output, same as XVBP1
+XVPU vcm vbo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up: ~10 uA when on, off (Vsg ~ 0) at VDD/2
 
 ***** top-plate switches (gate tg) in the isolated p-well pwb *****
 XSH TOPP tg TOPN pwb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short: ~3 kohm at ss_cold (DR6)
@@ -138,8 +186,8 @@ XCMP6_1 TOPP mp6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCMP5_0 TOPP mp5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * sampling dummy, 1 Cu, plate dp
 XCDP TOPP dp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* bridge: Cb = (32 Cu + cp)/31, length from .param lb
-XCBP TOPP LSBP sky130_fd_pr__cap_mim_m3_1 w=3 l={lb}
+* bridge: Cb = (34 Cu + cp)/31, wb x lb from .param (unit's area-to-perimeter ratio)
+XCBP TOPP LSBP sky130_fd_pr__cap_mim_m3_1 w={wb} l={lb}
 * LSB array on LSBP: bits 4..0 = 16, 8, 4, 2, 1 Cu
 * bit 4: 16 Cu, plate lp4
 XCLP4_0 LSBP lp4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -179,6 +227,9 @@ XCLP1_1 LSBP lp1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCLP0_0 LSBP lp0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * terminating unit, plate on VSS in every phase
 XCTP LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* swing limiter: 2 Cu, plates on VSS in every phase (DR2 headroom), two unit instances
+XCXP0 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCXP1 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * plate input switches on BGP: 0.42 um a unit, so every plate has the same RC
 XSIP9 mp9 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16 Cu
 XSIP8 mp8 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 Cu
@@ -324,8 +375,8 @@ XCMN6_1 TOPN mn6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCMN5_0 TOPN mn5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * sampling dummy, 1 Cu, plate dn
 XCDN TOPN dn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* bridge: Cb = (32 Cu + cp)/31, length from .param lb
-XCBN TOPN LSBN sky130_fd_pr__cap_mim_m3_1 w=3 l={lb}
+* bridge: Cb = (34 Cu + cp)/31, wb x lb from .param (unit's area-to-perimeter ratio)
+XCBN TOPN LSBN sky130_fd_pr__cap_mim_m3_1 w={wb} l={lb}
 * LSB array on LSBN: bits 4..0 = 16, 8, 4, 2, 1 Cu
 * bit 4: 16 Cu, plate ln4
 XCLN4_0 LSBN ln4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -365,6 +416,9 @@ XCLN1_1 LSBN ln1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCLN0_0 LSBN ln0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * terminating unit, plate on VSS in every phase
 XCTN LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* swing limiter: 2 Cu, plates on VSS in every phase (DR2 headroom), two unit instances
+XCXN0 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCXN1 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * plate input switches on BGN: 0.42 um a unit, so every plate has the same RC
 XSIN9 mn9 BGN SBN VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16 Cu
 XSIN8 mn8 BGN SBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 Cu
