@@ -48,7 +48,9 @@ Bbgp bgp 0 V = (v(sbp) + {vdd}) * v(smpd) / {vdd}
 Bbgn bgn 0 V = (v(sbn) + {vdd}) * v(smpd) / {vdd}
 
 * tight tolerances: a decision level is a few mV on a 0.9 V node, reltol 1e-3 is 0.9 mV
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18
+* gear integration: trapezoidal rule rang the ideal gate sources into "timestep too small" at
+* ff_hot once the top nodes were driven past the rails (seen with the planted DR1 fault)
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18 method=gear
 Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac
 
 .save v(topp) v(topn) v(vrefi)
