@@ -18,7 +18,9 @@ set lines [split [string trim [read $f]] "\n"]
 close $f
 set rows {}
 foreach line [lrange $lines 2 end] {
-    set cells [lmap c [split [string trim $line "|"] "|"] {string trim $c}]
+    # signoff escapes a pipe inside a cell as \|: keep it whole while splitting.
+    set line [string map [list "\\|" "\x01"] $line]
+    set cells [lmap c [split [string trim $line "|"] "|"] {string map [list "\x01" "\\|"] [string trim $c]}]
     if {[llength $cells] != 8} {
         puts stderr "results_table: row does not parse: $line"
         exit 1

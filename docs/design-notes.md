@@ -80,3 +80,21 @@ Every design failure met on the way, a few lines each: what failed, its cause, t
   widened to 0.3 um a unit, nfet drivers lengthened to match.
 - **A top-plate NMOS at VCM with its body at VSS has almost no overdrive at ss_cold.** Fix: the
   top switches sit in an isolated p-well on VCM in track and on VSS in conversion.
+- **LSB node at -0.18 V (tt) and -0.25 V (ss_cold) in the first measured period.** Cause: the
+  top and LSB nodes (about 2.6 pF) start near 0 V and the 0.46 uA VCM divider took several
+  microseconds to charge them, so the discarded first conversion ran with VCM near 0.5 V and its
+  end state reached the first measured period. Fix: a start-up boost on VCM (a pair comparing VCM
+  with an unloaded VDD/2 reference drives a pfet pull-up only below VDD/2 - 25 mV, so it cannot
+  oscillate), which refills 2.6 pF from 0 V within 0.3 us at every corner; 0.78 uW at tt.
+- **LSB-node headroom 0.098 V at ss_cold with VCM right.** In conversion the LSB node moves
+  -16/33 to +15/33 of VREF about VCM. Fix: a 2 Cu limiter from each LSB node to VSS, counted in
+  the bridge (Cb = (34 Cu + cp) / 31): 41 mV more on each side (0.144 V at ss_cold).
+- **31-to-32 step off by +0.07 / -0.09 LSB at cap-high / cap-low.** A 3 um wide bridge and 3 x 3
+  units differ in area-to-perimeter ratio, and the kit's corner-dependent edge term moved the
+  ratio. Fix: the bridge drawn at the unit's area-to-perimeter ratio. The DR4 deck's fixed 0.5
+  and 1 Cu parasitics still leave 0.14-0.17 LSB at those corners (pending: dac_bridge_steps).
+- **The planted DR1 fault stopped dac_levels at ff_hot** ("timestep too small" at the ideal
+  boosted-gate source) instead of failing its row. Fix: gear integration in that deck; the
+  levels of the real DAC are unchanged to 1e-4 LSB.
+- **vbn_diode_mv read as a missing unit prefix.** VBN and the diode share one DC level through an
+  idle series device, so the gap is 2 uV: the bench lists it as printed (as_printed).
