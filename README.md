@@ -113,5 +113,7 @@ corner, offsets before and after the trim search). `make core`, `make model`, `m
   specification.md); the measurement code is Tcl in tcl/, tested with tcltest in tests/.
 - docs/review.md is the review table (DR1-DR11, L1-L7 and the second review's cases) with the
   bench or test that covers each; docs/design-notes.md keeps each design failure met on the way.
-- Trim: whole-ADC benches run at trim 0000. A trim code found at 27 C drifts by 2-3 mV at the
-  temperature ends (L6); the on-chip start-up search of the 12-bit version answers it.
+- Trim: whole-ADC benches run at trim 0000. The plan's review estimates that a trim code found
+  at 27 C drifts by 2-3 mV at the temperature ends (L6, not simulated here): the trim bench
+  searches at each corner, and the on-chip start-up search of the 12-bit version answers it.
+  After a trim code changes, the trim bias (VBP, 0.23 pF) settles within about a microsecond.

@@ -1,6 +1,8 @@
 # Design notes
 
 Every design failure met on the way, a few lines each: what failed, its cause, the fix.
+Figures here come from the design runs of the time (`signoff sim` on working configurations
+that were not kept); the design's current figures are those of the run named in README.md.
 
 ## Sequencer and co-simulation
 
