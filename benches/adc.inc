@@ -74,6 +74,10 @@ meas tran topp_lo min v(xadc.topp) from=$&t0 to=$&t1
 meas tran topn_lo min v(xadc.topn) from=$&t0 to=$&t1
 let top_min = topp_lo*(topp_lo le topn_lo) + topn_lo*(topp_lo gt topn_lo)
 echo "top_min_v = $&top_min"
+meas tran topp_hi max v(xadc.topp) from=$&t0 to=$&t1
+meas tran topn_hi max v(xadc.topn) from=$&t0 to=$&t1
+let top_max = topp_hi*(topp_hi ge topn_hi) + topn_hi*(topp_hi lt topn_hi)
+echo "top_max_v = $&top_max"
 meas tran vcm_avg avg v(xadc.xdac.vcm) from=$&t0 to=$&t1
 echo "vcm_v = $&vcm_avg"
 * DR3: VBN at settle_dly against the comparator's diode, and SETTLED falling t_settle after
