@@ -100,3 +100,7 @@ that were not kept); the design's current figures are those of the run named in 
   levels of the real DAC are unchanged to 1e-4 LSB.
 - **vbn_diode_mv read as a missing unit prefix.** VBN and the diode share one DC level through an
   idle series device, so the gap is 2 uV: the bench lists it as printed (as_printed).
+- **Top nodes above VDD (open, recorded).** With VCM right from the first periods the top nodes
+  overshoot VDD at the first trial at the ends of the input range: top_max_v 1.84 V at tt,
+  1.77 V at ss_cold, 1.91 V at ff_hot (ramp, CI of commit 11385dd), under the 1.98 V device limit but
+  past the rail. Next: faster nfet plate drivers or an enable aligned with the pfet drivers'.
