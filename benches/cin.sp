@@ -26,12 +26,15 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-Vclk clkc 0 {vdd*ckv}
-Vinp inp 0 DC {vcm} AC {acp}
-Vinn inn 0 DC {vcm} AC {acn}
-Cdec dec 0 5f
-Cval valid 0 5f
-XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
+Vclk clk_s 0 {vdd*ckv}
+Vinp vinp_s 0 DC {vcm} AC {acp}
+Vinn vinn_s 0 DC {vcm} AC {acn}
+Vsmp smp_c 0 {vdd}
+.include benches/cmp_io.inc
+* meters at the comparator's pins: the top nodes' own MIMs are not its input capacitance
+Vmp inp inp_d 0
+Vmn inn inn_d 0
+XDUT vdd 0 ibias clkc inp_d inn_d t3 t2 t1 t0 vbn dec valid comparator
 * race bias of the line nodes (1 GH: open at the AC frequency, a short at DC); in reset the
 * precharge holds the nodes and the sources are set to VDD, so the inductors carry no current
 Vlp lpb 0 {1.1 + (vdd - 1.1)*ckv}
@@ -44,7 +47,7 @@ set num_threads=1
 let cw = 0
 * reset, INP
 ac lin 1 1meg 1meg
-let c_rp = -imag(i(vinp)) / (2 * pi * 1e6) * 1e15
+let c_rp = imag(i(vmp)) / (2 * pi * 1e6) * 1e15
 let c_rp0 = c_rp
 set s1 = "$&c_rp0"
 * reset, INN
@@ -52,7 +55,7 @@ alterparam acp=0
 alterparam acn=1
 reset
 ac lin 1 1meg 1meg
-let c_rn = -imag(i(vinn)) / (2 * pi * 1e6) * 1e15
+let c_rn = imag(i(vmn)) / (2 * pi * 1e6) * 1e15
 let c_rn0 = c_rn
 set s2 = "$&c_rn0"
 * race, INN
@@ -64,7 +67,7 @@ let vs = v(xdut.xvcdl.s)
 let ilp = i(vlp)
 echo "race operating point: line P $&vap V, S $&vs V, holding current $&ilp A"
 ac lin 1 50meg 50meg
-let c_an = -imag(i(vinn)) / (2 * pi * 50e6) * 1e15
+let c_an = imag(i(vmn)) / (2 * pi * 50e6) * 1e15
 let c_an0 = c_an
 set s3 = "$&c_an0"
 * race, INP
@@ -72,7 +75,7 @@ alterparam acp=1
 alterparam acn=0
 reset
 ac lin 1 50meg 50meg
-let c_ap = -imag(i(vinp)) / (2 * pi * 50e6) * 1e15
+let c_ap = imag(i(vmp)) / (2 * pi * 50e6) * 1e15
 let c_ap0 = c_ap
 set s4 = "$&c_ap0"
 let cin_reset_p_ff = $s1

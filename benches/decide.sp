@@ -1,8 +1,6 @@
-decide: comparator (vcdl + pd_latch) decision time, DEC correctness, reset time
-* Inputs at 0.88 V common mode. Four races from CLKC falling (0.1 ns edges):
-*   race 1 at  50 ns: Vd = +1.5 mV    race 2 at 100 ns: Vd = -1.5 mV
-*   race 3 at 150 ns: Vd = +0.7 V     race 4 at 220 ns: Vd = -0.7 V   (full scale, DR11)
-* The inputs change only while CLKC is high (reset). Trim 0000. IBIAS: the Norton source.
+decide: comparator (vcdl + pd_latch) decision time, DEC correctness, reset time, kickback
+* races from CLKC falling: +1.5 mV at 50 ns, -1.5 mV at 100 ns, +0.7 V at 150 ns, -0.7 V at 220 ns
+* The top nodes float from 3 ns before each race to just after the next input change.
 .include spice/vcdl.spice
 .include spice/pd_latch.spice
 .include spice/comparator.spice
@@ -20,16 +18,16 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 * differential input, half on each side
 Vdp vdh 0 PWL(0 0.75m 85n 0.75m 86n -0.75m 135n -0.75m 136n 0.35 205n 0.35 206n -0.35)
-Binp inp 0 V = {vcm} + v(vdh)
-Binn inn 0 V = {vcm} - v(vdh)
-Vclk clkc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 130n 0 130.1n {vdd}
+Binp vinp_s 0 V = {vcm} + v(vdh)
+Binn vinn_s 0 V = {vcm} - v(vdh)
+Vsmp smp_c 0 PWL(0 {vdd} 47n {vdd} 47.1n 0 87n 0 87.1n {vdd} 97n {vdd} 97.1n 0 137n 0 137.1n {vdd}
++ 147n {vdd} 147.1n 0 207n 0 207.1n {vdd} 217n {vdd} 217.1n 0)
+Vclk clk_s 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 130n 0 130.1n {vdd}
 + 150n {vdd} 150.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0 270n 0 270.1n {vdd})
-* load of the routed logic on DEC and VALID
-Cdec dec 0 5f
-Cval valid 0 5f
+.include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
-.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb)
+.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(inp) v(inn)
 .control
 set num_threads=1
 tran 5p 290n 0 20p
@@ -110,6 +108,16 @@ end
 if tv4 - c4 < mg
   let mg = tv4 - c4
 end
+* kickback at +1.5 mV: the input's fall by VALID, and what is left at the end of the reset
+let tk0 = tf1 - 0.1n
+meas tran kp0 find v(inp) at=$&tk0
+meas tran kn0 find v(inn) at=$&tk0
+meas tran kp1 find v(inp) at=$&tv1
+meas tran kn1 find v(inn) at=$&tv1
+meas tran kp2 find v(inp) at=84n
+meas tran kn2 find v(inn) at=84n
+let kick_race_mv = ((kp0 - kn0) - (kp1 - kn1)) * 1e3
+let kick_left_mv = ((kp0 - kn0) - (kp2 - kn2)) * 1e3
 let t_valid_ns = t_valid * 1e9
 let t_valid_fs_ns = t_fs * 1e9
 let t_reset_ns = t_reset * 1e9
@@ -123,5 +131,7 @@ echo "dec_fs_ok = $&dec_fs_ok"
 echo "t_dec_margin_ns = $&t_dec_margin_ns"
 echo "t_valid_fs_ns = $&t_valid_fs_ns"
 echo "t_reset_ns = $&t_reset_ns"
+echo "kick_race_mv = $&kick_race_mv"
+echo "kick_left_mv = $&kick_left_mv"
 .endc
 .end

@@ -29,12 +29,13 @@ Vt0 t0 0 0
 Vwin win 0 PULSE({vdd} 0 500n 0.1n 0.1n 160n 1u)
 * bit clock: falls at 501 + 16 k ns, low 8 ns (501 = 31 x 16 + 5)
 Vpls pls 0 PULSE({vdd} 0 5n 0.1n 0.1n 7.9n 16n)
-Bclk clkc 0 V = max(max(v(win), v(pls)), {vdd}*(1 - race))
+Bclk clk_s 0 V = max(max(v(win), v(pls)), {vdd}*(1 - race))
 Vdh vdh 0 PULSE(0.75m -0.75m 1n 0.1n 0.1n 15.9n 32n)
-Binp inp 0 V = {vcm} + v(vdh)
-Binn inn 0 V = {vcm} - v(vdh)
-Cdec dec 0 5f
-Cval valid 0 5f
+Binp vinp_s 0 V = {vcm} + v(vdh)
+Binn vinn_s 0 V = {vcm} - v(vdh)
+* top nodes charged 0.5 .. 3.6 ns into each bit, floating through the race
+Vsmp smp_c 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n 3n 16n)
+.include benches/cmp_io.inc
 XDUT vddc 0 ibp clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
 .save v(vddc) v(ibp) i(vmv) i(vmib) v(clkc) v(valid) v(dec)

@@ -23,11 +23,11 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-Vclk clkc 0 0
-Vinp inp 0 DC {vcm} AC 1
-Vinn inn 0 DC {vcm}
-Cdec dec 0 5f
-Cval valid 0 5f
+Vclk clk_s 0 0
+Vinp vinp_s 0 DC {vcm} AC 1
+Vinn vinn_s 0 DC {vcm}
+Vsmp smp_c 0 {vdd}
+.include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 Vlp lpb 0 1.1
 Vln lnb 0 1.1

@@ -1,7 +1,8 @@
 trim: comparator input-referred offset before and after the trim search
 * One ngspice process (the mismatch draw stays): the offset at a trim code is the Vd at which
 * DEC flips, found by bisection on short transients (one race from reset: CLKC falls at 1 ns,
-* DEC read at 10 ns: VALID comes by ~7.3 ns at ss_cold) to 0.031 mV. 0000 is searched over
+* DEC read at 10 ns: VALID comes by ~7.3 ns at ss_cold) to 0.031 mV. The top nodes float
+* from 0.5 ns, before the race. 0000 is searched over
 * +/-32 mV (11 halvings); every other code over a 4 mV window (7 halvings, the same 0.031 mV)
 * centred where its side's mean step so far puts it (code 1 at +1.3 mV, code 9 mirrors the P
 * side's mean); a window that never moves one edge is searched again over +/-32 mV. That is
@@ -27,11 +28,11 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-Vinp inp 0 {vcm}
-Vinn inn 0 {vcm}
-Vclk clkc 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
-Cdec dec 0 5f
-Cval valid 0 5f
+Vinp vinp_s 0 {vcm}
+Vinn vinn_s 0 {vcm}
+Vsmp smp_c 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
+Vclk clk_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+.include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
 Vcmr cmr 0 {vcm}
