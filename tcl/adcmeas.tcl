@@ -134,3 +134,25 @@ proc adcmeas::report {result {prefix ""}} {
     lappend out [format "%sconv_time_ns = %.2f" $prefix [dict get $result conv_time_ns]]
     return [join $out "\n"]
 }
+
+# Two ramps over the same sampled levels (conversion k and k + n share one Vd), the second at
+# twice the slope: each judged alone, and the tracking lag as the second's signed error less
+# the first's, code by code (its mean is the lag at the first ramp's slope).
+proc adcmeas::slopes {convs n} {
+    if {[llength $convs] != 2 * $n} {
+        error "adcmeas: [llength $convs] conversions, 2 x $n needed for two slopes"
+    }
+    set slow [judge [lrange $convs 0 [expr {$n - 1}]]]
+    set fast [judge [lrange $convs $n end]]
+    set sum 0.0
+    set worst 0.0
+    foreach a [dict get $slow rows] b [dict get $fast rows] {
+        if {abs([dict get $a vd] - [dict get $b vd]) > 1e-4} {
+            error "adcmeas: conversions [dict get $a k] and [dict get $b k] sampled different levels"
+        }
+        set d [expr {[dict get $b err] - [dict get $a err]}]
+        set sum [expr {$sum + $d}]
+        if {abs($d) > abs($worst)} { set worst $d }
+    }
+    return [dict create slow $slow fast $fast lag_mean_lsb [expr {$sum / $n}] lag_worst_lsb $worst]
+}

@@ -77,4 +77,26 @@ test judge-empty {nothing to judge is an error, not a zero} -body {
     adcmeas::judge {}
 } -returnCodes error -result {adcmeas: no conversions to judge}
 
+
+test slopes-lag {two slopes: each ramp judged alone, the lag as the mean and worst difference} -body {
+    set r [adcmeas::slopes [adcmeas::read_run [file join $cases run_slopes.log] 32] 16]
+    list [format %.4f [dict get $r lag_mean_lsb]] [format %.1f [dict get $r lag_worst_lsb]] \
+        [expr {[dict get $r slow code_err_lsb] <= 0.5}] [expr {[dict get $r fast code_err_lsb] > 0.5}]
+} -result {-0.1875 -1.0 1 1}
+
+test slopes-order {the worst lag is found whichever ramp comes first} -body {
+    set c [adcmeas::read_run [file join $cases run_slopes.log] 32]
+    set swapped [concat [lrange $c 16 end] [lrange $c 0 15]]
+    set r [adcmeas::slopes $swapped 16]
+    list [format %.4f [dict get $r lag_mean_lsb]] [format %.1f [dict get $r lag_worst_lsb]]
+} -result {0.1875 1.0}
+
+test slopes-levels {two ramps that sampled different levels are an error} -body {
+    adcmeas::slopes [adcmeas::read_run [file join $cases run_slopes_off.log] 32] 16
+} -returnCodes error -match glob -result {*sampled different levels*}
+
+test slopes-count {a run short of 2 x 16 conversions is an error} -body {
+    adcmeas::slopes [adcmeas::read_run [file join $cases run_good.log] 16] 16
+} -returnCodes error -match glob -result {*2 x 16 needed*}
+
 cleanupTests

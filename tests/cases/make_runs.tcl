@@ -1,5 +1,6 @@
 # make_runs.tcl: writes the made-up run logs that tests/adcmeas.test reads.
-# Generated files: run_good.log, run_short.log, run_badline.log (rerun: tclsh tests/cases/make_runs.tcl).
+# Generated files: run_good.log, run_short.log, run_badline.log, run_slopes.log,
+# run_slopes_off.log (rerun: tclsh tests/cases/make_runs.tcl).
 # Each log holds the conversion lines a whole-ADC deck prints, for a perfect quantiser on the
 # 16-code ramp, except that conversion 5's code is one step high.
 set here [file dirname [info script]]
@@ -25,3 +26,21 @@ write run_good.log "Test input: 16 conversions, conversion 5 one code high" $lin
 write run_short.log "Test input: a run that ended after 15 conversions" [lsearch -all -inline -not -glob $lines "conv 16 *"]
 set i [lsearch -glob $lines "conv 7 *"]
 write run_badline.log "Test input: conversion 7 has an unparsed code" [lreplace $lines $i $i [string map {"code " "code x"} [lindex $lines $i]]]
+
+# two slopes: the 16 levels twice; at twice the slope conversions 3, 8 and 12 read one code low
+set lines2 {"Circuit: made-up run log for the tcltest of tcl/adcmeas.tcl"}
+for {set k 1} {$k <= 32} {incr k} {
+    set j [expr {($k - 1) % 16 + 1}]
+    set vd [expr {-1.46 + 2.92 * ($j - 1) / 15.0}]
+    set code [expr {int(floor(($vd + 1.5) / $lsb + 0.5))}]
+    if {$k in {19 24 28}} { incr code -1 }
+    set tr [expr {0.5e-6 + $k * 1e-6}]
+    set tf [expr {$tr + 0.5e-6}]
+    set td [expr {$tf + 300e-9}]
+    lappend lines2 [format "conv %d t_rise_s %.9e t_fall_s %.9e vd_v %.9f t_done_s %.9e code %d" $k $tr $tf $vd $td $code]
+}
+write run_slopes.log "Test input: two slopes, conversions 19, 24 and 28 one code low" $lines2
+set i [lsearch -glob $lines2 "conv 20 *"]
+regsub {vd_v \S+} [lindex $lines2 $i] {vd_v 0.100000000} off
+write run_slopes_off.log "Test input: two slopes, conversion 20 sampled another level" \
+    [lreplace $lines2 $i $i $off]

@@ -104,3 +104,22 @@ that were not kept); the design's current figures are those of the run named in 
   overshoot VDD at the first trial at the ends of the input range: top_max_v 1.84 V at tt,
   1.77 V at ss_cold, 1.91 V at ff_hot (ramp, CI of commit 11385dd), under the 1.98 V device limit but
   past the rail. Next: faster nfet plate drivers or an enable aligned with the pfet drivers'.
+
+## DR4: a fixed bridge against a parasitic that does not track
+
+The bridge is sized Cb = (32 Cu + Cp) / 31 (with the limiter, 34 Cu), which is exact only at the
+MIM density it was drawn for. At a cap corner the MIM's density moves by delta, so Cb and every
+unit scale by (1 + delta), while a junction or wire parasitic Cp on the LSB node does not. The
+bridge is then off by Cp x delta / 31, and the LSB array's full weight, which sets the 511-to-512
+step, errs by about
+
+    32 x delta x Cp / (32 Cu + Cp)  LSB.
+
+At Cp = 1 Cu and delta = 0.15 this is 0.145 LSB. The DR4 deck measures 0.137 LSB at ss_cold
+and 0.166 LSB at ff_hot, against the row's 0.05. Meeting 0.05 at delta = 0.15 would need Cp
+under about 0.34 Cu, while the deck adds 0.5 and 1 Cu by design. No fixed bridge meets the row
+at both cap corners. The design's own LSB-node parasitic is about 0.5 fF (0.025 Cu), and with it
+the steps are 0.995-0.998 LSB at every corner. A parasitic that tracks the MIM, such as a
+drawn MIM trim on the node, or a foreground calibration of the bridge weight, would remove the
+term. Both are left to the 12-bit version. The three recorded attempts are in doc/attempts/,
+and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach records.
