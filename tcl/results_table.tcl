@@ -1,18 +1,29 @@
 # results_table.tcl: writes README.md's table of results from a signoff run's spec/table.md.
-# Usage: tclsh tcl/results_table.tcl TABLE.md "RUN NAME"
+# Usage: tclsh tcl/results_table.tcl TABLE.md VALUES.csv "RUN NAME"
 # The table between the markers "<!-- results: generated ... -->" and "<!-- end of results -->"
 # in README.md is replaced; each row keeps signoff's limit, worst value, unit, corner and
-# status, and names the run. Errors (no table, no rows, no markers) exit 1.
+# status, and names the run. A printed row with no limit shows its greatest value over every
+# corner and sample, found with its place in VALUES.csv. Errors (no table, no rows, no
+# markers, a greatest value that VALUES.csv does not hold) exit 1.
 
-lassign $argv table run
-if {$table eq "" || $run eq ""} {
-    puts stderr "usage: tclsh tcl/results_table.tcl TABLE.md \"RUN NAME\""
+lassign $argv table values run
+if {$table eq "" || $values eq "" || $run eq ""} {
+    puts stderr "usage: tclsh tcl/results_table.tcl TABLE.md VALUES.csv \"RUN NAME\""
     exit 1
 }
-if {![file exists $table]} {
-    puts stderr "results_table: $table does not exist"
-    exit 1
+foreach path [list $table $values] {
+    if {![file exists $path]} {
+        puts stderr "results_table: $path does not exist"
+        exit 1
+    }
 }
+set f [open $values r]
+set places {}
+foreach line [lrange [split [string trim [read $f]] "\n"] 1 end] {
+    lassign [split $line ","] name where value unit
+    lappend places $value $unit $where
+}
+close $f
 set f [open $table r]
 set lines [split [string trim [read $f]] "\n"]
 close $f
@@ -26,6 +37,22 @@ foreach line [lrange $lines 2 end] {
         exit 1
     }
     lassign $cells about limit worst unit where least greatest status
+    if {$limit eq "no limit"} {
+        set found ""
+        foreach {value vunit place} $places {
+            if {$vunit eq $unit && [string is double -strict $value] && [string is double -strict $greatest] &&
+                abs($value - $greatest) <= 1e-4 * abs($greatest)} {
+                set found $place
+                break
+            }
+        }
+        if {$found eq ""} {
+            puts stderr "results_table: no value $greatest in $values for '$about'"
+            exit 1
+        }
+        set worst $greatest
+        set where "$found (greatest)"
+    }
     lappend rows "| $about | $limit $unit | $worst $unit | $where | $status | $run |"
 }
 if {[llength $rows] == 0} {
