@@ -14,7 +14,7 @@ test corner-nokit {an unknown corner name is a clear error} -body {
     list $rc [string match "*unknown corner 'nokit': the corners are tt ss_cold ff_hot*" $out]
 } -result {1 1}
 
-foreach t {core model logic linearity} {
+foreach t {model logic linearity} {
     test notbuilt-$t "make $t fails, saying it is not built yet" -body {
         lassign [make_says $t] rc out
         list $rc [string match "*make $t: not built yet*" $out]
