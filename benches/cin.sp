@@ -1,14 +1,4 @@
 cin: comparator input capacitance at INP and INN, as the DAC top node sees it (AC small-signal)
-* Method: AC small-signal at two linearised operating points, each input in turn:
-*   reset: CLKC high (precharge on, tail off), at 1 MHz;
-*   race:  CLKC low (precharge off, tail on), each line node held at 1.1 V (between VDD and the
-*          first inverter's trip, where a race spends its time) through a 1 GH inductor, a DC
-*          short and an AC open, so the line nodes move as in a race; at 50 MHz, about
-*          1 / (2 pi x 3 ns), the time a line takes from VDD to its trip: the Miller part of the
-*          input devices' Cgd at the race's own time scale.
-* C = Im(I_in) / (2 pi f x 1 V) for a 1 V AC drive at one input, the other on its DC source.
-* cin_ff: the worst of the two inputs and the two phases. Inputs at the DAC's 0.88 V common
-* mode; trim 0000; IBIAS from its Norton source.
 .include spice/vcdl.spice
 .include spice/pd_latch.spice
 .include spice/comparator.spice
@@ -35,8 +25,9 @@ Vsmp smp_c 0 {vdd}
 Vmp inp inp_d 0
 Vmn inn inn_d 0
 XDUT vdd 0 ibias clkc inp_d inn_d t3 t2 t1 t0 vbn dec valid comparator
-* race bias of the line nodes (1 GH: open at the AC frequency, a short at DC); in reset the
-* precharge holds the nodes and the sources are set to VDD, so the inductors carry no current
+* race bias: each line node held at 1.1 V, between VDD and the first inverter's trip, through
+* 1 GH (a short at DC, open at the AC frequency), so the line moves and the input devices' Cgd
+* shows its Miller part; in reset the sources follow VDD and carry nothing
 Vlp lpb 0 {1.1 + (vdd - 1.1)*ckv}
 Vln lnb 0 {1.1 + (vdd - 1.1)*ckv}
 Llp lpb xdut.xvcdl.ap 1G
@@ -45,6 +36,7 @@ Lln lnb xdut.xvcdl.an 1G
 .control
 set num_threads=1
 let cw = 0
+* reset at 1 MHz, race at 50 MHz (1 / (2 pi x 3 ns), a race's own time scale)
 * reset, INP
 ac lin 1 1meg 1meg
 let c_rp = imag(i(vmp)) / (2 * pi * 1e6) * 1e15

@@ -1,6 +1,4 @@
 decide: comparator (vcdl + pd_latch) decision time, DEC correctness, reset time, kickback
-* races from CLKC falling: +1.5 mV at 50 ns, -1.5 mV at 100 ns, +0.7 V at 150 ns, -0.7 V at 220 ns
-* The top nodes float from 3 ns before each race to just after the next input change.
 .include spice/vcdl.spice
 .include spice/pd_latch.spice
 .include spice/comparator.spice
@@ -16,10 +14,11 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-* differential input, half on each side
+* differential input: +1.5 mV, -1.5 mV, +0.7 V, -0.7 V for the races at 50, 100, 150, 220 ns
 Vdp vdh 0 PWL(0 0.75m 85n 0.75m 86n -0.75m 135n -0.75m 136n 0.35 205n 0.35 206n -0.35)
 Binp vinp_s 0 V = {vcm} + v(vdh)
 Binn vinn_s 0 V = {vcm} - v(vdh)
+* top nodes float from 3 ns before each race until after the next input change
 Vsmp smp_c 0 PWL(0 {vdd} 47n {vdd} 47.1n 0 87n 0 87.1n {vdd} 97n {vdd} 97.1n 0 137n 0 137.1n {vdd}
 + 147n {vdd} 147.1n 0 207n 0 207.1n {vdd} 217n {vdd} 217.1n 0)
 Vclk clk_s 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 130n 0 130.1n {vdd}

@@ -1,14 +1,5 @@
 noise: comparator input-referred noise, an ESTIMATE from .noise at the race's bias
-* A time-domain comparator is not a linear circuit; this is a linearised estimate. Operating
-* point: CLKC low (precharge off, tail on), inputs at the 0.88 V common mode, each line node held
-* at 1.1 V (between VDD and the first inverter's trip, where a race spends its time) through a
-* 1 GH inductor: a short at DC, an open in the noise band, so each line node integrates its
-* noise current on its own capacitance as in a race. Output: the differential line voltage;
-* input: the INP source. The race integrates for about T = 3 ns (VDD to the trip at tt), a
-* noise bandwidth of 1/(2T) ~ 170 MHz; .noise is integrated from 10 kHz (flicker below the
-* conversion's own time scale is left to the trim) to 170 MHz.
-* noise_uv_rms: the integrated input-referred noise (an estimate). The default solver (KLU
-* breaks .noise).
+* A time-domain comparator is not linear: this linearises it at a race's midpoint.
 .include spice/vcdl.spice
 .include spice/pd_latch.spice
 .include spice/comparator.spice
@@ -29,6 +20,8 @@ Vinn vinn_s 0 DC {vcm}
 Vsmp smp_c 0 {vdd}
 .include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
+* line nodes held at 1.1 V, between VDD and the first inverter's trip, through 1 GH: a short
+* at DC, open in the band, so each node integrates its noise current as in a race
 Vlp lpb 0 1.1
 Vln lnb 0 1.1
 Llp lpb xdut.xvcdl.ap 1G
@@ -40,6 +33,8 @@ op
 let vs = v(xdut.xvcdl.s)
 let itail = i(vlp) + i(vln)
 echo "race operating point: S $&vs V, current into both line nodes $&itail A"
+* a race integrates about 3 ns at tt: 1 / (2 x 3 ns) = 170 MHz; flicker below 10 kHz is left to
+* the trim. The default solver: KLU breaks .noise.
 noise v(xdut.xvcdl.ap, xdut.xvcdl.an) vinp dec 20 10k 170meg
 setplot noise2
 let nu = inoise_total * 1e6

@@ -1,18 +1,4 @@
 trim: comparator input-referred offset before and after the trim search
-* One ngspice process (the mismatch draw stays): the offset at a trim code is the Vd at which
-* DEC flips, found by bisection on short transients (one race from reset: CLKC falls at 1 ns,
-* DEC read at 10 ns: VALID comes by ~7.3 ns at ss_cold) to 0.031 mV. The top nodes float
-* from 0.5 ns, before the race. 0000 is searched over
-* +/-32 mV (11 halvings); every other code over a 4 mV window (7 halvings, the same 0.031 mV)
-* centred where its side's mean step so far puts it (code 1 at +1.3 mV, code 9 mirrors the P
-* side's mean); a window that never moves one edge is searched again over +/-32 mV. That is
-* ~120 transients a sample in place of 176 (~35 s in place of ~50 s). The signed order is
-* s = +mag for TRIM3 = 0 (pull-ups on line P, offset moves up) and s = -mag for TRIM3 = 1
-* (line N); 1000 is s = 0 like 0000.
-* Printed: offset_raw_mv = |offset at 0000|; offset_mv = |offset| at the chosen code (the
-* smallest residual); trim_code (0..15); trim_step_min_mv, trim_step_max_mv (between adjacent
-* codes of s = -7..+7); trim_range_mv (the smaller of the spans s = 0..+7 and s = -7..0, what
-* the trim corrects on its weaker side); trim_monotonic (1 when every step is positive).
 .include spice/vcdl.spice
 .include spice/pd_latch.spice
 .include spice/comparator.spice
@@ -30,6 +16,8 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vinp vinp_s 0 {vcm}
 Vinn vinn_s 0 {vcm}
+* one race from reset: top nodes float from 0.5 ns, CLKC falls at 1 ns, DEC read at 10 ns
+* (VALID by ~7.3 ns at ss_cold)
 Vsmp smp_c 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Vclk clk_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 .include benches/cmp_io.inc
@@ -66,6 +54,9 @@ while code < 16
   alter vt2 = $&v2
   alter vt1 = $&v1
   alter vt0 = $&v0
+* offset at a code: the Vd at which DEC flips, by bisection to 0.031 mV. 0000 over +/-32 mV
+* (11 halvings); other codes over 4 mV (7 halvings) about the offset that the steps so far
+* predict, searched again over +/-32 mV if one window edge never moves
 * the centre of a narrow window: the code's offset predicted from those found (pred = 1),
 * else the whole +/-32 mV (pred = 0)
   let pred = 1
@@ -140,7 +131,7 @@ while code < 16
   let off[code] = (lo + hi) / 2
   let code = code + 1
 end
-* the signed order s = -7..+7: codes 15..9, 0, 1..7
+* the signed order s = -7..+7: codes 15..9 (line N), 0, 1..7 (line P); 1000 is zero like 0000
 let sord = vector(15)
 let k = 0
 while k < 7

@@ -1,16 +1,3 @@
-# trim.tcl: the trim bench (rows cmp_offset, cmp_offset_raw; DR8), a signoff command bench.
-#
-# signoff runs this once for each corner and mismatch sample, from the project's root, with
-# SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, temperature, seed, vdd, vref) and
-# SIGNOFF_NETLIST (the comparator's leaf cells as signed off: schematic or extracted) set.
-# It writes one deck, trim_run.sp, in SIGNOFF_DIR: the header, the netlist, then the body of
-# benches/trim.sp (its title dropped, and its .include of the leaf cells dropped, since the
-# netlist supplies them), and runs it in ONE ngspice process, so the sample's mismatch draw
-# holds through the whole search. The deck finds the offset at trim 0000, searches the trim
-# code at this corner (the trim code is the only thing it changes) and sweeps all 16 codes.
-# This script prints the deck's figures and fails (exit 1) when ngspice fails, reports an
-# error, or leaves any figure unprinted.
-
 set root [file normalize [pwd]]
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($v)]} {
@@ -23,7 +10,8 @@ set leaves {vcdl pd_latch}
 set figures {offset_raw_mv offset_mv trim_code trim_step_min_mv trim_step_max_mv
              trim_range_mv trim_monotonic}
 
-# The deck: header, netlist, then the bench body.
+# the deck: header, netlist, then the bench body without its title and leaf-cell includes; one
+# ngspice process for the whole search, so the sample's mismatch draw holds
 set f [open [file join $root benches trim.sp] r]
 set body [split [read $f] "\n"]
 close $f
@@ -44,8 +32,7 @@ set f [open $deck w]
 puts $f [join $out "\n"]
 close $f
 
-# The same ngspice settings as signoff's own runs: one thread, HSPICE-compatible numbers,
-# ten digits in printed values.
+# signoff's own ngspice settings
 set f [open [file join $dir .spiceinit] w]
 puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
 close $f
@@ -84,5 +71,5 @@ foreach name $figures {
     }
     puts "$name = [dict get $found $name]"
 }
-# DR8: the trim range must cover this sample's raw offset (7 x step >= the largest raw offset).
+# the trim range against this sample's raw offset
 puts "trim_cover_mv = [expr {[dict get $found trim_range_mv] - abs([dict get $found offset_raw_mv])}]"
