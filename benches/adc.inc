@@ -1,29 +1,60 @@
-* adc.inc: the whole ADC under test and its conversion read-out, shared by the whole-ADC
-* decks (ramp.sp, held.sp). The deck sets .param nconv (conversions to read after the
-* discarded first period) and supplies the input sources; fixture.sp supplies the rest.
-* Each conversion k prints one raw line (read by tcl/ramp_post.tcl):
-*   conv K t_rise_s T t_fall_s T vd_v V t_done_s T code C
-* t_rise, t_fall: CLK at the macro pin crossing VDD/2; vd_v: the ideal sources' differential
-* voltage at the falling crossing (the sampling instant); t_done: DONE rising through VDD/2
-* within the period; code: D9..D0 read 5 ns after DONE. A conversion with no DONE leaves its
-* measure failed: the run is void and the rows that read it have no value.
-
+* adc.inc
 xadc VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE partdsar
 
-* The conversion count as a node, so that .control can read it.
+* the deck's conversion count, as a node that .control can read
 Vnconv nconv_n 0 {nconv}
 
 .save v(CLK) v(vinp_src) v(vinn_src) v(DONE) v(half)
 + v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 + v(xadc.xdac.lsbp) v(xadc.xdac.lsbn) v(xadc.vbn) v(xadc.busy) v(xadc.settled) v(nconv_n)
-+ v(IBIAS) v(xadc.topp) v(xadc.topn) v(xadc.xdac.vcm)
++ v(IBIAS) v(xadc.topp) v(xadc.topn) v(xadc.xdac.vcm) v(xadc.clkc) v(xadc.en)
++ v(xadc.b9) v(xadc.b8) v(xadc.b7) v(xadc.b6) v(xadc.b5)
++ v(xadc.b4) v(xadc.b3) v(xadc.b2) v(xadc.b1) v(xadc.b0)
++ v(xadc.xdac.gpp9) v(xadc.xdac.gpp8) v(xadc.xdac.gpp7) v(xadc.xdac.gpp6) v(xadc.xdac.gpp5)
++ v(xadc.xdac.gnp9) v(xadc.xdac.gnp8) v(xadc.xdac.gnp7) v(xadc.xdac.gnp6) v(xadc.xdac.gnp5)
++ v(xadc.xdac.gpn9) v(xadc.xdac.gpn8) v(xadc.xdac.gpn7) v(xadc.xdac.gpn6) v(xadc.xdac.gpn5)
++ v(xadc.xdac.gnn9) v(xadc.xdac.gnn8) v(xadc.xdac.gnn7) v(xadc.xdac.gnn6) v(xadc.xdac.gnn5)
++ v(xadc.xdac.glp4) v(xadc.xdac.glp3) v(xadc.xdac.glp2) v(xadc.xdac.glp1) v(xadc.xdac.glp0)
++ v(xadc.xdac.gln4) v(xadc.xdac.gln3) v(xadc.xdac.gln2) v(xadc.xdac.gln1) v(xadc.xdac.gln0)
 .tran 0.5n {0.5u + (nconv + 1) * 1u}
 
 .control
 run
 let vh = v(half)[0]
 let nconv = v(nconv_n)[0]
+
+* plate drivers: every driver gate and EN (the dummies' gate) as one word, bit k weighted 2^k,
+* and the samples where the word changes; a change is dated at the first sample past the
+* crossing, which can only shorten the gaps measured from it
+let drv = (v(xadc.en) gt vh)
+let drv = drv + 2 * (v(xadc.xdac.gpp9) gt vh) + 4 * (v(xadc.xdac.gpp8) gt vh)
+let drv = drv + 8 * (v(xadc.xdac.gpp7) gt vh) + 16 * (v(xadc.xdac.gpp6) gt vh)
+let drv = drv + 32 * (v(xadc.xdac.gpp5) gt vh) + 64 * (v(xadc.xdac.gnp9) gt vh)
+let drv = drv + 128 * (v(xadc.xdac.gnp8) gt vh) + 256 * (v(xadc.xdac.gnp7) gt vh)
+let drv = drv + 512 * (v(xadc.xdac.gnp6) gt vh) + 1024 * (v(xadc.xdac.gnp5) gt vh)
+let drv = drv + 2048 * (v(xadc.xdac.gpn9) gt vh) + 4096 * (v(xadc.xdac.gpn8) gt vh)
+let drv = drv + 8192 * (v(xadc.xdac.gpn7) gt vh) + 16384 * (v(xadc.xdac.gpn6) gt vh)
+let drv = drv + 32768 * (v(xadc.xdac.gpn5) gt vh) + 65536 * (v(xadc.xdac.gnn9) gt vh)
+let drv = drv + 131072 * (v(xadc.xdac.gnn8) gt vh) + 262144 * (v(xadc.xdac.gnn7) gt vh)
+let drv = drv + 524288 * (v(xadc.xdac.gnn6) gt vh) + 1048576 * (v(xadc.xdac.gnn5) gt vh)
+let drv = drv + 2097152 * (v(xadc.xdac.glp4) gt vh) + 4194304 * (v(xadc.xdac.glp3) gt vh)
+let drv = drv + 8388608 * (v(xadc.xdac.glp2) gt vh) + 16777216 * (v(xadc.xdac.glp1) gt vh)
+let drv = drv + 33554432 * (v(xadc.xdac.glp0) gt vh) + 67108864 * (v(xadc.xdac.gln4) gt vh)
+let drv = drv + 134217728 * (v(xadc.xdac.gln3) gt vh) + 268435456 * (v(xadc.xdac.gln2) gt vh)
+let drv = drv + 536870912 * (v(xadc.xdac.gln1) gt vh) + 1073741824 * (v(xadc.xdac.gln0) gt vh)
+let bword = (v(xadc.b0) gt vh) + 2 * (v(xadc.b1) gt vh) + 4 * (v(xadc.b2) gt vh)
+let bword = bword + 8 * (v(xadc.b3) gt vh) + 16 * (v(xadc.b4) gt vh) + 32 * (v(xadc.b5) gt vh)
+let bword = bword + 64 * (v(xadc.b6) gt vh) + 128 * (v(xadc.b7) gt vh) + 256 * (v(xadc.b8) gt vh)
+let bword = bword + 512 * (v(xadc.b9) gt vh)
+let npt = length(time)
+let tnext = time[1, npt - 1]
+let drv_at = tnext * (drv[1, npt - 1] ne drv[0, npt - 2])
+let bword_at = tnext * (bword[1, npt - 1] ne bword[0, npt - 2])
+let t_plate_race = 1
+let t_code_en = 1
+
+* conversions
 let k = 1
 while k <= nconv
   let nr = k + 1
@@ -53,9 +84,27 @@ while k <= nconv
   let code = 512*(b9 gt vh) + 256*(b8 gt vh) + 128*(b7 gt vh) + 64*(b6 gt vh) + 32*(b5 gt vh)
   let code = code + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
   echo "conv $&k t_rise_s $&t_r t_fall_s $&t_f vd_v $&vd t_done_s $&t_d code $&code"
+* the first trial code against EN, and each race start against the plate drivers
+  let t_en = -1
+  meas tran t_en when v(xadc.en)=$&vh rise=1 from=$&t_f to=$&t_d
+  let gap = t_en - vecmax(bword_at * (tnext lt t_en))
+  let t_code_en = t_code_en * (t_code_en le gap) + gap * (t_code_en gt gap)
+  let j = 1
+  while j <= 10
+    let t_c = -1
+    meas tran t_c when v(xadc.clkc)=$&vh fall=$&j from=$&t_f to=$&t_d
+    let gap = t_c - vecmax(drv_at * (tnext lt t_c))
+    let t_plate_race = t_plate_race * (t_plate_race le gap) + gap * (t_plate_race gt gap)
+    let j = j + 1
+  end
   let k = k + 1
 end
-* DR2: both LSB nodes over the measured periods, held to 0.1 V .. VDD - 0.1 V.
+let t_plate_race_ns = t_plate_race * 1e9
+let t_code_to_en_ns = t_code_en * 1e9
+echo "t_plate_race_ns = $&t_plate_race_ns"
+echo "t_code_to_en_ns = $&t_code_to_en_ns"
+
+* LSB nodes, top nodes and VCM over the measured periods
 let t0 = 1.5u
 let t1 = 0.5u + (nconv + 1) * 1u
 meas tran lsbp_lo min v(xadc.xdac.lsbp) from=$&t0 to=$&t1
@@ -69,7 +118,6 @@ let lsb_headroom = lsb_min*(lsb_min le top_gap) + top_gap*(lsb_min gt top_gap)
 echo "lsb_min_v = $&lsb_min"
 echo "lsb_max_v = $&lsb_max"
 echo "lsb_headroom_v = $&lsb_headroom"
-* The top nodes (the comparator's inputs) and VCM over the same periods, for the record.
 meas tran topp_lo min v(xadc.topp) from=$&t0 to=$&t1
 meas tran topn_lo min v(xadc.topn) from=$&t0 to=$&t1
 let top_min = topp_lo*(topp_lo le topn_lo) + topn_lo*(topp_lo gt topn_lo)
@@ -80,8 +128,9 @@ let top_max = topp_hi*(topp_hi ge topn_hi) + topn_hi*(topp_hi lt topn_hi)
 echo "top_max_v = $&top_max"
 meas tran vcm_avg avg v(xadc.xdac.vcm) from=$&t0 to=$&t1
 echo "vcm_v = $&vcm_avg"
-* DR3: VBN at settle_dly against the comparator's diode, and SETTLED falling t_settle after
-* the sample (BUSY falling with SMP) in the first measured period.
+
+* settle_dly's bias against the comparator's diode, and SETTLED after the first measured sample
+* (t_settle after EN, which follows the sample by the sampling edge order)
 meas tran vbn_sd avg v(xadc.vbn) from=$&t0 to=$&t1
 meas tran vdio avg v(IBIAS) from=$&t0 to=$&t1
 let vbn_gap = 1000 * abs(vbn_sd - vdio)

@@ -1,14 +1,6 @@
-boot_stress: device voltages of boot_sw and the plate input switches (DR9)
-* Both boot_sw with the whole cdac (its plate input switches on BG, its drivers and bus
-* clamps in conversion), 1 MS/s: SMP low 0..0.5 us (charges the boost capacitors), then
-* high in the second half of each period. Inputs through 1 kohm from ideal sources:
-*   p side: 0 V for the samples at 0.5 and 1.5 us, a 0 -> 1.5 V step at 2.2 us (between
-*   samples, in conversion), 1.5 V for the samples at 2.5 and 3.5 us, 0.75 V from 4.2 us
-*   for the sample at 4.5 us; n side: 1.5 V - p side (so it takes the 1.5 -> 0 V step).
-* For every MOS of both boot_sw and the 12 plate input switches: the largest |Vgs|, |Vgd|,
-* |Vds| over the whole run (gate to bulk is not counted: gate over an inverted channel and
-* reverse-biased junctions are allowed by the rule). Limit 1.98 V.
-* boost_v: the largest BG - IN while tracking (limit 0.85 VDD at ff_hot).
+boot_stress: device voltages of boot_sw and the plate input switches
+* Gate to bulk is not counted: a gate over an inverted channel and reverse-biased junctions
+* are allowed by the 1.98 V rule.
 .include spice/boot_sw.spice
 .include spice/cdac.spice
 
@@ -34,7 +26,7 @@ Rsp srcp inp 1k
 Rsn srcn inn 1k
 Xbp vdd 0 smpd inp sbp bgp boot_sw
 Xbn vdd 0 smpd inn sbn bgn boot_sw
-Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac
+Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn en cdac
 .save v(bgn) v(bgp) v(inn) v(inp) v(sbn) v(sbp) v(smpd) v(vdd) v(xbn.cb) v(xbn.chm) v(xbn.ct) v(xbn.nw) v(xbn.smpb) v(xbn.x) v(xbn.y) v(xbp.cb) v(xbp.chm) v(xbp.ct) v(xbp.nw) v(xbp.smpb) v(xbp.x) v(xbp.y) v(xdac.dn) v(xdac.dp) v(xdac.mn5) v(xdac.mn6) v(xdac.mn7) v(xdac.mn8) v(xdac.mn9) v(xdac.mp5) v(xdac.mp6) v(xdac.mp7) v(xdac.mp8) v(xdac.mp9)
 .control
 tran 0.1n 5.2u

@@ -19,3 +19,7 @@ XCKD clk_s 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
 XLV1 valid 0 0 vdd vdd lv1 sky130_fd_sc_hd__clkbuf_1
 XLV2 valid dec 0 0 vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1
 XLD1 dec 0 0 vdd vdd ld1 sky130_fd_sc_hd__buf_1
+* wires to the sequencer, as estimated at the top level (spice/partdsar.spice)
+CWDC dec 0 18f $ 120 um met2, 0.15 fF/um
+CWVA valid 0 18f $ 120 um met2, 0.15 fF/um
+CWCK clkc 0 18f $ 120 um met2, 0.15 fF/um

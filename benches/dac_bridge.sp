@@ -1,15 +1,4 @@
-dac_bridge: bridge compensation against LSB-node parasitic (DR4)
-* The cdac alone, driven as in dac_levels.sp. An extra Cx = 0, 0.5 and 1 Cu (Cu = 19.845 fF,
-* its tt value) sits on both LSB nodes, and cdac's cp is raised by the same Cx, so its bridge
-* is recomputed as Cb = (34 Cu + cp)/31 (32 Cu of array and terminating unit, cdac's 2 Cu
-* swing limiter, cp). Levels (TOPP = TOPN) of the trial codes on either
-* side of the two weight boundaries are found from two short transients each:
-*   31->32: B = 1023 - 31 = 992 (1111100000) and B = 1023 - 32 = 991 (1111011111): the LSB
-*           array full against MSB bit 5 (the bridge);
-*   511->512: B = 512 (1000000000) and B = 511 (0111111111): the MSB carry.
-* A step is the difference of the two levels in LSB (ideal 1): for 31->32 it is the width of
-* the code between them. bridge_err_lsb = worst |step - 1| of the compensated cases.
-* step_31_32_cx1_uncomp_lsb: Cx = 1 Cu with cp left at its default, for the record.
+dac_bridge: bridge compensation against LSB-node parasitic
 .include spice/cdac.spice
 
 Vdd vdd 0 {vdd}
@@ -49,10 +38,10 @@ Bbgn bgn 0 V = (v(sbn) + {vdd}) * v(smpd) / {vdd}
 * tight tolerances: a decision level is a few mV on a 0.9 V node, reltol 1e-3 is 0.9 mV
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18
 * cdac default cp (its .subckt line) and the extra capacitance, both altered per case
-.param cp0 = 0.5f
+.param cp0 = 4.5f
 .param cxv = 0
-.param cpx = 0.5f
-Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac cp={cpx}
+.param cpx = 4.5f
+Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn en cdac cp={cpx}
 * the extra parasitic Cx on both LSB nodes
 Cxp xdac.lsbp 0 {cxv}
 Cxn xdac.lsbn 0 {cxv}
@@ -62,7 +51,7 @@ Cxn xdac.lsbn 0 {cxv}
 * values are carried between runs in string variables: a 'let' lives in the current plot only
 * ==== Cx = 0.0 Cu, cp = cp0 + Cx
 alterparam cxv = 0
-alterparam cpx = 5e-16
+alterparam cpx = 4.5e-15
 reset
 * -- trial code 992, expected level x = 31.5
 alter @vc9[dc] = 1
@@ -150,7 +139,7 @@ let dtop = v(topp)[n-1] - v(topn)[n-1]
 set d_cx0_511_hi = "$&dtop"
 * ==== Cx = 0.5 Cu, cp = cp0 + Cx
 alterparam cxv = 9.9225e-15
-alterparam cpx = 1.04225e-14
+alterparam cpx = 1.44225e-14
 reset
 * -- trial code 992, expected level x = 31.5
 alter @vc9[dc] = 1
@@ -238,7 +227,7 @@ let dtop = v(topp)[n-1] - v(topn)[n-1]
 set d_cx05_511_hi = "$&dtop"
 * ==== Cx = 1.0 Cu, cp = cp0 + Cx
 alterparam cxv = 1.9845e-14
-alterparam cpx = 2.0345e-14
+alterparam cpx = 2.4345e-14
 reset
 * -- trial code 992, expected level x = 31.5
 alter @vc9[dc] = 1
@@ -326,7 +315,7 @@ let dtop = v(topp)[n-1] - v(topn)[n-1]
 set d_cx1_511_hi = "$&dtop"
 * ==== Cx = 1.0 Cu, cp left at cp0 (uncompensated)
 alterparam cxv = 1.9845e-14
-alterparam cpx = 5e-16
+alterparam cpx = 4.5e-15
 reset
 * -- trial code 992, expected level x = 31.5
 alter @vc9[dc] = 1

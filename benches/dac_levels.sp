@@ -1,16 +1,6 @@
-dac_levels: cdac decision levels for D = 1, 512, 1023 (DR1)
-* The cdac alone. Inputs: the buses SBP/SBN from ideal sources at 0.75 V +/- Vd/2, the
-* boosted gates BGP/BGN from behavioural sources (bus + VDD while SMPD is high, else 0),
-* VREF through 10 ohm and 2 nH. SMP high until 100 ns (track), then the trial code
-* B = 1023 - D is put on B9..B0 at 110 ns (B = 1000000000 while tracking, which cdac must
-* ignore). TOPP - TOPN at 150 ns is read at two inputs 2 LSB either side of the expected
-* level; the level is where the line through them crosses zero, printed as
-* x = (Vd + 1.5 V)/LSB (ideal D - 0.5).
-* Which trial code: the level of trial code B is at x = 1023.5 - B (TOPP = TOPN in
-* (32/33)(-Vd + VREF (1023 - 2B)/1024)), and the SAR's result moves from D - 1 to D
-* (R = ~D from 1024 - D to 1023 - D) where Vd crosses the level of B = 1024 - D.
-* So the level into code D, ideal D - 0.5, is that of B = 1024 - D (B = 1023 - D would be
-* the level into D + 1).
+dac_levels: cdac decision levels for D = 1, 512, 1023
+* The level into code D, ideal x = D - 0.5, is that of trial code B = 1024 - D: the zero of the
+* line through TOPP - TOPN at two inputs 2 LSB either side of it.
 .include spice/cdac.spice
 
 Vdd vdd 0 {vdd}
@@ -49,9 +39,9 @@ Bbgn bgn 0 V = (v(sbn) + {vdd}) * v(smpd) / {vdd}
 
 * tight tolerances: a decision level is a few mV on a 0.9 V node, reltol 1e-3 is 0.9 mV
 * gear integration: trapezoidal rule rang the ideal gate sources into "timestep too small" at
-* ff_hot once the top nodes were driven past the rails (seen with the planted DR1 fault)
+* ff_hot once the top nodes were driven past the rails (seen with the drives swapped)
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18 method=gear
-Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac
+Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn en cdac
 
 .save v(topp) v(topn) v(vrefi)
 .control

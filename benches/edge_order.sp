@@ -1,22 +1,7 @@
-edge_order: order of the sampling edges at SMP falling (DR10)
-* Both boot_sw and the cdac: SMP low 0..100 ns (charges the boost capacitors), high
-* 100..300 ns (track: 300 time constants), falls at 300 ns: that edge is measured. Inputs through 1 kohm
-* from ideal sources; three runs with the p side at 0, 0.75 and 1.5 V and the n side at
-* 1.5 V minus that, so each side sees every input.
-* A switch conducts while its gate overdrive, gate minus the lower of its channel terminals
-* (NMOS) or the higher minus the gate (PMOS), is above VON = 0.3 V (below every corner's
-* threshold: at VON the channel carries ~1e-4 of its on current). Times are read on a 10 ps
-* grid from 290 ns:
-*   top stop:   latest of the top short, the four VCM switches (tg against TOPP, TOPN,
-*               LSBP, LSBN and VCM);
-*   boot stop:  main switch (BG against IN, OUT) and the six plate input switches of each
-*               side (BG against bus and plate): the earliest is used for t_top_to_boot, the
-*               latest for t_boot_to_drv (both the conservative side);
-*   drv start:  earliest of the MSB and dummy plate drivers of both sides (PMOS: VREF - gp,
-*               NMOS: gn; dummy: en).
-* The time a device conducts is counted as the grid points where it is above VON, before the
-* first driver starts, so a device that stops once at t has t = 290 ns + count x 10 ps (one
-* that has not stopped by then reads as stopping with the driver: margin 0).
+edge_order: order of the sampling edges at SMP falling
+* A switch counts as conducting while its gate overdrive is above 0.3 V, below every corner's
+* threshold; each is timed on a 10 ps grid from 290 ns, counting only the time before the first
+* driver starts, since a plate pushed below VSS by the drivers makes an off switch look on.
 .include spice/boot_sw.spice
 .include spice/cdac.spice
 
@@ -42,8 +27,8 @@ Rsp srcp inp 1k
 Rsn srcn inn 1k
 Xbp vdd 0 smpd inp sbp bgp boot_sw
 Xbn vdd 0 smpd inn sbn bgn boot_sw
-Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac
-.save v(bgn) v(bgp) v(inn) v(inp) v(sbn) v(sbp) v(topn) v(topp) v(vref) v(xdac.dn) v(xdac.dp) v(xdac.en) v(xdac.gnn5) v(xdac.gnn6) v(xdac.gnn7) v(xdac.gnn8) v(xdac.gnn9) v(xdac.gnp5) v(xdac.gnp6) v(xdac.gnp7) v(xdac.gnp8) v(xdac.gnp9) v(xdac.gpn5) v(xdac.gpn6) v(xdac.gpn7) v(xdac.gpn8) v(xdac.gpn9) v(xdac.gpp5) v(xdac.gpp6) v(xdac.gpp7) v(xdac.gpp8) v(xdac.gpp9) v(xdac.lsbn) v(xdac.lsbp) v(xdac.mn5) v(xdac.mn6) v(xdac.mn7) v(xdac.mn8) v(xdac.mn9) v(xdac.mp5) v(xdac.mp6) v(xdac.mp7) v(xdac.mp8) v(xdac.mp9) v(xdac.tg) v(xdac.vcm)
+Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn en cdac
+.save v(bgn) v(bgp) v(inn) v(inp) v(sbn) v(sbp) v(topn) v(topp) v(vref) v(xdac.dn) v(xdac.dp) v(en) v(xdac.gnn5) v(xdac.gnn6) v(xdac.gnn7) v(xdac.gnn8) v(xdac.gnn9) v(xdac.gnp5) v(xdac.gnp6) v(xdac.gnp7) v(xdac.gnp8) v(xdac.gnp9) v(xdac.gpn5) v(xdac.gpn6) v(xdac.gpn7) v(xdac.gpn8) v(xdac.gpn9) v(xdac.gpp5) v(xdac.gpp6) v(xdac.gpp7) v(xdac.gpp8) v(xdac.gpp9) v(xdac.lsbn) v(xdac.lsbp) v(xdac.mn5) v(xdac.mn6) v(xdac.mn7) v(xdac.mn8) v(xdac.mn9) v(xdac.mp5) v(xdac.mp6) v(xdac.mp7) v(xdac.mp8) v(xdac.mp9) v(xdac.tg) v(xdac.vcm)
 .control
 * ---- p side IN = 0.0 V, n side 1.5 V
 alter @vsp[dc] = 0.0
@@ -90,7 +75,7 @@ let ov = v(vref) - v(xdac.gpn5)
 let td[18] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let ov = v(xdac.gnn5)
 let td[19] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
-let ov = v(xdac.en)
+let ov = v(en)
 let td[20] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let tdrv = vecmin(td)
 * count only before the first driver starts: a plate or bus pushed below VSS by the drivers
@@ -185,7 +170,7 @@ let ov = v(vref) - v(xdac.gpn5)
 let td[18] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let ov = v(xdac.gnn5)
 let td[19] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
-let ov = v(xdac.en)
+let ov = v(en)
 let td[20] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let tdrv = vecmin(td)
 * count only before the first driver starts: a plate or bus pushed below VSS by the drivers
@@ -280,7 +265,7 @@ let ov = v(vref) - v(xdac.gpn5)
 let td[18] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let ov = v(xdac.gnn5)
 let td[19] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
-let ov = v(xdac.en)
+let ov = v(en)
 let td[20] = 290e-9 + mean(ov le 0.3) * length(ov le 0.3) * 10e-12
 let tdrv = vecmin(td)
 * count only before the first driver starts: a plate or bus pushed below VSS by the drivers

@@ -1,8 +1,4 @@
 partdsar held: the whole ADC at the ramp's 16 input values, each held through its track phase
-* DR7: the ramp's signed errors hold tracking lag and offset together; here each input is a
-* step that lands mid-conversion of the period before (0.7 us after that period's rising edge,
-* with boot_sw open) and is then still for the whole track phase, so only the static errors
-* (offset, DAC, settling, charge injection) remain. The same 16 Vd values as ramp.sp.
 .param nconv = 16
 .param step = {2.92 / 15}
 * Vd_k = -1.46 + (k - 1) * step, applied from k + 0.2 us (k = 2..16); Vd_1 from the start,

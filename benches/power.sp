@@ -1,8 +1,5 @@
 partdsar power: the transistor ADC at 1 MS/s, average power into VDD, VREF and IBIAS
-* Row power (with the logic's OpenSTA power, which comes with the routed flow: until then this
-* bench prints analog_uw and no total). Power is current times pin voltage at each pin, averaged
-* over two whole 1 us periods (1.5 .. 3.5 us) after the discarded first one. The inputs are
-* held at Vd = -0.30 V, then +0.45 V from 2.2 us (mid-conversion), two ordinary mid-range codes.
+* The logic's OpenSTA power comes with the routed flow; until then this deck prints analog_uw.
 Vinp vinp_src 0 PWL(0 0.6 2.2u 0.6 2.201u 0.975)
 Vinn vinn_src 0 PWL(0 0.9 2.2u 0.9 2.201u 0.525)
 

@@ -1,11 +1,6 @@
 partdsar ramp: the whole ADC on transistors, a 16-code differential ramp at 0.75 V common mode
-* Rows ramp_typ (<= 1 LSB at tt), ramp_corners (<= 2 LSB), conv_time (<= 1000 ns); DR2, DR3, DR7.
-* Vd runs linearly from -1.46 V at the first measured sampling instant (CLK falling at
-* 2.000625 us) to +1.46 V at the sixteenth (17.000625 us), 0.19467 V/us, through the 1 kOhm
-* of the fixture. It starts 250 ns before the first sample (the tracking lag is then steady,
-* > 100 time constants) and is held outside 1.75 .. 17.25 us. Each input swings 0.75 V +/- Vd/2.
-* tcl/ramp_post.tcl reads the conversion lines and prints each code against its ideal value,
-* its signed error, code_err_lsb and conv_time_ns.
+* Vd runs from -1.46 V at the first measured sample (2.000625 us) to +1.46 V at the sixteenth,
+* starting 250 ns early so that the tracking lag is steady, and held outside 1.75 .. 17.25 us
 .param nconv = 16
 .param ts1 = 2.000625u
 .param slope = {2.92 / 15u}
@@ -23,4 +18,36 @@ Vinn vinn_src 0 PWL(0 {0.75 - vda / 2} 1.75u {0.75 - vda / 2} 17.25u {0.75 - vdb
 .include spice/comparator.spice
 .include spice/partdsar.spice
 .include benches/adc.inc
+
+* a second, DAC-only cdac for the DAC's own time constant: the first trial at Vd = -1.46 V,
+* sampled at 1.2 us from ideal buses, its VREF behind its own 10 Ohm and 2 nH. It doubles the
+* run time. The ADC's own DAC cannot stand in: with the comparator in reset on the top nodes a
+* full-scale step leaves a ~1 mV tail that decays over tens of ns.
+Vtref tref_src 0 {vref}
+Rtref tref_src tref_r 10
+Ltref tref_r tref 2n
+Vtsmp tsmp 0 pwl(0 {vdd} 1.2u {vdd} 1.2004u 0)
+Btsbp tsbp 0 V = 0.75 - 0.73
+Btsbn tsbn 0 V = 0.75 + 0.73
+Btbgp tbgp 0 V = (v(tsbp) + {vdd}) * v(tsmpd) / {vdd}
+Btbgn tbgn 0 V = (v(tsbn) + {vdd}) * v(tsmpd) / {vdd}
+Xtau VDD VSS tref tsmp VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS tsbp tsbn tbgp tbgn tsmpd ttopp ttopn ten cdac
+.save v(ttopp) v(ttopn) v(ten)
+
+.control
+* settling time to 0.25 LSB over ln(start error / 0.25 LSB), the start error being the largest
+* distance from the final value after EN rises
+let vh = v(half)[0]
+let band = 0.25 * 3 / 1024
+let tdiff = v(ttopp) - v(ttopn)
+meas tran t_ten when v(ten)=$&vh rise=1 from=1.2u to=1.3u
+meas tran v_fin find tdiff at=1.3u
+let terr = abs(tdiff - v_fin)
+meas tran terr_pk max terr from=$&t_ten to=1.3u
+meas tran t_in when terr=$&band cross=last from=$&t_ten to=1.3u
+let dac_settle_ns = (t_in - t_ten) * 1e9
+let tau_ns = dac_settle_ns / log(terr_pk / band)
+let plate_race_taus = t_plate_race_ns / tau_ns
+print dac_settle_ns tau_ns plate_race_taus
+.endc
 .end

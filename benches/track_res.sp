@@ -1,25 +1,7 @@
-track_res: sampling-path resistance while tracking, IN = 0..1.5 V (DR6)
-* Both boot_sw and the cdac. SMP starts high (the operating point puts the top and LSB
-* nodes on VCM), is low from 50 to 200 ns (charges the boost capacitors), then high for
-* the rest of the run, so SMPD is high and boot_sw, the plate input switches and the
-* top switches conduct.
-* Why a slow transient, not .dc: the boosted gate BG is IN plus the charge that CBOOST took
-* in hold; a .dc operating point has no such stored charge (BG would sit at a leakage
-* equilibrium), so the switch must be swept while its charge is held, as in tracking.
-* The input is an ideal ramp (no 1 kohm) from 0 at 300 ns to 1.5 V at 10.3 us (0.15 V/us,
-* slow against every RC). Each switch gets +1 mV across it on the p side and -1 mV on the n
-* side from ideal sources; R = 2 mV / (Ip - In), which cancels the capacitor currents of the
-* ramp (same on both sides):
-*   boot_sw:     IN on the ramp (ammeters Vinp/Vinn), OUT (the bus) on ramp +/- 1 mV;
-*   plate switch of the 16-unit plate (mp9/mn9): plate on ramp +/- 2 mV;
-*   top: TOPP/TOPN on VCM +/- 0.5 mV, the differential resistance of the short in parallel
-*        with the two top VCM switches.
-* Every plate switch is 0.42 um a unit, so the plate array acts as the 16-unit switch's R/2
-* on the 32 Cu of a side. The capacitance of a side, 2 x C16, is read from the ramp current
-* of the 16-unit plate.
-* tau_track_ns = (1 kohm + R_boot + R_plate16/2 + R_top_diff/2) x 2 C16, the input's
-* differential time constant, at the worst IN.
-* r_path_var_ohm: max - min over IN of R_boot + R_plate16/2 (the rest does not depend on IN).
+track_res: sampling-path resistance while tracking, IN = 0..1.5 V
+* A slow transient, not .dc: BG is IN plus the charge CBOOST took in hold, which an operating
+* point does not have. R = 2 mV / (Ip - In), +1 mV across each switch on the p side and -1 mV
+* on the n side, which cancels the ramp's capacitor currents.
 .include spice/boot_sw.spice
 .include spice/cdac.spice
 
@@ -42,7 +24,7 @@ Vinp inp inr 0
 Vinn inn inr 0
 Xbp vdd 0 smpd inp sbp bgp boot_sw
 Xbn vdd 0 smpd inn sbn bgn boot_sw
-Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn cdac
+Xdac vdd 0 vref smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 sbp sbn bgp bgn smpd topp topn en cdac
 * dlt = 1 mV for the resistances; 0 in the first run, which reads the plate capacitance
 .param dlt = 0
 Bsbp sbp 0 V = v(inr) + {dlt}

@@ -1,54 +1,21 @@
-* cdac: split-capacitor differential DAC of partdsar (architecture.md "DAC", "Conversion").
-* Per side: MSB array 16, 8, 4, 2, 1 Cu + 1 Cu sampling dummy on the top node (TOPP/TOPN),
-* bridge Cb = (34 Cu + cp)/31 to the LSB node (LSBP/LSBN), LSB array 16, 8, 4, 2, 1 Cu, a
-* 1 Cu terminating unit and a 2 Cu swing limiter (both plates on VSS) on the LSB node.
-* Cu = cap_mim_m3_1 3 x 3 um (19.8 fF at tt).
-*
-* Track (SMP high): TOPP, TOPN, LSBP, LSBN on VCM = VDD/2 and TOPP shorted to TOPN; MSB and
-* dummy plates on the buses SBP/SBN through NMOS on BGP/BGN; LSB array parked (its 16-unit
-* plate on VREF, the rest on VSS).
-* SMP falls: (a) top switches open (sampling instant), (b) SMPD falls two slow inverter stages
-* later (boot_sw and the plate input switches open), (c) EN rises four slow stages and a
-* NOR later: the plate drivers take B9..B0. SMP rising: the top switches close at once,
-* EN falls two slow stages later (drivers release the plates), SMPD rises two slow stages
-* after that (input switches close): break before make.
-* Conversion: n-side plate of bit k on VREF when B[k] = 1, else VSS; p side the complement;
-* dummies on VSS; terminating units always on VSS. Then
-*   TOPP - TOPN = (32/33) (-Vd + VREF (1023 - 2B)/1024).
-*
-* Top-plate switches: at VCM an NMOS with its body at VSS has almost no overdrive at ss_cold
-* (163 kohm um). They sit instead in one isolated p-well (deep n-well at VDD), node pwb, which
-* is on VCM in track (no body effect: 13 kohm um at ss_cold) and on VSS in conversion (top and
-* LSB nodes swing 0.15..1.65 V, every junction reverse-biased).
-*
-* cp: the LSB node's whole parasitic in farads. Default: the junction and overlap of the
-* LSB-node VCM switch (w = 0.5), about 0.5 fF, plus nothing else on that node (the MIM model
-* has no bottom-plate parasitic). Cb's size wb x lb follows from it and the 2 Cu limiter:
-*   Cb = 2 fF/um2 (wb + 0.15)(lb + 0.15) = (32 Cu + 2 Cu + cp)/31, Cu = 2 fF/um2 x 3.15 x 3.15
-*
-* LSB-node swing (DR2): the LSB array is parked (16 Cu on VREF) in track, so in conversion an
-* LSB node moves by (k - 16)/C_lsb x VREF, k = 0..31 units on VREF, C_lsb = the node's total
-* in Cu. With C_lsb = 33 Cu that is -0.727 .. +0.68 V: from VCM = 0.855 V (ss_cold) the node
-* reached 0.128 V, and 0.099 V with the top node's coupling and driver skew, under DR2's 0.1 V.
-* The 2 Cu limiter makes C_lsb = 35 Cu: -0.686 .. +0.643 V, 41 mV more room each side.
-
-.subckt cdac VDD VSS VREF SMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 SBP SBN BGP BGN SMPD TOPP TOPN cp=0.5f
-* Cb = ku Cu, ku = (34 Cu + cp)/(31 Cu), Cu = 2 fF/um2 x 3.15 x 3.15 = 19.845 fF (tt)
+* cdac
+.subckt cdac VDD VSS VREF SMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 SBP SBN BGP BGN SMPD TOPP TOPN EN cp=4.5f
+* bridge Cb = (34 Cu + cp) / 31: the LSB array, its terminating unit and its 2 Cu swing limiter,
+* plus cp, the LSB node's own parasitic (its VCM switch, about 0.5 fF, and its wire, 4 fF);
+* Cu = 19.845 fF at tt
 .param ku = {(34*19.845e-15 + cp)/(31*19.845e-15)}
-* Cb drawn (wb + 0.15)(lb + 0.15) = ku 3.15^2 with the unit's area-to-perimeter ratio too,
-* (wb + lb + 0.3) = 2 ku 3.15: the kit's edge term (0.15 um at tt, 0.245 um cap-high) then
-* scales Cb and Cu alike. A 3 um wide Cb (first cut) moved the 31->32 step by +0.07 LSB at
-* cap-high and -0.09 LSB at cap-low (benches/dac_bridge.sp, no extra parasitic).
+* Cb drawn at the unit's area-to-perimeter ratio, so that the kit's edge term scales Cb and Cu
+* alike at every corner
 .param wb = {3.15*(ku + sqrt(ku*ku - ku)) - 0.15}
 .param lb = {3.15*(ku - sqrt(ku*ku - ku)) - 0.15}
 
 ***** sampling sequence *****
-* (a) top gates: two fast inverters from SMP
+* top gates
 XT1P smpb SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XT1N smpb SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2P tg smpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 7.4 um of top-switch gates
 XT2N tg smpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the top switches in ~0.1 ns
-* (b) SMPD: four inverters, the first three long (l = 1) for delay
+* SMPD
 XD1P d1 SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long: delay stage
 XD1N d1 SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: delay stage
 XD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long: delay stage
@@ -57,7 +24,7 @@ XD3P d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.2
 XD3N d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: delay stage
 XD4P SMPD d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both boot_sw inputs
 XD4N SMPD d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharp SMPD edge
-* (c) EN: SMPD delayed by four more inverters (e4), then NOR with SMP or d2
+* EN delay
 XE1P e1 SMPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long: delay stage, covers BG discharge at IN = 0
 XE1N e1 SMPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: delay stage, covers BG discharge at IN = 0
 XE2P e2 e1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long: delay stage, covers BG discharge at IN = 0
@@ -66,51 +33,32 @@ XE3P e3 e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2
 XE3N e3 e2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: delay stage, covers BG discharge at IN = 0
 XE4P e4 e3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long: delay stage, covers BG discharge at IN = 0
 XE4N e4 e3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: delay stage, covers BG discharge at IN = 0
-* en0 = NOR(SMP, e4): well bias of the top switches; falls one gate after SMP rises,
-* before tg rises (two gates), so pwb is never on VSS and VCM at once
+* well bias en0 = NOR(SMP, e4): falls one gate after SMP rises and tg rises two gates after,
+* so pwb is never on VSS and VCM at once
 XNW1PA nw_s SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNW1PB en0 e4 nw_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNW1NA en0 SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNW1NB en0 e4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ena = NOR(d2, e4), EN = buffered ena: on SMP rising EN falls with d2, two slow stages
-* after the top switches closed (the plates are still held while the top nodes return to
-* VCM, so no floating plate is dragged past a rail) and two slow stages before SMPD rises
+* EN = NOR(d2, e4), buffered: on SMP rising EN falls two slow stages after the top switches
+* close and two before SMPD rises, so the plates are held while the top nodes return to VCM
 XNE1PA ne_s d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNE1PB ena e4 ne_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNE1NA ena d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE1NB ena e4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clp = NOR(d2, e2): bus clamps on two slow stages after SMPD falls (the bus and plate island
-* is otherwise pushed ~0.25 V below VSS by the switches' channel charge), off two slow stages
-* before SMPD rises
+* bus clamps clp = NOR(d2, e2): without them the switches' channel charge pushes the bus and
+* plate island about 0.25 V below VSS
 XNC1PA nc_s d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNC1PB clp e2 nc_s VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNC1NA clp d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC1NB clp e2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE2P enb ena VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 12 NOR inputs and EN's buffer
 XNE2N enb ena VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNE3P en enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives 18 NAND inputs, dummies, clamps
-XNE3N en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNE3P EN enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives 18 NAND inputs, dummies, settle_dly
+XNE3N EN enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-***** VCM = VDD/2: NMOS-diode dividers and a start-up boost *****
-* Two identical diode-connected NMOS stacks, each device with its body at its own source side:
-* at VDD/2 = 0.855 V an NMOS diode is in moderate inversion at every corner (a PMOS diode is
-* below threshold at ss_cold: 3.6 nA). Alone they refill VCM too slowly: at power-up the top
-* and LSB nodes (2.6 pF) start near 0 V and are switched onto VCM at the first SMP; the old
-* 0.46 uA divider left VCM near 0.55 V (tt) / 0.45 V (ss_cold) at the first sampling instant,
-* so the first conversion put an LSB node at -0.18 V (tt) / -0.25 V (ss_cold) until the next
-* track (DR2). The boost below restores VCM in < 0.3 us. Whole VCM: 0.44 uA at tt (0.78 uW of
-* the 1 uW budget), 0.25 uA at ss_cold, 0.62 uA at ff_hot.
-* (1) vcm divider: 2 + 2 devices l = 12 in series, 0.23 uA at tt; holds VCM between boosts
-* and sinks charge when VCM is high. Upper pair in one isolated p-well (deep n-well at VDD)
-* at vcm, lower pair at VSS: v1 - vcm mirrors v2 - VSS, so the divider stays symmetric.
-XVG1A VDD VDD vg1 vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.23 uA at tt with XVG1B
-XVG1B vg1 VDD vcm vcm sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the upper diode
-XVG2A vcm vcm vg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1A
-XVG2B vg2 vcm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVG1B
-* reservoir for the charge the top switches' well and injection take each period
-XCVCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-* (2) unloaded reference vr = VDD/2: 4 + 4 devices l = 12 in series (0.11 uA at tt), the
-* upper four in one isolated p-well at vr; it only drives gates, so VCM's load never moves it.
+***** VCM = VDD/2 *****
+* reference vr = VDD/2: 4 + 4 diode-connected NMOS, l = 12, the upper four in an isolated
+* p-well at vr; it drives only the gates of XVLA and XVB2
 XVR1A VDD VDD vr1 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.11 uA at tt, four in series
 XVR1B vr1 VDD vr3 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XVR1C vr3 VDD vr5 vr sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
@@ -119,25 +67,74 @@ XVR2A vr vr vr2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1
 XVR2B vr2 vr vr4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1B
 XVR2C vr4 vr vr6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1C
 XVR2D vr6 vr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ identical to XVR1D
-* (3) boost: NMOS pair (vcm against vr) on a tail mirrored from XVR2A-D, PMOS mirror load,
-* PMOS pull-up XVPU from VDD onto vcm. XVB1 is two units against XVB2's one, so the pair
-* balances at vcm = vr - nVt ln 2 (about 25 mV low): at VDD/2 the pull-up is off (vbo near
-* VDD) and the loop has no gain to oscillate with; below that it turns on hard and refills
-* 2.6 pF from 0 V in < 0.3 us at every corner (build/scratch/dac3/vcm4.sp). Pull-up only: a
-* VCM that is high (rare) is brought back by the divider.
-XVBTA vbt vr vbt2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail = XVR2A-D current, 0.11 uA at tt
-XVBTB vbt2 vr vbt4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XVBTC vbt4 vr vbt6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XVBTD vbt6 vr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XVB1A vbd vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm side, unit 1 of 2: sets the 25 mV trip offset
-XVB1B vbd vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm side, unit 2 of 2
-XVB2 vbo vr vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference side, one unit
+
+* bias vn: a long composite from VDD into a short diode, so that no long gate loads vr
+XVQ1 VDD VDD vq1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: about 90 nA at tt, twelve in series
+XVQ2 vq1 VDD vq2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ3 vq2 VDD vq3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ4 vq3 VDD vq4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ5 vq4 VDD vq5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ6 vq5 VDD vq6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ7 vq6 VDD vq7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ8 vq7 VDD vq8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ9 vq8 VDD vq9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ10 vq9 VDD vq10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ11 vq10 VDD vq11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQ12 vq11 VDD vn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQN1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, 3 units: each unit of a current source on vn carries a third of the composite
+XVQN2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVQN3 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+
+* linear loop: pair on vr and vcm, the vr side's current mirrored 12 x into the pull-up XVPL
+XVLT1 vlt vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail It, 2 units; l = 4: output resistance, and little gate on vn
+XVLT2 vlt vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVLA vlo vr vlt VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: weak inversion, most gm per current
+XVLB vlx vcm vlt VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XVLA
+XVLD vlo vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input; its pole stays far above the loop's crossing
+XVLX vlx vlx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XVLD: equal drain voltages on the pair
+XVPL1 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, 12 units of XVLD: 6 It at balance
+XVPL2 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL3 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL4 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL5 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL6 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL7 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL8 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL9 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL10 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL11 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVPL12 vcm vlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS1 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink 6 It, 12 units
+XVS2 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS3 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS4 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS5 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS6 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS7 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS8 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS9 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS10 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS11 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVS12 vcm vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+* reservoir for the charge the top switches' well and injection take each period
+XCVCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF: also keeps the loop's crossing below vlo's pole in conversion
+
+* boost for start-up: an NMOS follower from VDD, switched on while vcm is more than about
+* 20 mV below vr; its current falls as vcm nears vr, and it needs only a few hundred mV of
+* gate swing to stop
+XVBT1 vbt vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, 2 units
+XVBT2 vbt vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVB1A vbo vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm side, 2 units against 1: sets the trip offset
+XVB1B vbo vcm vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XVB2A vbd vr vbt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference side, one unit
 XVBP1 vbd vbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
 XVBP2 vbo vbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror output, same as XVBP1
-XVPU vcm vbo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up: ~10 uA when on, off (Vsg ~ 0) at VDD/2
+XVPU VDD vbo vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower: several uA with vcm low, little near vr
 
-***** top-plate switches (gate tg) in the isolated p-well pwb *****
-XSH TOPP tg TOPN pwb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short: ~3 kohm at ss_cold (DR6)
+***** top-plate switches (gate tg) *****
+* They sit in one isolated p-well pwb, on VCM in track and on VSS in conversion: with the body
+* on VSS an NMOS at VCM has almost no overdrive at ss_cold.
+XSH TOPP tg TOPN pwb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short: ~3 kohm at ss_cold
 XVTP TOPP tg vcm pwb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ common mode only
 XVTN TOPN tg vcm pwb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVTP
 XVLP LSBP tg vcm pwb sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small: sets cp
@@ -227,7 +224,7 @@ XCLP1_1 LSBP lp1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCLP0_0 LSBP lp0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * terminating unit, plate on VSS in every phase
 XCTP LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* swing limiter: 2 Cu, plates on VSS in every phase (DR2 headroom), two unit instances
+* swing limiter: 2 Cu on VSS, keeps the LSB node 0.1 V inside the rails
 XCXP0 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCXP1 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * plate input switches on BGP: 0.42 um a unit, so every plate has the same RC
@@ -238,9 +235,8 @@ XSIP6 mp6 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XSIP5 mp5 BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 Cu
 XSIPD dp BGP SBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, 1 Cu
 * MSB plate drivers: PMOS to VREF (gate gp), NMOS to VSS (gate gn); both off in track.
-* Sized so that the plates going to VSS are no faster than those going to VREF: with the NMOS
-* 3.5x faster (first cut) the first trial at Vd = -1.46 V dragged TOPN to -0.48 V at ss_cold
-* before the slower PMOS lifted its plate; the PMOS (Vsg 1.5 V from VREF) is ~10x weaker a um.
+* The plates going to VSS must be no faster than those going to VREF: a fast VSS side drags
+* the top node below VSS at the first trial before the PMOS (Vsg 1.5 V) lifts its plate.
 * bit 9: gp = NAND(EN, bb9), gn = NOR(ENB, bb9)
 XGPP9PA gpp9 en VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ x4 of minimum: same delay into its driver as every bit
 XGPP9PB gpp9 bb9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -416,7 +412,7 @@ XCLN1_1 LSBN ln1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCLN0_0 LSBN ln0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * terminating unit, plate on VSS in every phase
 XCTN LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* swing limiter: 2 Cu, plates on VSS in every phase (DR2 headroom), two unit instances
+* swing limiter: 2 Cu on VSS, keeps the LSB node 0.1 V inside the rails
 XCXN0 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCXN1 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * plate input switches on BGN: 0.42 um a unit, so every plate has the same RC
@@ -542,4 +538,17 @@ XIB1P bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XIB1N bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIB0P bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIB0N bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+***** wire loads *****
+CWTP TOPP VSS 12f $ 100 um met4 over the MSB array, 0.12 fF/um
+CWTN TOPN VSS 12f $ same as CWTP
+CWLP LSBP VSS 4f $ 40 um met4 over the LSB array, 0.1 fF/um; counted in cp
+CWLN LSBN VSS 4f $ same as CWLP
+CWSP SBP VSS 12f $ 80 um met2 along the plate input switches, 0.15 fF/um
+CWSN SBN VSS 12f $ same as CWSP
+CWBP BGP VSS 12f $ 80 um met2 to the six plate input switch gates, 0.15 fF/um
+CWBN BGN VSS 12f $ same as CWBP
+CWTG tg VSS 9f $ 60 um met2 to the top switches and the well switch, 0.15 fF/um
+CWEN EN VSS 30f $ 200 um met2 to the gates of both sides' drivers, 0.15 fF/um
+CWVC vcm VSS 15f $ 100 um met2 from the generator to the four VCM switches, 0.15 fF/um
 .ends cdac

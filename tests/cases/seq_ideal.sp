@@ -1,26 +1,13 @@
 partdsar seq_ideal: the real sequencer (d_cosim) and top-level wiring with ideal analog blocks
-* spice/partdsar.spice as it is, with behavioural stand-ins for its blocks, defined below under
-* the blocks' own names and ports: an ideal charge-redistribution DAC (architecture.md "DAC"),
-* an ideal comparator with a fixed decision delay and an ideal settle delay. It checks the
-* sequencer's code, its d_cosim port order and bridges, and the wiring of partdsar.spice.
-* Run it with a configuration that lists none of those blocks as cells (build/scratch/seq.toml):
-* signoff replaces a listed cell's definition by its schematic.
-*
-* CLK 1 MHz, 50 %, starting low (benches/fixture.sp); the first period (0.5 .. 1.5 us) is
-* discarded as in every whole-ADC deck. Conversions 1..6 sample at CLK falling at
-* 2.0 .. 7.0 us, at Vd = -1.46, -0.5, -0.001, +0.001, +0.7, +1.46 V; Vd changes 50 ns after
-* CLK rises, in track. Each input is 0.75 V +/- Vd/2.
-* Prints a raw line per conversion (conv K vd_v V code C ideal I), then
-*   seq_err_codes  codes unequal to round((Vd + VREF) / (2 VREF / 1024)), or with no DONE;
-*                  must be 0
-*   seq_conv_ns    longest CLK rising to DONE rising (row 2: <= 1000 ns)
-*   seq_valid_b_ns VALID rising to B8 rising at the first decision (1.5 ns by design)
+* Run with a configuration that lists none of these blocks as cells: signoff would replace a
+* listed cell's definition by its schematic.
 
-* Stand-in timing (ideal, near the tt budgets of architecture.md).
+* stand-in timing, near the blocks' own at tt
 .param t_dec = 6n
 .param t_rst = 1n
 .param t_settle = 10n
 .param t_dac = 1n
+.param t_en = 8n
 
 * Vd sequence: one level per period, changed 50 ns after the period's CLK rising edge.
 .param vd1 = -1.46
@@ -55,7 +42,7 @@ Ebg BG VSS VDD VSS 1
 *   TOPP - TOPN = (32/33) (-Vd + VREF (1023 - 2B) / 1024),
 * centred on VDD/2, with B weighted by each plate's voltage (B[k] = V(Bk)/VDD) and settling
 * with the time constant t_dac. SMPD follows SMP.
-.subckt cdac VDD VSS VREF SMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 SBP SBN BGP BGN SMPD TOPP TOPN
+.subckt cdac VDD VSS VREF SMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 SBP SBN BGP BGN SMPD TOPP TOPN EN
 Rvref VREF VSS 1Meg
 Evd vd VSS SBP SBN 1
 Shold vd hold SMP VSS sw_hold
@@ -70,6 +57,13 @@ Ctp TOPP VSS {t_dac/1k}
 Rtn tn TOPN 1k
 Ctn TOPN VSS {t_dac/1k}
 Esmpd SMPD VSS SMP VSS 1
+* EN: the drivers take the code t_en after SMP falls and release it as SMP rises
+asmp [%vd(SMP VSS)] [smp_d] dac_in
+.model dac_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+aen smp_d en_d dac_en
+.model dac_en d_inverter rise_delay={t_en} fall_delay=1p
+aenout [en_d] [%vd(EN VSS)] dac_out
+.model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
 .ends cdac
 
 * Ideal comparator: the sign of INP - INN taken as CLKC falls, on DEC; VALID rises t_dec
@@ -91,11 +85,16 @@ aout [dec_d valid_d] [%vd(DEC VSS) %vd(VALID VSS)] cmp_out
 .model cmp_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
 .ends comparator
 
-* Ideal settle delay: OUT falls t_settle after IN falls, rises 0.5 ns after IN rises.
-.subckt settle_dly VDD VSS VBN IN OUT
-ain [%vd(IN VSS)] [in_d] sd_in
+* Ideal settle delay: OUT falls t_settle after the later of IN falling and EN rising, rises
+* 0.5 ns after IN rises or EN falls.
+.subckt settle_dly VDD VSS VBN IN OUT EN
+ain [%vd(IN VSS) %vd(EN VSS)] [in_d en_d] sd_in
 .model sd_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-adly in_d out_d sd_dly
+aenb en_d enb_d sd_inv
+.model sd_inv d_inverter rise_delay=1p fall_delay=1p
+ahold [in_d enb_d] hold_d sd_or
+.model sd_or d_or rise_delay=1p fall_delay=1p
+adly hold_d out_d sd_dly
 .model sd_dly d_buffer rise_delay=0.5n fall_delay={t_settle}
 aout [out_d] [%vd(OUT VSS)] sd_out
 .model sd_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
