@@ -123,3 +123,54 @@ the steps are 0.995-0.998 LSB at every corner. A parasitic that tracks the MIM, 
 drawn MIM trim on the node, or a foreground calibration of the bridge weight, would remove the
 term. Both are left to the 12-bit version. The three recorded attempts are in doc/attempts/,
 and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach records.
+
+## The drawn comparator (layout/vcdl.tcl, layout/pd_latch.tcl)
+
+- **The precharge gate released late once drawn.** The delay chain's X1 and X2 carry 2.5-2.6 fF of
+  drawn wire on nodes driven by the weak long pfet XK1P, which stretched the precharge-gate delay
+  by about 1.1 ns; at tt VALID then came at 8.95 ns, inside the trim bench's 10 ns read but
+  close enough that one sample read a stale DEC. Fix: XK1P at l = 2 in place of 3.
+- **Energy over the locked 500 fJ once extracted.** About 75 fF of drawn wire switches in every
+  race: 530 fJ on the first drawing, 550 fJ on the second (the self-timed energy bench). The
+  swinging nodes span the cell because the line inverters, the tail-stop NOR and the delay
+  chain sit along the lines while the gates they drive sit on the axis. Open: three recorded
+  attempts in doc/attempts/cmp_energy-extracted-*.md; the next step is a floorplan with every
+  swinging node local to the quad (pending: cmp_energy).
+- **Trim not monotonic in some extracted mismatch samples.** In a few samples at ss_cold and
+  ff_hot line P's steps grow two to three times while line N's reverse sign, with raw offsets of
+  7-22 mV that the schematic never shows; both drawings do it. Suspected cause: a line node
+  lifted above VDD at the race start, where the trim units conduct backwards (the hazard noted
+  in spice/vcdl.spice), now with the drawn wire's coupling. Open (pending: trim_monotonic,
+  trim_cover, cmp_offset).
+- **Shorts met while redrawing** (caught by LVS): a metal1 jog over the lower dummies on their
+  tied source strip (NPG to VSS), a metal2 riser across K3's jog (PG split and shorted to K3), a
+  track through the spare inverter's drain via (NPG to CLKCB), and a CLKC label left on a track
+  that had become BOTH. Fixes: PG and NPG on metal2 over the dummies with the precharge and dummy
+  swapped so that they never cross, NPG on its own riser, the label moved. N-well bridges at
+  least 0.84 um wide where rows moved apart.
+
+## VCM, settling and the first race
+
+- **No linear point in the VCM loop.** The start-up boost was off at VDD/2, so the loop had no
+  conducting point and no phase margin. Fix: a linear loop, a pair comparing VCM with the
+  reference whose reference-side current is mirrored 12x into a PMOS pull-up against a 12-unit
+  sink, with VCM its only high-impedance node; the start-up boost is an NMOS follower that turns
+  off about 20 mV below the reference.
+- **The reference was slow.** The mirrors' l = 12 gates put about 0.8 pF on it, so VCM lagged a
+  VDD ramp by hundreds of mV. Fix: the current sources take their bias from a separate long
+  composite into short diodes, and the reference drives two small gates.
+- **A PMOS start-up boost overshot by 30-50 mV at ss_cold**, its gate swinging back about 1 V
+  slowly. Fix: the NMOS follower, which needs only a few hundred mV to stop.
+- **A 4x PMOS mirror of unequal widths (0.42 and 1.68 um) gave 1.1x.** Fix: unit instances.
+- **t_settle depended on which input started it.** With EN as a series switch, t_settle from IN
+  and from EN differed by 2-3 ns through charge sharing with the inner node. Fix: one switch
+  driven by NOR(IN, not EN).
+- **L2 margin negative** (-0.35 ns at tt, -2.0 ns at ss_cold) with t_settle about 9 ns against
+  the bit-9 carry's effective time constant. Fix: settle_dly's current source from 1.22 to
+  0.9 um wide, t_settle 13.7-14.5 ns.
+- **A slow tail on the top nodes.** With the comparator in reset on the top nodes, a full-scale
+  first trial leaves a tail of about 1.2 mV that decays over about 40 ns, against 3.7 ns for the
+  DAC alone, so the ramp deck measures the DAC's time constant on a second, DAC-only instance.
+- **A code one LSB off at ff_hot after the wire loads.** With 18 fF of estimated wire on DEC,
+  VALID and CLKC, conversion 4 at ff_hot gives 214 for x = 212.99 (1.008 LSB, within row 2's
+  2 LSB); without those loads it gave 213. Open, recorded.
