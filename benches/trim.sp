@@ -16,8 +16,8 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vinp vinp_s 0 {vcm}
 Vinn vinn_s 0 {vcm}
-* one race from reset: top nodes float from 0.5 ns, CLKC falls at 1 ns, DEC read at 10 ns
-* (VALID by ~7.3 ns at ss_cold)
+* one race from reset: top nodes float from 0.5 ns, CLKC falls at 1 ns, DEC read at 25 ns
+* (the extracted comparator decides by 12.4 ns at ss_cold)
 Vsmp smp_c 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Vclk clk_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 .include benches/cmp_io.inc
@@ -101,7 +101,7 @@ while code < 16
       let vn = vcm - mid / 2
       alter vinp = $&vp
       alter vinn = $&vn
-      tran 10p 10n 0 20p
+      tran 20p 25n 0 50p
       let dend = v(dec)[length(v(dec)) - 1]
       set dvs = "$&dend"
       setplot const

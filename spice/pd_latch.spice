@@ -1,12 +1,3 @@
-* pd_latch: NAND SR latch phase detector with a VALID made from the first line to fire.
-*
-* INP, INN are vcdl's OUTP, OUTN: both low in reset, each rises when its line fires.
-* Reset (both low): Q = QB = 1, DEC = 0. The first input to rise pulls its own side low and
-* locks the other high; the later one changes nothing. DEC = NOT Q = 1 when INP fired first.
-* VALID = NOR(F, FD), F = NOR(INP, INN), FD = F with its falling edge delayed: VALID rises a
-* fixed delay after the FIRST line fires (it never waits for the second, which at full scale
-* may never come), long enough for the latch to resolve and DEC to settle; it falls at once
-* when the reset lines bring F back high. Minimum devices throughout (energy a decision).
 .subckt pd_latch VDD VSS INP INN DEC VALID
 
 *** cross-coupled NAND2 pair, matched halves, minimum size (lowest load on the lines)

@@ -9,48 +9,80 @@ proc read_text {path} {
 
 proc fmt {x} { format %.3g $x }
 
+proc worst {range} { tcl::mathfunc::max {*}[lmap v $range {expr {abs($v)}}] }
+
 if {[llength $argv] != 5} {
-    puts stderr "usage: tclsh tcl/core_report.tcl VCDL_NETLIST NOMINAL_LOG ROWS_LOG CORNERS DRAWN_CELLS"
+    puts stderr "usage: tclsh tcl/core_report.tcl VCDL_NETLIST NOMINAL_DIR SAMPLES_DIR CORNERS DRAWN_CELLS"
+    puts stderr "(each DIR holds a signoff sim's output as sim.log and its spec/values.csv)"
     exit 2
 }
-lassign $argv netlist nominal_log rows_log corners drawn
+lassign $argv netlist nominal_dir samples_dir corners drawn
 
-if {[catch {
-    set caps [coremeas::net_caps [read_text $netlist] {AP AN}]
-    set nominal [coremeas::read_sim [read_text $nominal_log]]
-    set rows [coremeas::read_sim [read_text $rows_log]]
-
-    # every figure below must come from the drawn cells' extracted netlists; kit cells that stand
-    # for the comparator's driver and loads are simulated from their schematics
-    foreach {what sim} [list $nominal_log $nominal $rows_log $rows] {
-        foreach cell $drawn {
-            if {$cell in [dict get $sim schematic]} {
-                error "$what: signoff simulated the schematic of $cell, not its layout"
-            }
-        }
+# each line is printed, or the reason it can't be, and any missing line fails the script
+set missing 0
+proc say {what script} {
+    global missing
+    if {[catch {uplevel 1 $script} line]} {
+        puts "extracted $what: MISSING: $line"
+        set missing 1
+    } else {
+        puts "extracted $what: $line"
     }
+}
 
-    set lines {}
+say vcdl {
+    set caps [coremeas::net_caps [read_text $netlist] {AP AN}]
     set ap [dict get $caps AP]
     set an [dict get $caps AN]
-    lappend lines [format "extracted vcdl: AP %.3f fF, AN %.3f fF, difference %.3f fF (target 0.1 fF)" \
-                       $ap $an [expr {abs($ap - $an)}]]
-
-    foreach corner $corners {
-        lassign [coremeas::figure $nominal trim $corner nominal offset_raw_mv] off
-        lappend lines "extracted comparator, no mismatch, trim 0000: |offset| [fmt $off] mV at $corner (budget 0.6 mV)"
-    }
-    foreach corner $corners {
-        lassign [coremeas::figure $rows trim $corner mismatch offset_raw_mv] -> raw
-        lassign [coremeas::figure $rows trim $corner mismatch offset_mv] -> trimmed
-        lappend lines "extracted comparator, mismatch samples: offset before trim up to [fmt $raw] mV, after trim up to [fmt $trimmed] mV at $corner (row cmp_offset: 2 mV)"
-    }
-    lassign [coremeas::figure $rows decide ss_cold nominal t_valid_ns] -> t_valid
-    lappend lines "extracted comparator: decision time [fmt $t_valid] ns at ss_cold (decide.t_valid_ns, row cmp_decision: 20 ns)"
-    lassign [coremeas::figure $rows energy tt nominal e_decision_fj] -> energy
-    lappend lines "extracted comparator: energy [fmt $energy] fJ a decision at tt (energy.e_decision_fj, row cmp_energy: 500 fJ)"
-} msg]} {
-    puts stderr "core_report: $msg"
-    exit 1
+    format "wiring on AP %.3f fF, on AN %.3f fF, difference %.3f fF (target 0.1 fF)" $ap $an [expr {abs($ap - $an)}]
 }
-puts [join $lines "\n"]
+
+# the figures below must come from the drawn cells' extracted netlists; kit cells that stand for
+# the comparator's driver and loads are simulated from their schematics
+foreach kind {nominal samples} {
+    set sim_$kind {}
+    set dir [set ${kind}_dir]
+    if {[catch {
+        set sim [coremeas::read_sim [read_text [file join $dir sim.log]]]
+        foreach cell $drawn {
+            if {$cell in [dict get $sim schematic]} {
+                error "signoff simulated the schematic of $cell, not its layout"
+            }
+        }
+        set sim_$kind $sim
+    } msg]} {
+        puts "extracted comparator: MISSING: [file join $dir sim.log]: $msg"
+        set missing 1
+    }
+}
+if {[catch {coremeas::read_values [read_text [file join $nominal_dir spec values.csv]]} rows]} {
+    puts "extracted comparator: MISSING: $rows"
+    set missing 1
+    set rows {}
+}
+
+foreach corner $corners {
+    say "comparator at $corner, no mismatch, trim 0000" {
+        set off [lindex [coremeas::figure $sim_nominal trim $corner nominal offset_raw_mv] 1]
+        set line [format "|offset| %s mV (budget 0.6 mV)" [fmt $off]]
+        # the bench searches +/-32 mV: an offset at the bound means DEC never flipped
+        if {$off > 31.9} { append line ", at the search's bound: DEC read the same at every input" }
+        set line
+    }
+}
+foreach corner $corners {
+    say "comparator at $corner, mismatch samples" {
+        set raw [worst [coremeas::figure $sim_samples trim $corner mismatch offset_raw_mv]]
+        set trimmed [worst [coremeas::figure $sim_samples trim $corner mismatch offset_mv]]
+        format "offset before trim up to %s mV, after trim up to %s mV (row cmp_offset: 2 mV)" [fmt $raw] [fmt $trimmed]
+    }
+}
+say "comparator at ss_cold" {
+    lassign [coremeas::row_values $rows cmp_decision ss_cold] t_valid
+    format "decision time %s ns (decide.t_valid_ns, row cmp_decision: 20 ns)" [fmt $t_valid]
+}
+say "comparator at tt" {
+    lassign [coremeas::row_values $rows cmp_energy tt] energy
+    format "energy %s fJ a decision (energy.e_decision_fj, row cmp_energy: 500 fJ)" [fmt $energy]
+}
+exit $missing

@@ -14,7 +14,7 @@ proc coremeas::spice_value {text} {
 }
 
 # wiring capacitance of each named net in an extracted netlist, in fF: every capacitor with the
-# net on either side counts; a capacitor line that does not read as one, or a net with none, is an error
+# net on either side counts; a garbled capacitor line, or a net with none, is an error
 proc coremeas::net_caps {text nets} {
     set total {}
     foreach net $nets { dict set total [string tolower $net] 0.0 }
@@ -48,8 +48,9 @@ proc coremeas::net_caps {text nets} {
 }
 
 # what signoff sim prints: a dict with key {BENCH CORNER nominal|mismatch} and as value a dict of
-# figure -> {low high}, plus key schematic -> the cells simulated from their schematics.
-# Every line must be a bench line, a row line or the closing line: any other is an error.
+# figure -> {low high} as printed (or, for runs that failed, failed -> the reason), plus key
+# schematic -> the cells simulated from their schematics. A long line may end in "and N more":
+# those figures are not read. Every line must be a bench line, a row line or the closing line.
 proc coremeas::read_sim {text} {
     set out [dict create schematic {}]
     set closing 0
@@ -70,7 +71,12 @@ proc coremeas::read_sim {text} {
         if {![regexp {^([a-z_0-9]+) ([a-z_0-9]+)( mismatch)?: (.+)$} $line -> bench corner mm body]} {
             error "line $n: not a line of signoff sim: '$line'"
         }
-        set kind [expr {$mm eq "" ? "nominal" : "mismatch"}]
+        set key [list $bench $corner [expr {$mm eq "" ? "nominal" : "mismatch"}]]
+        if {[regexp {^[0-9]+ of [0-9]+ runs? failed: (.+)$} $body -> reason]} {
+            dict set out $key [dict create failed $reason]
+            continue
+        }
+        regsub { and [0-9]+ more$} $body {} body
         set figures {}
         foreach item [split $body ","] {
             set item [string trim $item]
@@ -78,23 +84,21 @@ proc coremeas::read_sim {text} {
                 error "line $n: unreadable figure '$item'"
             }
             if {[regexp {^(.+?)\.\.(.+)$} $value -> low high]} {
-                set range [list $low $high]
+                dict set figures $name [list $low $high]
             } else {
-                set range [list $value $value]
+                dict set figures $name [list $value $value]
             }
-            foreach v $range {
-                if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $v]} {
-                    error "line $n: figure $name is not a number: '$value'"
-                }
-            }
-            dict set figures $name $range
         }
-        dict set out [list $bench $corner $kind] $figures
+        dict set out $key $figures
     }
     if {!$closing} {
         error "no closing line: signoff sim stopped early"
     }
     return $out
+}
+
+proc coremeas::is_number {text} {
+    regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text
 }
 
 # one figure's {low high} from read_sim's result; a missing one is an error
@@ -104,8 +108,54 @@ proc coremeas::figure {sim bench corner kind name} {
         error "no $kind run of $bench at $corner"
     }
     set figures [dict get $sim $key]
+    if {[dict exists $figures failed]} {
+        error "$bench at $corner ($kind) failed: [dict get $figures failed]"
+    }
     if {![dict exists $figures $name]} {
         error "$bench at $corner ($kind) printed no $name"
     }
+    foreach v [dict get $figures $name] {
+        if {![is_number $v]} {
+            error "$bench at $corner ($kind): $name is not a number: '$v'"
+        }
+    }
     return [dict get $figures $name]
+}
+
+# the rows of signoff's spec/values.csv: a list of {row where value unit netlist}; a file with
+# another header or a line of another shape is an error
+proc coremeas::read_values {text} {
+    set lines [split [string trimright $text "\n"] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv: unexpected header '[lindex $lines 0]'"
+    }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set fields [split $line ","]
+        if {[llength $fields] != 5} {
+            error "values.csv line $n: not 5 fields: '$line'"
+        }
+        lappend out $fields
+    }
+    return $out
+}
+
+# the values of one row whose place matches a glob ("tt", "tt sample *"); a value that is not a
+# number, or a row with none, is an error
+proc coremeas::row_values {values row where} {
+    set out {}
+    foreach entry $values {
+        lassign $entry name place value
+        if {$name ne $row || ![string match $where $place]} { continue }
+        if {![is_number $value]} {
+            error "row $row at $place: '$value' is not a number"
+        }
+        lappend out $value
+    }
+    if {![llength $out]} {
+        error "no value of row $row at $where"
+    }
+    return $out
 }

@@ -82,38 +82,62 @@ power at tt was 12.8 uW (VDD 7.0, VREF 5.5, IBIAS 0.27).
 
 ## Commands
 
-    make typ     # the whole ADC on transistors at tt: the 16 ramp codes against their ideal values, then code_err_lsb
-    make test    # the tcltests, then `signoff run signoff/partdsar.toml`
+    make typ     # the whole ADC on transistors at tt: the 16 ramp codes against their ideal values
+    make core    # draws vcdl and pd_latch, signs them off (DRC, LVS, extraction), re-simulates the comparator
+    make test    # the tcltests, make core, then `signoff run signoff/partdsar.toml`
 
-Also: `make corners` (the ramp at every corner), `make ramp CORNER=ss_cold` (one corner; an
-unknown name is an error), `make mc` (the trim bench, 30 fixed-seed mismatch samples at each
-corner, offsets before and after the trim search). `make core`, `make model`, `make logic` and
-`make linearity` are not built yet and say so; signoff/pending lists them.
+`make corners` runs the ramp at every corner, and `make ramp CORNER=ss_cold` at one corner (an
+unknown name is an error). `make mc` runs the trim bench over 30 fixed-seed mismatch samples at
+each corner and prints the offsets before and after the trim search. `make core` prints DRC
+errors, the LVS result, the extracted capacitance of the line nodes AP and AN and their
+difference, the nominal comparator's offset at trim 0000, the offsets before and after trim,
+the decision time at ss_cold and the energy at tt, each marked as extracted. `make plots`
+redraws doc/layout-vcdl.png and doc/layout-pd_latch.png from the built GDS. `make crossings`
+runs each block's shortest bench at the crossing corners of crossings/crossings.toml, outside
+CI, and writes doc/crossings.md. `make model`, `make logic` and `make linearity` are not built
+yet and say so; signoff/pending lists them.
 
 ## What it needs
 
 - **signoff** (/opt/signoff on this machine): the project's sign-off. It supplies the kit's
   models, the corners, the mismatch seeds and the cells to every bench, and judges each row of
-  the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
+  the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5 and a C++ compiler, the
-  SKY130 kit under `$PDK_ROOT` (sky130A), Tcl 8.6 with tcltest, and make. `.ci/run` installs the
-  Debian packages among these where they are missing.
+- ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5 and a C++ compiler, Magic,
+  Netgen and KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), Tcl 8.6 with tcltest, and make.
+  `.ci/run` installs the Debian packages among these where they are missing.
 
 ## The design
 
 - Blocks, one subcircuit a file in spice/: boot_sw, cdac, vcdl, pd_latch, settle_dly (the leaves,
   listed in signoff), comparator and partdsar (wiring only). nfet_01v8, pfet_01v8 and
-  cap_mim_m3_1 only; the reason for each size stands beside the device.
-- The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp; chosen in
-  spice/vcdl.spice for the comparator's energy).
+  cap_mim_m3_1 only, with the reason for each size beside the device. The undrawn blocks and
+  the top level carry estimated wire loads, each with the length and layer it assumes.
+- The comparator is drawn: layout/vcdl.tcl and layout/pd_latch.tcl place the kit's device
+  generators in Magic and paint every wire. Every bench that uses the comparator simulates
+  the extracted netlists (parasitics "c"), at every corner and mismatch sample.
+- Each delay line is one current-starved discharge stage: a precharged line node (AP, AN) that
+  the line's input device discharges into a switched tail shared by both lines, a mirror of
+  IBIAS, followed by three inverters. The line with the higher input fires first, and the
+  tail stops once both lines have fired. The signed trim adds one, two or four PMOS pull-up
+  units to one line's node (TRIM3 selects the line), biased from a copy of IBIAS. pd_latch is
+  a cross-coupled NAND pair whose VALID follows the first line to fire, delayed past the
+  latch's resolution.
+- The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp).
 - The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim behind bridges whose
   valid-to-b delay is 1.5 ns until the routed netlist gives its own (flow/README.md).
+  settle_dly counts t_settle from the later of BUSY falling and cdac's drivers' enable EN
+  rising, so the first race of a conversion also waits t_settle after the first trial code.
+- The comparator benches drive each input from a floating 0.66 pF MIM (the DAC's top node),
+  CLKC through a kit hd buffer, and load DEC and VALID with hd cell inputs and the top level's
+  wire estimate (benches/cmp_io.inc). The energy bench runs the comparator inside the ADC's
+  own loop with the sequencer and settle_dly.
 - Benches are plain ngspice decks in benches/ (benches/fixture.sp holds the bench supplies of
-  specification.md); the measurement code is Tcl in tcl/, tested with tcltest in tests/.
-- docs/review.md is the review table (DR1-DR11, L1-L7 and the second review's cases) with the
-  bench or test that covers each; docs/design-notes.md keeps each design failure met on the way.
+  the specification); the measurement code is Tcl in tcl/, tested with tcltest in tests/.
+- doc/design_review.rst is the review table with the bench or test that covers each finding;
+  doc/design-notes.md keeps each design failure met on the way, and doc/attempts/ the recorded
+  attempts at rows still unmet.
 - Trim: whole-ADC benches run at trim 0000. The plan's review estimates that a trim code found
-  at 27 C drifts by 2-3 mV at the temperature ends (L6, not simulated here): the trim bench
+  at 27 C drifts by 2-3 mV at the temperature ends (L6, not simulated here). The trim bench
   searches at each corner, and the on-chip start-up search of the 12-bit version answers it.
   After a trim code changes, the trim bias (VBP, 0.23 pF) settles within about a microsecond.
