@@ -2,7 +2,8 @@
 # crossing corner against its limit, failures marked. The limits come from
 # crossings/crossings.toml, the values from the run's spec/values.csv.
 # Usage: tclsh tcl/crossings_doc.tcl RUN/spec/table.md "BENCHES"
-# A missing file, a row with no value at some corner, or an unparsed line exits 1.
+# A corner where a row has no value (its run failed) is marked so and counted as missed; a
+# missing file or an unparsed line exits 1.
 
 lassign $argv table benches
 set values [file join [file dirname $table] values.csv]
@@ -86,16 +87,42 @@ foreach row $rows {
     set cells {}
     foreach c $corners {
         if {![dict exists $got $name $c]} {
-            puts stderr "crossings_doc: row $name has no value at $c"
-            exit 1
+            # signoff keeps no value of a row where one of its runs failed: read this
+            # corner's own run log, if it printed the figure
+            lassign [split [dict get $row figure] .] bench fig
+            set v ""
+            set log [file join [file dirname $table] $bench $c run.log]
+            if {[file exists $log]} {
+                set f [open $log r]
+                set text [read $f]
+                # a run that ngspice aborted printed nothing that counts
+                if {[regexp {aborted|Timestep too small} $text]} { set text "" }
+                foreach line [split $text "\n"] {
+                    if {[regexp "^\\s*$fig\\s*=\\s*(\\S+)\\s*\$" $line -> x] && [string is double -strict $x]} {
+                        set v $x
+                    }
+                }
+                close $f
+            }
+            if {$v eq ""} {
+                incr missed
+                lappend cells "**no value**"
+                continue
+            }
+            set from_log " (run log)"
+        } else {
+            set v [dict get $got $name $c]
+            set from_log ""
         }
-        set v [dict get $got $name $c]
         set bad [expr {([dict exists $row max] && $v > [dict get $row max]) ||
                        ([dict exists $row min] && $v < [dict get $row min])}]
         if {$bad} { incr missed }
-        lappend cells [expr {$bad ? "**missed** [format %.4g $v]" : [format %.4g $v]}]
+        lappend cells [expr {$bad ? "**missed** [format %.4g $v]$from_log" : "[format %.4g $v]$from_log"}]
     }
     puts "| $name | $limit | [join $cells { | }] |"
 }
 puts ""
-puts "$missed values missed their limits."
+puts "$missed values missed their limits or were not measured. A row with no value at a corner"
+puts "had a run that failed there; build/crossings.log of the run names the cause. \"(run log)\""
+puts "marks a value read from that corner's own run log, where signoff kept none for the row"
+puts "because another corner's run failed."
