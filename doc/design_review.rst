@@ -1,34 +1,281 @@
-# Review table
+Design review
+=============
 
-Each finding of the plan's design review (DR1-DR11, L1-L7, in the project's own words) and of
-the second review of the plan (issue 4), with the bench or test that covers it and its status
-as measured. Row names are those of signoff/partdsar.toml. Every figure below comes from run `CI b7f2279` (README.md): `bash .ci/run` on a clean clone of commit b7f2279.
+Each finding of the plan's reviews, with its failing case, its severity, the fix (or the reason
+there is none) and the test or run that covers it. Row names are those of
+signoff/partdsar.toml and signoff/comparator.toml. A status gives its figures from run CI d387dab (README.md) unless
+it names another run.
 
-## Design review of the plan
+Plan review
+-----------
 
-| id | finding | covered by | status |
-|---|---|---|---|
-| DR1 | The DAC's decision levels came out one LSB high (codes covered x in [c + 0.5, c + 1.5)). Fix: the n side follows R, the p side its complement, INP = TOPP, D = ~R. | tcltest `dr1-transfer`, `dr1-levels` (tests/adcmeas.test: the charge calculation over a dense ramp, \|D - x\| <= 0.5); benches/dac_levels.sp (row dac_decision_levels, levels of D = 1, 512, 1023); tests/seq.test (the real sequencer with an ideal DAC, six codes exact); planted fault dac_drive_swapped | met: levels 0.494-0.498, 511.5, 1022.5 LSB, worst error 0.0062 LSB (ff_hot); tcltests pass; the planted fault dac_drive_swapped fails the row (signoff faults check) |
-| DR2 | The LSB node went past the rails when the LSB array sampled the input. Fix: sample on the MSB array and a dummy, park the LSB array. | row lsb_node_range (ramp.lsb_headroom_v >= 0.1 V at every corner; ramp also prints lsb_min_v, lsb_max_v, top_min_v, vcm_v) | met: least headroom 0.144 V (ss_cold; LSB nodes 0.144-1.521 V), 0.180 V tt, 0.217 V ff_hot |
-| DR3 | settle_dly had no bias (VBN was no port). Fix: VBN a port of vcdl and comparator, wired to settle_dly. | rows settle_bias (ramp.vbn_v) and settle_bias_gap (VBN against the IBIAS diode's voltage); ramp prints t_settle_ns, SETTLED falling after the sample | met: VBN 0.57-0.72 V over the corners, 2 uV from the diode's voltage; SETTLED falls 9.1-10.0 ns after the sample |
-| DR4 | The bridge was compensated with the wrong sign. Fix: Cb = (32 Cu + Cp) / 31. | benches/dac_bridge.sp, row dac_bridge_steps (31-to-32 and 511-to-512 steps with 0, 0.5, 1 Cu on the LSB nodes, bridge resized by the same Cp); the model's DNL with Cp is not built yet (pending: model) | open: 0.0055 LSB at tt, 0.137 at ss_cold, 0.166 at ff_hot against 0.05 (pending: dac_bridge_steps, with its cause) |
-| DR5 | The energy row's decision rate was not pinned. Fix: 10 decisions in each 1 us period at the tt bit rate, IBIAS pin counted. | benches/energy.sp: e_decision_fj with e_static_fj and e_dynamic_fj; rows cmp_energy (500 fJ) and cmp_energy_budget (270 fJ) | energy 326 fJ a decision at tt: row cmp_energy (500) met, budget row cmp_energy_budget (270) open (pending) |
-| DR6 | The sampling path was budgeted only at boot_sw. Fix: plate switches on the boosted gate, a top short, a whole-path budget. | benches/track_res.sp at tt and ss_cold, rows track_tau, track_r_var. A transient sweep with SMPD held high stands in for the .dc sweep that the review names: the boosted gate's charge exists only in a transient. The ss_cold ramp at two slopes is not run yet. | met: tau 1.07 ns tt, 1.56 ns ss_cold; input-dependent part 78 / 89 Ohm; the two-slope ramp is open (pending: review-DR6-slopes) |
-| DR7 | No static-error budget for rows 1-2. Fix: the budget, Vd at the sources at CLK falling, trim 0000. | the ramp's signed errors (tcl/ramp_post.tcl); benches/held.sp, row held_typ (each input held through its track phase) | met: held-input codes at tt within 0.562 LSB, the same codes as the ramp's |
-| DR8 | The trim window was narrower than the step's spread over temperature. Fix: per corner, step <= 3.0 mV and 7 x step >= the largest raw offset. | the trim bench over 30 mismatch samples at each corner: rows trim_step, trim_monotonic, trim_cover, cmp_offset | met over 30 samples at each corner: greatest step 2.51 mV (ff_hot), all monotonic, least cover 1.53 mV (ss_cold), offset after trim at most 0.89 mV |
-| DR9 | Bootstrap stress past 1.98 V. Fix: the \|Vgs\|, \|Vgd\|, \|Vds\| rule, boost <= 0.85 VDD, staged turn-off. | benches/boot_stress.sp at tt and ff_hot (IN = 0, 0.75, 1.5 V and a 0-to-1.5 V step), rows boot_vgs, boot_vgd, boot_vds | met: worst 1.929 / 1.957 / 1.953 V (Vgs / Vgd / Vds, ff_hot) |
-| DR10 | boot_sw could open before the top plates. Fix: cdac makes SMPD after its top switches open, the drivers after that. | benches/edge_order.sp at every corner, rows edge_top_to_boot, edge_boot_to_drv (>= 0.3 ns) | met: at least 1.79 ns (top to boot_sw, ff_hot) and 2.36 ns (boot_sw to drivers, tt) |
-| DR11 | VALID waited for both lines, and at full scale the losing line never fires. Fix: VALID from the first line. | benches/decide.sp at +/-0.7 V, row cmp_valid_fullscale; planted fault valid_both_lines; the ramp's end codes at ss_cold | met: VALID within 3.65-5.48 ns at +/-0.7 V; the planted fault valid_both_lines fails the row (signoff faults check); the ramp's end codes at ss_cold are right |
-| L1 | Pointer preset to bit 9 while clk is high, not cleared. | rtl/sar_ctrl.sv; tests/seq.test (six codes exact) | done: seq.test passes |
-| L2 | t_settle + t_reset - t_valid-to-b >= 10 DAC time constants at every corner. | settle.t_settle_ns (row settle_time) and decide.t_reset_ns; the DAC's time constant is not measured by a deck yet (the drivers were sized for about 0.25 ns at tt) | open: no deck measures the DAC's settling time constant yet (pending: review-L2) |
-| L3 | Input capacitance <= 10 % of the top node. | benches/cin.sp, row cmp_cin | met: 28.4-33.0 fF against 66 fF |
-| L4 | kT/C is about 0.11 mV rms differential. | the model's noise terms (not built yet) | not built yet (pending: model) |
-| L5 | CLK starting high tracks with an uncharged boost capacitor. | benches/fixture.sp starts CLK low and every whole-ADC deck discards the first period; the overrun flag comes with the flow | done in the benches; the flag is not built yet (pending: logic) |
-| L6 | A trim code found at 27 C drifts 2-3 mV at the temperature ends. | README.md says so; the trim bench searches at each corner as row 3 asks | stated |
-| L7 | The power table counted the comparator and IBIAS pin apart. | benches/power.sp counts VDD, VREF and IBIAS once each (analog_uw) | done: analog power 12.8 uW at tt (row analog_power); the total waits for the flow (pending: power) |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
 
-## Second review of the plan (issue 4)
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - Vd = +1.0 mV gave code 511 (1.34 LSB): the decision levels sat one LSB high.
+     - serious
+     - n-side plates follow R, p side its complement, INP = TOPP, D = ~R.
+     - tcltests dr1-transfer, dr1-levels; bench dac_levels (row dac_decision_levels); planted fault dac_drive_swapped
+     - met: 0.0167 LSB (ff_hot); the planted fault is caught
+   * - DR2
+     - Vd = +1.46 V at tt put an LSB node at -0.56 V while the LSB array sampled the input.
+     - serious
+     - sample on the MSB array and a dummy; park the LSB array.
+     - row lsb_node_range (ramp)
+     - met: least headroom 0.131 V (ss_cold)
+   * - DR3
+     - settle_dly's bias node had only gates on it: SETTLED never fell.
+     - serious
+     - VBN a port of vcdl and comparator, wired to settle_dly.
+     - rows settle_bias, settle_bias_gap (ramp)
+     - met: VBN at least 0.572 V, 3.6 uV from the diode
+   * - DR4
+     - Cp = 0.5 Cu with the bridge made smaller: -0.5 LSB DNL at every 32-code step.
+     - serious
+     - Cb = (32 Cu + Cp) / 31. A fixed bridge still leaves 32 x delta x Cp / (32 Cu + Cp) LSB
+       against a parasitic that does not track the MIM corner (doc/design-notes.md).
+     - bench dac_bridge (row dac_bridge_steps, out_of_reach with three records in doc/attempts/)
+     - open: 0.198 LSB at ff_hot against 0.05; out of reach for a fixed bridge (pending)
+   * - DR5
+     - The energy row's decision rate was not pinned (0.6-1.8 pJ at one decision a period).
+     - serious
+     - 10 decisions a period at the tt bit rate, IBIAS pin counted.
+     - bench energy (the comparator in the ADC's loop with the sequencer), rows cmp_energy, cmp_energy_budget
+     - cmp_energy missed on the extracted comparator: 693 fJ at tt against 500 (pending)
+   * - DR6
+     - Plate and top switches near threshold at ss_cold: about 1 LSB of lag.
+     - serious
+     - plate switches on the boosted gate, a top short, a whole-path budget.
+     - bench track_res (rows track_tau, track_r_var); bench ramp_slopes at ss_cold, the
+       specification's slope and twice it (row ramp_two_slopes, lag printed)
+     - met: tau 1.67 ns, 282 Ohm at ss_cold on the old bench; the clocked bench (after the run) reads 449 Ohm (pending: track_r_var); two slopes within 0.673 LSB, tracking lag 0.0025 LSB (ss_cold)
+   * - DR7
+     - Named errors summed to 0.74 LSB on top of quantisation.
+     - serious
+     - static budget, Vd at the sources at CLK falling, trim 0000.
+     - ramp's signed errors; bench held (row held_typ)
+     - met: 0.562 LSB at tt
+   * - DR8
+     - The trim step moves 1.4-1.7x over temperature against a 1.46:1 window.
+     - serious
+     - per corner, step <= 3 mV and 7 x step >= the largest raw offset.
+     - bench trim over 30 samples a corner (rows trim_step, trim_monotonic, trim_cover, cmp_offset)
+     - met on the extracted comparator: greatest step 1.64 mV, all monotonic, least cover 0.72 mV (ss_cold sample 9), offset after trim at most 0.547 mV
+   * - DR9
+     - Boosted gate near 3.3 V at ff_hot.
+     - serious
+     - the Vgs/Vgd/Vds rule, boost <= 0.85 VDD, staged turn-off.
+     - bench boot_stress (rows boot_vgs, boot_vgd, boot_vds)
+     - met: 1.955 / 1.971 / 1.955 V at ff_hot
+   * - DR10
+     - boot_sw could open before the top plates: 0.5 LSB at the ramp ends.
+     - serious
+     - cdac makes SMPD after its top switches open, the drivers after that.
+     - bench edge_order (rows edge_top_to_boot, edge_boot_to_drv)
+     - met: 1.76 and 3.64 ns least margins (ff_hot)
+   * - DR11
+     - At full scale the losing line never fires; VALID waiting for both stalls bit 9.
+     - serious
+     - VALID from the first line, delayed past the latch's resolution.
+     - bench decide at +/-0.7 V (row cmp_valid_fullscale); planted fault valid_both_lines
+     - met: 9.35 ns at ss_cold, extracted; the planted fault is caught on the schematic (signoff run --only faults after the run)
+   * - L1
+     - A cleared pointer gave trial code 0.
+     - lesser
+     - pointer preset to bit 9 while clk is high.
+     - tests/seq.test
+     - done: seq.test passes
+   * - L2
+     - t_settle from a fixed current barely stretches at ss_cold while switch Ron does.
+     - lesser
+     - t_settle + t_reset - t_valid-to-b >= 10 DAC time constants at every corner.
+     - bench dac_settle (row l2_margin)
+     - met: margin at least 4.62 ns (ss_cold)
+   * - L3
+     - 5 % of the top node conflicted with 8 um2 input devices.
+     - lesser
+     - input capacitance <= 10 % of the top node.
+     - bench cin (row cmp_cin)
+     - met: at most 37.6 fF, extracted
+   * - L4
+     - kT/C is 0.11 mV rms differential, not 0.08.
+     - lesser
+     - the budget uses 0.11 mV.
+     - the model's noise terms (not built yet: pending row model)
+     - open
+   * - L5
+     - CLK starting high tracks with an uncharged boost capacitor.
+     - lesser
+     - benches start CLK low and discard the first period; the overrun flag comes with the logic.
+     - benches/fixture.sp; the flag: pending row logic
+     - done in the benches; the flag is open
+   * - L6
+     - A trim code found at 27 C drifts 2-3 mV at the temperature ends (the review's estimate).
+     - lesser
+     - none here: the trim bench searches at each corner; the 12-bit version's start-up search.
+     - README.md states it
+     - stated
+   * - L7
+     - The power table counted the comparator and the IBIAS pin apart.
+     - lesser
+     - one item.
+     - bench power (row analog_power)
+     - done: analog power 18.4 uW at tt; the total waits for the flow (pending: power)
 
-| case | finding | covered by | status |
-|---|---|---|---|
-| 1 | STA does not check DEC against the VALID edge that stores it: pd_latch makes DEC final only a short margin before VALID, DEC passes an input buffer and bit-select gates in the routed logic, d_cosim's flops need no setup time, and an input delay timed against the next VALID edge shows false slack. | the circuit side: row cmp_dec_margin (decide.t_dec_margin_ns at every corner; pd_latch's margin was lengthened past the plan's 0.3 ns); the STA side: the rule in flow/README.md for the flow's SDC (dec's maximum input delay of the VALID period less that margin, a minimum from its earliest change) | circuit side met: DEC final 0.77 ns (ff_hot) to 1.33 ns before VALID; STA side not built yet (pending: review2-case1) |
+Second round: the comparator as built, its layout, the model and the logic
+--------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR12
+     - An ABBA input pair puts about 0.8 fF more on AP: 2.5-3.7 mV of offset at trim 0000.
+     - serious
+     - the pair as a 2 x 2 cross-coupled quad; the lines mirror images.
+     - make core (extracted AP and AN); row cmp_offset_trim0 (nominal extracted comparator at trim 0000, every corner)
+     - met: AP 7.42 fF, AN 7.40 fF (0.020 fF apart); nominal offset at trim 0000 at most 0.203 mV
+   * - DR13
+     - Extraction and a second stage shrink the trim range below the raw offset.
+     - serious
+     - each line's trim units grouped beside that line; no second stage.
+     - rows trim_step, trim_monotonic, trim_cover on the extracted comparator, 30 samples a corner
+     - met over 30 samples a corner (see DR8)
+   * - DR14
+     - The output register and overrun flag had no state after reset.
+     - serious
+     - an active-low reset pin RSTN.
+     - the Icarus reset test (row logic_reset; not built yet)
+     - open (pending: logic)
+   * - DR15
+     - A register clocked by DONE is invisible to STA.
+     - serious
+     - the output register clocked by valid.
+     - the flow's setup and hold rows (not built yet)
+     - open (pending: logic)
+   * - DR16
+     - 1.5-2 fF of wire on each of about 19 swinging nodes adds 90-120 fJ each: 440-490 fJ against 500.
+     - serious
+     - short wiring on every node that swings; energy measured extracted.
+     - row cmp_energy on the extracted comparator at tt
+     - missed: 693 fJ at tt with both cells extracted (pending: cmp_energy, three recorded attempts)
+   * - DR17
+     - At ss_cold, Vd = +2.1 mV, CLKC fell 3.1 ns after the first trial code: the top
+       difference was +4.6 mV against a settled -3.3 mV.
+     - serious
+     - settle_dly counts t_settle from the later of BUSY falling and the drivers' enable
+       rising (cdac exports EN, settle_dly takes it).
+     - ramp prints the least time from a plate switching to the next race (row plate_race_taus)
+     - met: at least 23.4 time constants (ss_cold)
+   * - Case 1
+     - STA does not check DEC against the VALID edge that stores it.
+     - serious
+     - the flow's SDC rule in flow/README.md; the circuit side measured.
+     - row cmp_dec_margin; the SDC: pending row review2-case1
+     - circuit side met: DEC final at least 1.28 ns before VALID; the SDC is open (pending: review2-case1)
+
+Review of the first-race change (DR17)
+--------------------------------------
+
+One reader checked the changed plan against the specification, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A time constant fitted to one plate switch understates the first trial code and the
+       major carries; an error at mid-scale never reaches the 16 ramp points.
+     - serious
+     - the DAC deck measures the worst of the first trial code (Vd = -1.46, 0, +1.46 V) and
+       the bit-9 carry, settling to 0.25 LSB, and takes its effective time constant.
+     - bench dac_settle
+     - met: worst case the bit-9 carry; tau 0.66-1.04 ns over the corners
+   * - R2
+     - The L2 inequality used t_reset's upper bound where its least value matters.
+     - lesser
+     - the whole-ADC benches measure the least time from a plate switching to the next race
+       directly.
+     - row plate_race_taus
+     - met: at least 23.4 time constants
+   * - R3
+     - The timing budget left out the logic's 1.5 ns hops and row 4's 20 ns race: about 443 ns
+       of the 500 ns low phase at ss_cold, not 315.
+     - lesser
+     - the budget is measured whole: conversion time at every corner.
+     - row conv_time
+     - met: at most 851 ns (ss_cold) against 1000
+   * - R4
+     - Power-up with CLK low: settle_dly's timing node starts at 0 V and races run on an
+       unsampled DAC in the first period.
+     - lesser
+     - the benches discard the first period; the defined state at power-up comes with RSTN.
+     - the ramp's first measured conversion at every corner; RSTN: pending row logic
+     - met: the first measured conversion is right at every corner; RSTN open
+   * - R5
+     - A first trial code that arrives after EN rises would switch the plates inside t_settle.
+     - lesser
+     - none needed: the sequencer presets b to the first trial code while SMP is high.
+     - rtl/sar_ctrl.sv (b = R | pointer, the pointer preset in track); edge_order
+     - sound
+   * - R6
+     - A limit of "10 x a number from another deck" is not a fixed limit.
+     - lesser
+     - each bench measures the time constant it divides by in the same run.
+     - benches dac_settle and ramp
+     - done
+   * - R7
+     - Ports inserted mid-list connect TOPP to EN in any deck not updated.
+     - lesser
+     - EN appended at the end of cdac's and settle_dly's port lists.
+     - every deck that instantiates cdac or settle_dly runs in CI
+     - done
+
+This issue's checks
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - VCM
+     - The VCM generator's start-up boost had no linear conducting point, so the loop had no
+       phase margin to show.
+     - serious
+     - a linear loop with VCM its only high-impedance node; an NMOS follower for start-up.
+     - bench vcm (rows vcm_stability, vcm_startup, vcm_stability_conv)
+     - met: at least 88.6 degrees in track and 70.8 in conversion; start-up at most 1.80 us (ss_cold)
+   * - Crossings
+     - At the crossing corners t_settle reaches 19.7 ns (sf_lv_cold) against its 15 ns budget,
+       the sampling path's input-dependent resistance misses 300 Ohm at 8 of 10 corners, and
+       the DR1 deck stops at sf_hv_hot.
+     - lesser
+     - none yet: each is a pending row with its next step.
+     - make crossings (doc/crossings.md, commit 612ffd5)
+     - open (pending: crossings-settle, crossings-track, crossings-dac_levels)
