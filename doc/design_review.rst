@@ -86,7 +86,7 @@ Plan review
      - serious
      - VALID from the first line, delayed past the latch's resolution.
      - bench decide at +/-0.7 V (row cmp_valid_fullscale); planted fault valid_both_lines
-     - met: 9.35 ns at ss_cold, extracted; the planted fault's command, run on a patched copy outside the sign-off, printed the row as not measured and exited 1, and passed on a clean copy
+     - met: 9.35 ns at ss_cold, extracted; the planted fault's command printed the row as not measured on a patched copy and met every row on a clean copy, in signoff's faults check (signoff run --only faults, stopped before its verdict) and outside it
    * - L1
      - A cleared pointer gave trial code 0.
      - lesser
