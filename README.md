@@ -110,7 +110,7 @@ have no value.
 
     make typ     # the whole ADC on transistors at tt: the 16 ramp codes against their ideal values
     make core    # draws vcdl and pd_latch, signs them off (DRC, LVS, extraction), re-simulates the comparator
-    make test    # the tcltests, make core, then `signoff run signoff/partdsar.toml`
+    make test    # the tcltests, make core (3 trim samples a corner), then `signoff run signoff/partdsar.toml`
 
 `make corners` runs the ramp at every corner, and `make ramp CORNER=ss_cold` at one corner (an
 unknown name is an error). `make mc` runs the trim bench over 30 fixed-seed mismatch samples at

@@ -136,12 +136,11 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   chain sit along the lines while the gates they drive sit on the axis. Open: three recorded
   attempts in doc/attempts/cmp_energy-extracted-*.md; the next step is a floorplan with every
   swinging node local to the quad (pending: cmp_energy).
-- **Trim not monotonic in some extracted mismatch samples.** In a few samples at ss_cold and
-  ff_hot line P's steps grow two to three times while line N's reverse sign, with raw offsets of
-  7-22 mV that the schematic never shows; both drawings do it. Suspected cause: a line node
-  lifted above VDD at the race start, where the trim units conduct backwards (the hazard noted
-  in spice/vcdl.spice), now with the drawn wire's coupling. Open (pending: trim_monotonic,
-  trim_cover, cmp_offset).
+- **Trim not monotonic, covers negative and raw offsets of 7-22 mV on the extracted comparator.**
+  Cause: the trim bench read DEC at 10 ns, and the extracted comparator decides in 10.5 ns at
+  tt and up to 12.4 ns at ss_cold, so the search read the previous race's DEC. Fix: DEC read at
+  25 ns. In CI d387dab every trim row is met over 30 samples a corner (greatest step 1.64 mV,
+  least cover 0.72 mV, offset after trim at most 0.55 mV).
 - **Shorts met while redrawing** (caught by LVS): a metal1 jog over the lower dummies on their
   tied source strip (NPG to VSS), a metal2 riser across K3's jog (PG split and shorted to K3), a
   track through the spare inverter's drain via (NPG to CLKCB), and a CLKC label left on a track
