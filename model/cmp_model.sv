@@ -1,0 +1,81 @@
+`timescale 1ns / 1ps
+
+module cmp_model #(
+  parameter real    OFFSET_V   = 0.0,   // input-referred offset, added to vd
+  parameter real    NOISE_V    = 0.0,   // input-referred noise, rms; an estimate from .noise
+  parameter integer SEED       = 1,     // noise sequence
+  parameter real    T_FS_NS    = 4.3,   // decision delay at and beyond V_FS_V
+  parameter real    TAU_NS     = 0.3,   // delay added per e-fold fall of the input
+  parameter real    V_FS_V     = 0.7,   // input beyond which the delay no longer falls
+  parameter real    T_DEC_NS   = 1.2,   // DEC final this long before VALID rises
+  parameter real    T_RESET_NS = 0.8    // clkc rising to valid falling
+) (
+  input  real  vd,      // input less trial level at the comparator, V
+  input  logic clkc,    // high: reset; falling: race start
+  output logic dec,     // 1: vd + offset + noise < 0 (keep the trial bit)
+  output logic valid    // rises the decision delay after clkc falls
+);
+
+  integer state = SEED;
+  integer race = 0;
+  real    v_eff;
+  real    noise;
+
+  initial begin
+    dec   = 1'b0;
+    valid = 1'b0;
+  end
+
+  // standard normal by Box-Muller from the seeded generator
+  function real gauss();
+    real u1, u2;
+    u1 = (($random(state) & 32'h7fff_ffff) + 1.0) / 2147483649.0;
+    u2 = ($random(state) & 32'h7fff_ffff) / 2147483648.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // decision delay: the lines' full-scale delay plus the latch's logarithmic resolution
+  function automatic real delay_ns(input real v);
+    real a;
+    a = (v < 0.0) ? -v : v;
+    if (a >= V_FS_V) return T_FS_NS;
+    return T_FS_NS + TAU_NS * $ln(V_FS_V / a);
+  endfunction
+
+  // race: a zero effective input never resolves, so valid stays low until clkc rises
+  task automatic run_race(input integer id, input real v);
+    real t;
+    t = delay_ns(v);
+    if (t > T_DEC_NS) #(t - T_DEC_NS);
+    if (race != id) return;
+    dec = (v < 0.0);
+    #(t > T_DEC_NS ? T_DEC_NS : t);
+    if (race == id) valid = 1'b1;
+  endtask
+
+  always @(negedge clkc) begin
+    race  = race + 1;
+    noise = (NOISE_V > 0.0) ? NOISE_V * gauss() : 0.0;
+    v_eff = vd + OFFSET_V + noise;
+    if (v_eff != 0.0) begin
+      fork
+        run_race(race, v_eff);
+      join_none
+    end
+  end
+
+  // reset: an unfinished race is dropped; the latch clears DEC with VALID
+  always @(posedge clkc) begin
+    race = race + 1;
+    fork
+      begin
+        #(T_RESET_NS);
+        if (clkc === 1'b1) begin
+          valid = 1'b0;
+          dec   = 1'b0;
+        end
+      end
+    join_none
+  end
+
+endmodule
