@@ -17,9 +17,12 @@ module cmp_model #(
 );
 
   integer state = SEED;
-  integer race = 0;
+  integer race = 0;        // number of the present race or reset
+  integer dec_race = 0, valid_race = 0, reset_race = 0;
   real    v_eff;
   real    noise;
+  real    t_race;
+  logic   dec_next;
 
   initial begin
     dec   = 1'b0;
@@ -42,40 +45,33 @@ module cmp_model #(
     return T_FS_NS + TAU_NS * $ln(V_FS_V / a);
   endfunction
 
-  // race: a zero effective input never resolves, so valid stays low until clkc rises
-  task automatic run_race(input integer id, input real v);
-    real t;
-    t = delay_ns(v);
-    if (t > T_DEC_NS) #(t - T_DEC_NS);
-    if (race != id) return;
-    dec = (v < 0.0);
-    #(t > T_DEC_NS ? T_DEC_NS : t);
-    if (race == id) valid = 1'b1;
-  endtask
-
+  // race: a zero effective input never resolves, so valid stays low until clkc rises. Each
+  // pending edge carries its race's number (an intra-assignment delay keeps the value it was
+  // given), and an edge from a race that clkc has since ended is dropped.
   always @(negedge clkc) begin
     race  = race + 1;
     noise = (NOISE_V > 0.0) ? NOISE_V * gauss() : 0.0;
     v_eff = vd + OFFSET_V + noise;
     if (v_eff != 0.0) begin
-      fork
-        run_race(race, v_eff);
-      join_none
+      t_race   = delay_ns(v_eff);
+      dec_next = (v_eff < 0.0);
+      dec_race   <= #(t_race > T_DEC_NS ? t_race - T_DEC_NS : 0.0) race;
+      valid_race <= #(t_race) race;
     end
   end
 
-  // reset: an unfinished race is dropped; the latch clears DEC with VALID
+  // reset: the latch clears DEC with VALID
   always @(posedge clkc) begin
     race = race + 1;
-    fork
-      begin
-        #(T_RESET_NS);
-        if (clkc === 1'b1) begin
-          valid = 1'b0;
-          dec   = 1'b0;
-        end
-      end
-    join_none
+    reset_race <= #(T_RESET_NS) race;
   end
+
+  always @(dec_race)   if (dec_race == race) dec = dec_next;
+  always @(valid_race) if (valid_race == race) valid = 1'b1;
+  always @(reset_race)
+    if (reset_race == race) begin
+      valid = 1'b0;
+      dec   = 1'b0;
+    end
 
 endmodule
