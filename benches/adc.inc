@@ -1,6 +1,6 @@
 * adc.inc
-xadc VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
-+ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE partdsar
+xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR partdsar
 
 * the deck's conversion count, as a node that .control can read
 Vnconv nconv_n 0 {nconv}

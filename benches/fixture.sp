@@ -16,6 +16,10 @@ Vvss VSS 0 0
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 1.25n 1.25n 498.75n 1u)
 Rclk clk_src CLK 100
 
+* RSTN: the same source and edges, low for the first 0.2 us (CLK low), then high.
+Vrstn rstn_src 0 PWL(0 0 0.2u 0 {0.2u + 1.25n} {vdd})
+Rrstn rstn_src RSTN 100
+
 * VREF: ideal 1.5 V behind 10 Ohm and 2 nH; Vrefm measures the current at the pin.
 Vref_src vref_src 0 {vref}
 Rref vref_src vref_r 10

@@ -1,6 +1,6 @@
 * partdsar
-.subckt partdsar VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
-+ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE
+.subckt partdsar VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR
 
 ***** analog blocks *****
 * sampling switches
@@ -55,25 +55,25 @@ CWGN BGN VSS 6f $ same as CWGP
 * Every path through the sequencer gets the same delay. The bridges read and drive against VSS,
 * so the logic rides on the macro's ground.
 
-* inputs {clk, valid, dec, settled}
-aseq_in [%vd(CLK VSS) %vd(VALID VSS) %vd(DEC VSS) %vd(SETTLED VSS)]
-+ [clk_d valid_d dec_d settled_d] seq_in
+* inputs {clk, rstn, valid, dec, settled}
+aseq_in [%vd(CLK VSS) %vd(RSTN VSS) %vd(VALID VSS) %vd(DEC VSS) %vd(SETTLED VSS)]
++ [clk_d rstn_d valid_d dec_d settled_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
 * sequencer
-aseq [clk_d valid_d dec_d settled_d]
+aseq [clk_d rstn_d valid_d dec_d settled_d]
 + [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] seq_cosim
++ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d] seq_cosim
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=1.2n
 
-* outputs {smp, busy, clkc, b[9:0], done, d[9:0]}, VSS to the corner's VDD
+* outputs {smp, busy, clkc, b[9:0], done, d[9:0], ovr}, VSS to the corner's VDD
 aseq_out [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d]
 + [%vd(SMP VSS) %vd(BUSY VSS) %vd(CLKC VSS)
 + %vd(B9 VSS) %vd(B8 VSS) %vd(B7 VSS) %vd(B6 VSS) %vd(B5 VSS)
 + %vd(B4 VSS) %vd(B3 VSS) %vd(B2 VSS) %vd(B1 VSS) %vd(B0 VSS)
 + %vd(DONE VSS) %vd(D9 VSS) %vd(D8 VSS) %vd(D7 VSS) %vd(D6 VSS) %vd(D5 VSS)
-+ %vd(D4 VSS) %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS)] seq_out
++ %vd(D4 VSS) %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS) %vd(OVR VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.4n t_fall=0.4n
 

@@ -102,8 +102,8 @@ aout [out_d] [%vd(OUT VSS)] sd_out
 
 ***** the macro *****
 
-xadc VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
-+ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE partdsar
+xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR partdsar
 
 .save v(CLK) v(vinp_src) v(vinn_src) v(DONE) v(half) v(vref_n)
 + v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
