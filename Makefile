@@ -124,6 +124,13 @@ logic:
 linearity:
 	@echo "make linearity: not built yet: the long model code sweep needs the model (signoff/pending: model)" >&2; exit 1
 
+# The sequencer through the kit's stock OpenROAD flow into build/flow (flow/run.sh, the same
+# command as the bench flow): routed slack and routing violations, and each output's delay and
+# driver at the slow corner in build/flow/seq_timing.txt.
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
 # The sequencer for ngspice's d_cosim: ngspice's vlnggen script runs Verilator and g++ in the
 # current folder and names the library after the first .v file, so it runs in build/cosim on
 # the wrapper (a .v file) with sar_ctrl.sv after it. Verilator's own flags (-Os, -fpic) only:

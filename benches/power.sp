@@ -1,5 +1,5 @@
 partdsar power: the transistor ADC at 1 MS/s, average power into VDD, VREF and IBIAS
-* The logic's OpenSTA power comes with the routed flow; until then this deck prints analog_uw.
+* The bench power (tcl/power.tcl) runs this deck and adds the routed sequencer's OpenSTA power.
 Vinp vinp_src 0 PWL(0 0.6 2.2u 0.6 2.201u 0.975)
 Vinn vinn_src 0 PWL(0 0.9 2.2u 0.9 2.201u 0.525)
 
@@ -12,8 +12,8 @@ Vinn vinn_src 0 PWL(0 0.9 2.2u 0.9 2.201u 0.525)
 .include spice/comparator.spice
 .include spice/partdsar.spice
 
-xadc VDD VSS VREF IBIAS CLK VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
-+ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE partdsar
+xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR partdsar
 
 .save v(VDD) v(VREF) v(IBIAS) i(Vvdd) i(Vrefm) i(Vibm) v(DONE) v(half)
 .tran 0.5n 3.5u
