@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: crossings all typ corners ramp mc test tcltest signoff cosim core core-sim layout plots model logic linearity clean check-corner
+.PHONY: crossings all typ corners ramp mc test tcltest signoff cosim core core-signoff core-sim core-report layout plots model logic linearity clean check-corner
 
 all: typ
 
@@ -36,12 +36,13 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
-# The README's test command: the tcltests, make core (its sampled trim run cut to TEST_SAMPLES),
-# then the whole sign-off. Only SIGNOFF PASS is
+# The README's test command: the tcltests, the drawn comparator's own sign-off, then the whole
+# sign-off, whose runs of the extracted comparator core-report prints. Only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN (all that failed is in signoff/pending) passes this target.
 test: tcltest
-	$(MAKE) core SAMPLES=$(TEST_SAMPLES) CORE_JOBS=$(JOBS)
+	$(MAKE) core-signoff CORE_JOBS=$(JOBS)
 	$(MAKE) signoff
+	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
 
 tcltest:
 	tclsh tests/all.tcl
@@ -52,46 +53,42 @@ signoff: cosim
 	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make: signoff's verdict is not PASS or OPEN" >&2; exit 1; }
 
-# The drawn comparator: each cell drawn by its Magic script into build/layout, signed off by
-# comparator.toml (DRC, LVS, extraction), then the comparator's rows simulated on the extracted
-# netlists through the cells' layout keys in $(CONFIG): with no mismatch the offset at trim 0000,
-# the decision and the energy; the trim bench over SAMPLES mismatch samples. Every figure is
-# printed, or why it is missing, before the target fails on a missing one or a failed simulation.
-# signoff sim exits 1 when a row is missed, which passes here: signoff judges the rows.
+# The drawn comparator: each cell drawn by its Magic script into build/layout and signed off by
+# comparator.toml (DRC, LVS, extraction, core-signoff), then the comparator's rows simulated on
+# the extracted netlists through the cells' layout keys in $(CONFIG) (core-sim): with no
+# mismatch the offset at trim 0000, the decision and the energy, and the trim bench over SAMPLES
+# mismatch samples. core-report prints every figure, or why it is missing, and fails on a
+# missing one; signoff judges the rows.
 LAYOUT_CELLS := vcdl pd_latch
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/comparator.toml
-DRAWN_RE = $(shell echo $(LAYOUT_CELLS) | tr ' ' '|')
 CORE_OUT ?= build/core
+CORE_RUN ?= $(CORE_OUT)/sim
 SAMPLES ?= 30
 CORE_JOBS ?= 2
-# make test cuts core's sampled trim run: the sign-off itself runs all 30 samples a corner
-TEST_SAMPLES ?= 3
 JOBS ?= $(shell nproc)
 
-core: layout cosim
+core: core-signoff
+	@$(MAKE) -s core-sim
+	@$(MAKE) -s core-report
+
+core-signoff: layout cosim
 	@rm -rf $(CORE_OUT) && mkdir -p $(CORE_OUT)
 	$(SIGNOFF) run $(CORE_CONFIG) -v -j $(CORE_JOBS) --out $(CORE_OUT)/signoff 2>&1 | tee $(CORE_OUT)/signoff-run.log
 	@tail -n 1 $(CORE_OUT)/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make core: signoff's verdict on $(CORE_CONFIG) is not PASS or OPEN" >&2; exit 1; }
-	@$(MAKE) -s core-sim CORE_SIM=nominal CORE_ARGS="trim decide energy --samples 0"
-	@! grep -Eq '^Not a sign-off\. Schematics? of ([^;]*[ ,])?($(DRAWN_RE))[,;]' $(CORE_OUT)/nominal/sim.log || \
-	  { echo "make core: signoff simulated a drawn cell ($(LAYOUT_CELLS)) from its schematic: $(CONFIG) needs a [[cell]] with its layout key for each" >&2; exit 1; }
-	@$(MAKE) -s core-sim CORE_SIM=samples CORE_ARGS="trim --samples $(SAMPLES)"
-	@tclsh tcl/core_report.tcl $(CORE_OUT)/signoff/netlists/vcdl.spice $(CORE_OUT)/nominal \
-	  $(CORE_OUT)/samples "$(CORNERS)" "$(LAYOUT_CELLS)" || { echo "make core: a figure is missing" >&2; exit 1; }
-	@! ls $(CORE_OUT)/*.failed > /dev/null 2>&1 || \
-	  { echo "make core: signoff sim failed: $$(cat $(CORE_OUT)/*.failed)" >&2; exit 1; }
 
-# one signoff sim for core; its output goes into its folder (which signoff empties first) as
-# sim.log, and a failure is noted in CORE_SIM.failed for core to report once all is printed
+# signoff sim exits 1 when a row is missed, which passes here; any other failure stops core
 core-sim:
-	@echo "$(SIGNOFF) sim $(CONFIG) $(CORE_ARGS) -j $(CORE_JOBS) --out $(CORE_OUT)/$(CORE_SIM)"
-	@$(SIGNOFF) sim $(CONFIG) $(CORE_ARGS) -j $(CORE_JOBS) --out $(CORE_OUT)/$(CORE_SIM) > $(CORE_OUT)/$(CORE_SIM).log 2>&1 || \
-	  grep -q '^row .*, missed' $(CORE_OUT)/$(CORE_SIM).log || \
-	  { grep -v '^row .*, met' $(CORE_OUT)/$(CORE_SIM).log | tail -n 20; \
-	    echo "$(CORE_ARGS) (see $(CORE_OUT)/$(CORE_SIM).log)" > $(CORE_OUT)/$(CORE_SIM).failed; }
-	@mkdir -p $(CORE_OUT)/$(CORE_SIM) && cp $(CORE_OUT)/$(CORE_SIM).log $(CORE_OUT)/$(CORE_SIM)/sim.log
+	@echo "$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
+	@$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
+	  > $(CORE_OUT)/sim.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/sim.log || \
+	  { grep -v '^row .*, met' $(CORE_OUT)/sim.log | tail -n 20; \
+	    echo "make core: signoff sim failed (see $(CORE_OUT)/sim.log)" >&2; exit 1; }
+
+core-report:
+	@tclsh tcl/core_report.tcl $(CORE_RUN) "$(CORNERS)" "$(LAYOUT_CELLS)" || \
+	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN))" >&2; exit 1; }
 
 layout: $(addprefix draw-,$(LAYOUT_CELLS))
 
@@ -116,13 +113,51 @@ plots: layout
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds $$c doc/layout-$$c.png || exit 1; \
 	  echo "wrote doc/layout-$$c.png"; done
 
-# Not built yet (signoff/pending lists each): they fail with a clear message.
-model:
-	@echo "make model: not built yet: the real-number SystemVerilog model comes with a later issue (signoff/pending: model)" >&2; exit 1
-logic:
-	@echo "make logic: not built yet: the sequencer's Icarus bench and OpenROAD flow come with a later issue (signoff/pending: logic)" >&2; exit 1
+# The real-number model at every corner through the bench model: its parameters simulated at the
+# corner beside the transistor ramp (about 20 minutes a corner, two ngspice processes), then the
+# model's SNDR, DNL and INL of each corner printed from its run. signoff sim exits 1 when a row
+# is missed, which passes here: signoff judges the rows.
+MODEL_OUT ?= build/model
+model: cosim
+	@mkdir -p $(MODEL_OUT)
+	@for c in $(CORNERS); do \
+	  echo "$(SIGNOFF) sim $(CONFIG) model --corner $$c -j 1 --out $(MODEL_OUT)/$$c"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c -j 1 --out $(MODEL_OUT)/$$c > $(MODEL_OUT)/$$c.log 2>&1 || \
+	    grep -q '^row .*, missed' $(MODEL_OUT)/$$c.log || \
+	    { tail -n 20 $(MODEL_OUT)/$$c.log; echo "make model: signoff sim failed at $$c ($(MODEL_OUT)/$$c.log)" >&2; exit 1; }; \
+	done
+	@for c in $(CORNERS); do \
+	  log=$(MODEL_OUT)/$$c/spec/model/$$c/command.log; \
+	  test $$(grep -cE '^(sndr_db|dnl_lsb|inl_lsb) = ' $$log) -eq 3 || \
+	    { echo "make model: $$log lacks SNDR, DNL or INL" >&2; exit 1; }; \
+	  grep -E '^(sndr_db|dnl_lsb|inl_lsb) = ' $$log | sed "s/^/$$c: /"; \
+	done
+
+# The model's long code sweep (bench linearity: 64 hits a code, every mismatch seed) at every
+# corner, recorded in doc/linearity.md with the commit it ran on; a corner that fails is listed
+# there, and the target fails after writing the page.
+LIN_OUT ?= build/linearity
 linearity:
-	@echo "make linearity: not built yet: the long model code sweep needs the model (signoff/pending: model)" >&2; exit 1
+	@mkdir -p $(LIN_OUT)
+	@for c in $(CORNERS); do \
+	  echo "$(SIGNOFF) sim $(CONFIG) linearity --corner $$c -j 1 --out $(LIN_OUT)/$$c"; \
+	  $(SIGNOFF) sim $(CONFIG) linearity --corner $$c -j 1 --out $(LIN_OUT)/$$c > $(LIN_OUT)/$$c.log 2>&1 || \
+	    echo "make linearity: signoff sim failed at $$c ($(LIN_OUT)/$$c.log)" >&2; \
+	done
+	@tclsh tcl/linearity_doc.tcl $(LIN_OUT) "$(CORNERS)" $$(git describe --always --dirty) > doc/linearity.md; \
+	  rc=$$?; echo "wrote doc/linearity.md"; exit $$rc
+
+# The sequencer: the flow, then the Icarus bench (rtl/tb/sar_ctrl_tb.sv with the model's
+# comparator, the same command as the bench logic, about 2 s). The bench's figures are printed,
+# then the target fails unless both are zero.
+LOGIC_OUT := build/logic/bench
+
+logic: flow
+	@mkdir -p $(LOGIC_OUT)
+	@tclsh tcl/logic_bench.tcl $(LOGIC_OUT) > $(LOGIC_OUT).log 2>&1; rc=$$?; cat $(LOGIC_OUT).log; \
+	  test $$rc -eq 0 || { echo "make logic: the bench did not run (see above)" >&2; exit 1; }
+	@grep -qx 'failures = 0' $(LOGIC_OUT).log && grep -qx 'reset_unknowns = 0' $(LOGIC_OUT).log || \
+	  { echo "make logic: the sequencer's bench failed ($(LOGIC_OUT)/logic.log)" >&2; exit 1; }
 
 # The sequencer through the kit's stock OpenROAD flow into build/flow (flow/run.sh, the same
 # command as the bench flow): routed slack and routing violations, and each output's delay and

@@ -1,5 +1,5 @@
-# tcltest of the Makefile's guards: a wrong corner name and the targets not built yet fail
-# with a clear message (they run no simulation).
+# tcltest of the Makefile's guards: a wrong corner name fails with a clear message (it runs
+# no simulation).
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,12 +13,5 @@ test corner-nokit {an unknown corner name is a clear error} -body {
     lassign [make_says ramp CORNER=nokit] rc out
     list $rc [string match "*unknown corner 'nokit': the corners are tt ss_cold ff_hot*" $out]
 } -result {1 1}
-
-foreach t {model logic linearity} {
-    test notbuilt-$t "make $t fails, saying it is not built yet" -body {
-        lassign [make_says $t] rc out
-        list $rc [string match "*make $t: not built yet*" $out]
-    } -result {1 1}
-}
 
 cleanupTests
