@@ -31,49 +31,13 @@ foreach net [$block getNets] {
 }
 
 # open nets: pins that the extracted wires of their net do not join
-proc root {name} {
-    upvar #0 parent parent
-    while {$parent($name) ne $name} { set name $parent($name) }
-    return $name
-}
-set opens 0
-set nets 0
-set f [open $env(FLOW_RESULTS)/6_final.spef r]
-set section {}
-while {[gets $f line] >= 0} {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [lindex $words 0] {
-        *D_NET { set net [lindex $words 1]; set pins {}; array unset parent; set section {}; incr nets }
-        *CONN - *CAP - *RES { set section [lindex $words 0] }
-        *END {
-            set groups {}
-            foreach pin $pins { dict set groups [root $pin] 1 }
-            if {[dict size $groups] > 1} {
-                puts "open: net $net, [dict size $groups] parts"
-                incr opens
-            }
-            set section {}
-        }
-        default {
-            if {$section eq "*CONN" && [lindex $words 0] in {*P *I}} {
-                set pin [lindex $words 1]
-                lappend pins $pin
-                if {![info exists parent($pin)]} { set parent($pin) $pin }
-            } elseif {$section eq "*RES" && [llength $words] >= 4} {
-                lassign $words id a b
-                foreach node [list $a $b] {
-                    if {![info exists parent($node)]} { set parent($node) $node }
-                }
-                set parent([root $a]) [root $b]
-            }
-        }
-    }
-}
-close $f
-if {$nets == 0} {
-    puts stderr "route: no net in $env(FLOW_RESULTS)/6_final.spef"
+source [file join [file dirname [info script]] spef_opens.tcl]
+if {[catch {spef_opens $env(FLOW_RESULTS)/6_final.spef} found]} {
+    puts stderr "route: $found"
     exit 1
 }
+foreach open $found { puts "open: net [lindex $open 0], [lindex $open 1] parts" }
+set opens [llength $found]
 
 puts "route_drc = $drc"
 puts "route_antenna = $antenna"

@@ -114,9 +114,11 @@ set ids {}
 set now 0
 set events {}
 set initial {}
+set timescale {}
 while {[gets $f line] >= 0} {
     set line [string trim $line]
-    if {[regexp {^\$var\s+\S+\s+1\s+(\S+)\s+xadc\.(\w+)_d\s} $line -> id name]} {
+    if {[regexp {^\$timescale\s+(.*?)\s*\$end$} $line -> timescale]} {
+    } elseif {[regexp {^\$var\s+\S+\s+1\s+(\S+)\s+xadc\.(\w+)_d\s} $line -> id name]} {
         dict set ids $id $name
     } elseif {[regexp {^#(\d+)$} $line -> now]} {
     } elseif {[regexp {^([01xXzZ])(\S+)$} $line -> value id] && [dict exists $ids $id]} {
@@ -129,6 +131,7 @@ while {[gets $f line] >= 0} {
     }
 }
 close $f
+if {$timescale ne "1 fs"} { fail "seq_in.vcd's timescale is '$timescale', not 1 fs" }
 foreach name $inputs {
     if {$name ni [dict values $ids]} { fail "seq_in.vcd has no input $name" }
     if {![dict exists $initial $name]} { dict set initial $name x }

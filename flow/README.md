@@ -13,6 +13,7 @@ $FLOW_HOME is changed or written.
 | run.sh | runs the flow, then sta.tcl and route.tcl, and prints the figures |
 | sta.tcl | OpenSTA on the routed netlist: slack, output delays and drivers |
 | route.tcl | OpenROAD on the final database: DRC, antenna, unrouted and open nets |
+| spef_opens.tcl | the open-net check on the extracted SPEF, tested by tests/flow.test |
 
 ## Running
 
