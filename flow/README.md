@@ -148,10 +148,11 @@ tt library and the extracted wires. Because OpenSTA takes a clock network's acti
 clock and not from the VCD, each clock is redefined with the mean period of its edges in the
 window (valid 100 ns, clk 1000 ns). A zero-delay replay counts no glitches.
 
-logic_uw includes the outputs' loads of sar_ctrl.sdc (2.7 uW in that run), because d_cosim's
-bridges drive cdac's gates and the wires from outside the deck's VDD meter. The few fF of the
-logic's own input pins, which pd_latch and settle_dly drive in the macro, are counted in neither
-part (about 0.15 uW for VALID's 4 fF at ten decisions a period).
+logic_uw includes the outputs' loads of sar_ctrl.sdc, because d_cosim's bridges drive cdac's
+gates and the wires from outside the deck's VDD meter (2.70 uW of the 29.41 uW, from the activity
+of build/flow/sim-power read again without the set_load lines, build/flow/noload). The few fF of
+the logic's own input pins, which pd_latch and settle_dly drive in the macro, are counted in
+neither part (about 0.15 uW for VALID's 4 fF at ten decisions a period).
 
 | figure | value | run |
 |---|---|---|
