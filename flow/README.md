@@ -20,9 +20,9 @@ $FLOW_HOME is changed or written.
 `make flow` runs `sh flow/run.sh`, which writes into build/flow. `sh flow/run.sh OUT` writes into
 OUT instead, and FLOW_CORES (default 2) sets the flow's thread count. The bench `flow` of
 signoff/partdsar.toml runs the same command with no corners, since the flow times its own
-Liberty corners, and its figures feed the rows logic_setup, logic_hold and logic_route. The stock flow runs from
-its own work folder OUT/orfs, so its results are in OUT/orfs/results/sky130hd/sar_ctrl/base
-(6_final.odb, 6_final.v, 6_final.spef, 6_final.gds). A run takes 1.5 to 2 minutes on two cores
+Liberty corners, and its figures feed the rows logic_setup, logic_hold and logic_route. The
+stock flow runs from its own work folder OUT/orfs, so its results are in
+OUT/orfs/results/sky130hd/sar_ctrl/base (6_final.odb, 6_final.v, 6_final.spef, 6_final.gds). A run takes 1.5 to 2 minutes on two cores
 (115 s in build/flow/sim-flow, 97 s in an earlier run of the same settings).
 
 The script fails, with the tail of the log that failed, when a tool is missing, the flow stops,
@@ -77,9 +77,9 @@ bound on DEC's earliest change.
 
 ### Asynchronous inputs
 
-settled reaches only clkc, a path that settle_dly times, and rstn is an asynchronous reset: both
-are false paths. clk also presets the pointer and clears R asynchronously while it is high, and the
-asynchronous clock groups keep those paths out of the valid domain's checks. The sequence that
+settled reaches only clkc, a path that settle_dly times, and rstn is an asynchronous reset, so
+both are false paths. clk also presets the pointer and clears R asynchronously while it is high,
+and the asynchronous clock groups keep those paths out of the valid domain's checks. The sequence that
 the analog side guarantees (the first decision at least t_settle after clk falls) is not timed
 by STA.
 
@@ -160,6 +160,6 @@ neither part (about 0.15 uW for VALID's 4 fF at ten decisions a period).
 | logic_uw | 29.41 uW | build/flow/sim-power |
 | total_uw | 47.75 uW | build/flow/sim-power |
 
-Of the logic's power, the 32 flops clocked by valid take 14.5 uW (about 45 fJ each a decision
-at ten decisions a period) and valid's clock tree 11.0 uW. The bench runs at tt only, because the
-kit has no hd Liberty view at the supply and temperature of the other corners.
+Of the logic's power, the flops take 14.5 uW, nearly all in the 32 that valid clocks at every
+decision (about 45 fJ each a decision), and valid's clock tree 11.0 uW. The bench runs at tt
+only, because the kit has no hd Liberty view at the supply and temperature of the other corners.
