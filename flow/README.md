@@ -79,9 +79,9 @@ bound on DEC's earliest change.
 
 settled reaches only clkc, a path that settle_dly times, and rstn is an asynchronous reset, so
 both are false paths. clk also presets the pointer and clears R asynchronously while it is high,
-and the asynchronous clock groups keep those paths out of the valid domain's checks. The sequence that
-the analog side guarantees (the first decision at least t_settle after clk falls) is not timed
-by STA.
+and the asynchronous clock groups keep those paths out of the valid domain's checks. The sequence
+that the analog side guarantees (the first decision at least t_settle after clk falls) is not
+timed by STA.
 
 ### Output loads
 
