@@ -19,11 +19,12 @@ $FLOW_HOME is changed or written.
 
 `make flow` runs `sh flow/run.sh`, which writes into build/flow. `sh flow/run.sh OUT` writes into
 OUT instead, and FLOW_CORES (default 2) sets the flow's thread count. The bench `flow` of
-signoff/partdsar.toml runs the same command with no corners, since the flow times its own
-Liberty corners, and its figures feed the rows logic_setup, logic_hold and logic_route. The
-stock flow runs from its own work folder OUT/orfs, so its results are in
-OUT/orfs/results/sky130hd/sar_ctrl/base (6_final.odb, 6_final.v, 6_final.spef, 6_final.gds). A run takes 1.5 to 2 minutes on two cores
-(115 s in build/flow/sim-flow, 97 s in an earlier run of the same settings).
+signoff/partdsar.toml runs the same command with no corners, since the flow times its own Liberty
+corners, and its figures feed the rows logic_setup, logic_hold and logic_route. The stock flow
+runs from its own work folder OUT/orfs, so its results are in
+OUT/orfs/results/sky130hd/sar_ctrl/base (6_final.odb, 6_final.v, 6_final.spef, 6_final.gds). A
+run takes 1.5 to 2 minutes on two cores (115 s in build/flow/sim-flow, 97 s in an earlier run of
+the same settings).
 
 The script fails, with the tail of the log that failed, when a tool is missing, the flow stops,
 a result file is missing, or OpenSTA or OpenROAD does not give every figure.
