@@ -4,9 +4,11 @@ module cmp_model #(
   parameter real    OFFSET_V   = 0.0,   // input-referred offset, added to vd
   parameter real    NOISE_V    = 0.0,   // input-referred noise, rms; an estimate from .noise
   parameter integer SEED       = 1,     // noise sequence
-  parameter real    T_FS_NS    = 4.3,   // decision delay at and beyond V_FS_V
-  parameter real    TAU_NS     = 0.3,   // delay added per e-fold fall of the input
-  parameter real    V_FS_V     = 0.7,   // input beyond which the delay no longer falls
+  parameter real    T_FS_NS    = 7.4,   // decision delay at a large input
+  parameter real    T_SPAN_NS  = 2.4,   // added as the input falls to zero, over V_K_V
+  parameter real    V_K_V      = 0.06,  // input scale of the lines' current split
+  parameter real    TAU_NS     = 0.3,   // latch resolution: added per e-fold fall below V_MIN_V
+  parameter real    V_MIN_V    = 1e-4,  // input below which the latch's resolution shows
   parameter real    T_DEC_NS   = 1.2,   // DEC final this long before VALID rises
   parameter real    T_RESET_NS = 0.8    // clkc rising to valid falling
 ) (
@@ -37,12 +39,14 @@ module cmp_model #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // decision delay: the lines' full-scale delay plus the latch's logarithmic resolution
+  // decision delay: the first line fires sooner as the input steers more of the tail into
+  // it; below V_MIN_V the latch takes logarithmically longer to resolve
   function automatic real delay_ns(input real v);
-    real a;
+    real a, t;
     a = (v < 0.0) ? -v : v;
-    if (a >= V_FS_V) return T_FS_NS;
-    return T_FS_NS + TAU_NS * $ln(V_FS_V / a);
+    t = T_FS_NS + T_SPAN_NS * $exp(-a / V_K_V);
+    if (a < V_MIN_V) t = t + TAU_NS * $ln(V_MIN_V / a);
+    return t;
   endfunction
 
   // race: a zero effective input never resolves, so valid stays low until clkc rises. Each
