@@ -20,7 +20,7 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vhalf half 0 {vdd/2}
 
-* the loop of the ADC: the sequencer (d_cosim, the bridges of spice/partdsar.spice) and
+* the loop of the ADC: the sequencer (d_cosim, with the delays of spice/partdsar.spice) and
 * settle_dly on the comparator's VBN; CLK high 0.5 .. 1 us of each period is the track phase
 Vclk clk 0 PULSE(0 {vdd} 0.5u 1.25n 1.25n 498.75n 1u)
 * RSTN as benches/fixture.sp drives it
@@ -31,8 +31,12 @@ aseq_in [%vd(clk 0) %vd(rstn 0) %vd(valid 0) %vd(dec 0) %vd(settled 0)]
 aseq [clk_d rstn_d valid_d dec_d settled_d]
 + [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 + done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d] seq_cosim
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=1.2n
-aseq_out [busy_d clkc_d done_d] [%vd(busy 0) %vd(clkq 0) %vd(done 0)] seq_out
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=0.1n
+abusy busy_d busy_l seq_busy
+.model seq_busy d_buffer rise_delay=0.269n fall_delay=0.968n
+aclkc clkc_d clkc_l seq_clkc
+.model seq_clkc d_buffer rise_delay=0.071n fall_delay=0.742n
+aseq_out [busy_l clkc_l done_d] [%vd(busy 0) %vd(clkq 0) %vd(done 0)] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.4n t_fall=0.4n
 * the drivers' enable, high through the conversion as in the ADC

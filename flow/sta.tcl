@@ -53,12 +53,15 @@ proc worst_delay {port from edge offset} {
         exit 1
     }
     set driver [get_property $cell ref_name]
-    return [list [expr {[get_property [lindex $points end] arrival] - $offset}] $driver]
+    set at_port [expr {[get_property [lindex $points end] arrival] - $offset}]
+    set at_driver [expr {[get_property [lindex $points end-2] arrival] - $offset}]
+    return [list $at_port $at_driver $driver]
 }
 set f [open $env(FLOW_REPORT) w]
 puts $f "# routed sar_ctrl at the slow corner ([file tail [lindex $env(FLOW_SLOW_LIB) 0]]):"
-puts $f "# worst delay from the edge at the input port (50 %) to the output at 50 %, and its driver"
-puts $f [format "%-8s %-12s %9s  %s" output from delay_ns driver]
+puts $f "# worst delay from the edge at the input port (50 %) to the output at 50 %, the same to"
+puts $f "# the input of the cell that drives the output, and that cell"
+puts $f [format "%-8s %-12s %9s %9s  %s" output from delay_ns logic_ns driver]
 set half_valid [expr {[get_property [get_clocks valid] period] / 2.0}]
 set half_clk [expr {[get_property [get_clocks clk] period] / 2.0}]
 set valid_to_b 0
@@ -76,8 +79,8 @@ foreach port [get_ports -filter "direction == output"] {
         exit 1
     }
     foreach row $rows {
-        lassign $row from delay driver
-        puts $f [format "%-8s %-12s %9.3f  %s" $name $from $delay $driver]
+        lassign $row from delay logic driver
+        puts $f [format "%-8s %-12s %9.3f %9.3f  %s" $name $from $delay $logic $driver]
         if {[string match {b\[*} $name] && $from eq "valid rise"} {
             set valid_to_b [expr {max($valid_to_b, $delay)}]
         }

@@ -50,31 +50,96 @@ CWGP BGP VSS 6f $ 40 um met2 from boot_sw's boosted gate to cdac, 0.15 fF/um
 CWGN BGN VSS 6f $ same as CWGP
 
 ***** sequencer (d_cosim) *****
-* The bridges and the model share the sequencer's valid-to-b delay of 1.5 ns (VALID at VDD/2 to
-* B[k] at VDD/2): 0.1 ns in, 1.2 ns in the model, 0.4 ns out (a linear edge, VDD/2 at 0.2 ns).
-* Every path through the sequencer gets the same delay. The bridges read and drive against VSS,
-* so the logic rides on the macro's ground.
+* The routed sequencer's slow-corner delays (build/flow/seq_timing.txt of make flow; the run is
+* named in flow/README.md) from each input pin to the input of the kit cell that drives each
+* output: 0.1 ns in the input bridge, 0.1 ns in the model, the rest in a buffer a path, 0.2 ns to
+* VDD/2 in the output bridge (a 0.4 ns linear edge). The kit cells themselves, and the cells on the
+* inputs, are simulated from their transistors, so no ideal source drives an analog block.
+* The bridges read and drive against VSS, so the logic rides on the macro's ground.
 
 * inputs {clk, rstn, valid, dec, settled}
 aseq_in [%vd(CLK VSS) %vd(RSTN VSS) %vd(VALID VSS) %vd(DEC VSS) %vd(SETTLED VSS)]
 + [clk_d rstn_d valid_d dec_d settled_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
+* input pins' cells, as loads: two clkbuf_4 at the root of valid's tree, a buf_2 on each other
+XIV1 VALID VSS VSS VDD VDD valid_t1 sky130_fd_sc_hd__clkbuf_4
+XIV2 VALID VSS VSS VDD VDD valid_t2 sky130_fd_sc_hd__clkbuf_4
+XID DEC VSS VSS VDD VDD dec_b sky130_fd_sc_hd__buf_2
+XIS SETTLED VSS VSS VDD VDD settled_b sky130_fd_sc_hd__buf_2
+XIR RSTN VSS VSS VDD VDD rstn_b sky130_fd_sc_hd__buf_2
+
 * sequencer
 aseq [clk_d rstn_d valid_d dec_d settled_d]
 + [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 + done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d] seq_cosim
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=1.2n
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=0.1n
 
-* outputs {smp, busy, clkc, b[9:0], done, d[9:0], ovr}, VSS to the corner's VDD
-aseq_out [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d]
-+ [%vd(SMP VSS) %vd(BUSY VSS) %vd(CLKC VSS)
-+ %vd(B9 VSS) %vd(B8 VSS) %vd(B7 VSS) %vd(B6 VSS) %vd(B5 VSS)
-+ %vd(B4 VSS) %vd(B3 VSS) %vd(B2 VSS) %vd(B1 VSS) %vd(B0 VSS)
-+ %vd(DONE VSS) %vd(D9 VSS) %vd(D8 VSS) %vd(D7 VSS) %vd(D6 VSS) %vd(D5 VSS)
-+ %vd(D4 VSS) %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS) %vd(OVR VSS)] seq_out
+* each path's logic
+* busy from valid: 0.669 ns rising, 1.368 falling
+abusy busy_d busy_l seq_busy
+.model seq_busy d_buffer rise_delay=0.269n fall_delay=0.968n
+* clkc from settled: 0.471 ns rising, 1.142 falling
+aclkc clkc_d clkc_l seq_clkc
+.model seq_clkc d_buffer rise_delay=0.071n fall_delay=0.742n
+* b from valid: 2.60-2.88 ns, all at b[0]'s 2.884
+ab9 b9_d b9_l seq_b
+ab8 b8_d b8_l seq_b
+ab7 b7_d b7_l seq_b
+ab6 b6_d b6_l seq_b
+ab5 b5_d b5_l seq_b
+ab4 b4_d b4_l seq_b
+ab3 b3_d b3_l seq_b
+ab2 b2_d b2_l seq_b
+ab1 b1_d b1_l seq_b
+ab0 b0_d b0_l seq_b
+.model seq_b d_buffer rise_delay=2.484n fall_delay=2.484n
+* done and d from valid to their pins: 2.11-2.17 ns, all at d[7]'s 2.167
+adone done_d done_l seq_d
+ad9 d9_d d9_l seq_d
+ad8 d8_d d8_l seq_d
+ad7 d7_d d7_l seq_d
+ad6 d6_d d6_l seq_d
+ad5 d5_d d5_l seq_d
+ad4 d4_d d4_l seq_d
+ad3 d3_d d3_l seq_d
+ad2 d2_d d2_l seq_d
+ad1 d1_d d1_l seq_d
+ad0 d0_d d0_l seq_d
+.model seq_d d_buffer rise_delay=1.767n fall_delay=1.767n
+* ovr from clk to its pin: 1.183 ns
+aovr ovr_d ovr_l seq_ovr
+.model seq_ovr d_buffer rise_delay=0.783n fall_delay=0.783n
+
+* to the output cells, VSS to the corner's VDD
+aseq_out [busy_l clkc_l b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l]
++ [%vd(busy_a VSS) %vd(clkc_a VSS)
++ %vd(b9_a VSS) %vd(b8_a VSS) %vd(b7_a VSS) %vd(b6_a VSS) %vd(b5_a VSS)
++ %vd(b4_a VSS) %vd(b3_a VSS) %vd(b2_a VSS) %vd(b1_a VSS) %vd(b0_a VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=0.4n t_fall=0.4n
+
+* output cells: the routed netlist's buf_2 at every port; smp is clk through its buffer alone
+XOSMP CLK VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_2
+XOBUSY busy_a VSS VSS VDD VDD BUSY sky130_fd_sc_hd__buf_2
+XOCLKC clkc_a VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_2
+XOB9 b9_a VSS VSS VDD VDD B9 sky130_fd_sc_hd__buf_2
+XOB8 b8_a VSS VSS VDD VDD B8 sky130_fd_sc_hd__buf_2
+XOB7 b7_a VSS VSS VDD VDD B7 sky130_fd_sc_hd__buf_2
+XOB6 b6_a VSS VSS VDD VDD B6 sky130_fd_sc_hd__buf_2
+XOB5 b5_a VSS VSS VDD VDD B5 sky130_fd_sc_hd__buf_2
+XOB4 b4_a VSS VSS VDD VDD B4 sky130_fd_sc_hd__buf_2
+XOB3 b3_a VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_2
+XOB2 b2_a VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
+XOB1 b1_a VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
+XOB0 b0_a VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
+
+* the code and flags leave the macro, where only the bench reads them: ideal edges at the
+* routed delay to the pin, their buf_2 included
+aseq_pin [done_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l ovr_l]
++ [%vd(DONE VSS) %vd(D9 VSS) %vd(D8 VSS) %vd(D7 VSS) %vd(D6 VSS) %vd(D5 VSS)
++ %vd(D4 VSS) %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS) %vd(OVR VSS)] seq_pin
+.model seq_pin dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.4n t_fall=0.4n
 
 .ends partdsar

@@ -120,8 +120,12 @@ run.sh prints these figures as "name = number".
 | route_violations | the sum of the four above |
 
 OUT/seq_timing.txt lists, at the slow corner, each output's worst delay from every input edge
-that moves it (valid, clk and settled, rising and falling), the cell that drives each output,
-and the cells that each input drives. OUT/sta.log holds the worst setup and hold paths, and
+that moves it (valid, clk and settled, rising and falling), the same delay up to the input of
+the cell that drives the output, that cell, and the cells that each input drives.
+spice/partdsar.spice takes these: its d_cosim bridges and per-path buffers give each output the
+delay up to its driving cell, and the driving cells (buf_2 on b[9:0], smp, busy and clkc) and
+the input pins' cells are simulated from the kit's transistor netlists, so that no ideal source
+drives an analog block. benches/dac_settle.sp takes valid_to_b_ns for the L2 margin. OUT/sta.log holds the worst setup and hold paths, and
 OUT/route.log the nets named by the routing checks.
 
 | figure | value | run |
@@ -149,11 +153,11 @@ tt library and the extracted wires. Because OpenSTA takes a clock network's acti
 clock and not from the VCD, each clock is redefined with the mean period of its edges in the
 window (valid 100 ns, clk 1000 ns). A zero-delay replay counts no glitches.
 
-logic_uw includes the outputs' loads of sar_ctrl.sdc, because d_cosim's bridges drive cdac's
-gates and the wires from outside the deck's VDD meter (2.70 uW of the 29.41 uW, from the activity
-of build/flow/sim-power read again without the set_load lines, build/flow/noload). The few fF of
-the logic's own input pins, which pd_latch and settle_dly drive in the macro, are counted in
-neither part (about 0.15 uW for VALID's 4 fF at ten decisions a period).
+logic_uw includes the outputs' loads of sar_ctrl.sdc (2.70 uW of the 29.41 uW, from the activity
+of build/flow/sim-power read again without the set_load lines, build/flow/noload). The transistor
+run holds the output cells that drive cdac, settle_dly and the comparator, and the input pins'
+cells, on the macro's VDD, so their switching and those loads are counted in both parts: the
+total is high by about that much.
 
 | figure | value | run |
 |---|---|---|
