@@ -101,7 +101,9 @@ while code < 16
       let vn = vcm - mid / 2
       alter vinp = $&vp
       alter vinn = $&vn
-      tran 20p 25n 0 50p
+* 100 ps steps at most: against 25 ps the search's result moved by one of its 31 uV steps
+* and the greatest trim step by 3 % (tt, nominal); the bench runs 40 % faster
+      tran 50p 25n 0 100p
       let dend = v(dec)[length(v(dec)) - 1]
       set dvs = "$&dend"
       setplot const
