@@ -11,12 +11,12 @@ proc fmt {x} { format %.3g $x }
 
 proc worst {range} { tcl::mathfunc::max {*}[lmap v $range {expr {abs($v)}}] }
 
-if {[llength $argv] != 5} {
-    puts stderr "usage: tclsh tcl/core_report.tcl VCDL_NETLIST NOMINAL_DIR SAMPLES_DIR CORNERS DRAWN_CELLS"
-    puts stderr "(each DIR holds a signoff sim's output as sim.log and its spec/values.csv)"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh tcl/core_report.tcl RUN_DIR CORNERS DRAWN_CELLS"
+    puts stderr "(RUN_DIR: a signoff run's or sim's output folder, with netlists/ and spec/values.csv)"
     exit 2
 }
-lassign $argv netlist nominal_dir samples_dir corners drawn
+lassign $argv run corners drawn
 
 # each line is printed, or the reason it can't be, and any missing line fails the script
 set missing 0
@@ -30,32 +30,24 @@ proc say {what script} {
     }
 }
 
+# the figures below must come from the drawn cells' extractions; the kit cells that stand for
+# the comparator's driver and loads are simulated from their schematics
+set netlists [file join $run netlists]
+foreach cell $drawn {
+    say "$cell netlist" {
+        coremeas::check_extracted $netlists $cell
+        format "simulated from [file join $netlists $cell.spice]"
+    }
+}
+
 say vcdl {
-    set caps [coremeas::net_caps [read_text $netlist] {AP AN}]
+    set caps [coremeas::net_caps [read_text [file join $netlists vcdl.spice]] {AP AN}]
     set ap [dict get $caps AP]
     set an [dict get $caps AN]
     format "wiring on AP %.3f fF, on AN %.3f fF, difference %.3f fF (target 0.1 fF)" $ap $an [expr {abs($ap - $an)}]
 }
 
-# the figures below must come from the drawn cells' extracted netlists; kit cells that stand for
-# the comparator's driver and loads are simulated from their schematics
-foreach kind {nominal samples} {
-    set sim_$kind {}
-    set dir [set ${kind}_dir]
-    if {[catch {
-        set sim [coremeas::read_sim [read_text [file join $dir sim.log]]]
-        foreach cell $drawn {
-            if {$cell in [dict get $sim schematic]} {
-                error "signoff simulated the schematic of $cell, not its layout"
-            }
-        }
-        set sim_$kind $sim
-    } msg]} {
-        puts "extracted comparator: MISSING: [file join $dir sim.log]: $msg"
-        set missing 1
-    }
-}
-if {[catch {coremeas::read_values [read_text [file join $nominal_dir spec values.csv]]} rows]} {
+if {[catch {coremeas::read_values [read_text [file join $run spec values.csv]]} rows]} {
     puts "extracted comparator: MISSING: $rows"
     set missing 1
     set rows {}
@@ -63,7 +55,7 @@ if {[catch {coremeas::read_values [read_text [file join $nominal_dir spec values
 
 foreach corner $corners {
     say "comparator at $corner, no mismatch, trim 0000" {
-        set off [lindex [coremeas::figure $sim_nominal trim $corner nominal offset_raw_mv] 1]
+        set off [lindex [coremeas::row_values $rows cmp_offset_trim0 $corner] 0]
         set line [format "|offset| %s mV (budget 0.6 mV)" [fmt $off]]
         # the bench searches +/-32 mV: an offset at the bound means DEC never flipped
         if {$off > 31.9} { append line ", at the search's bound: DEC read the same at every input" }
@@ -72,9 +64,10 @@ foreach corner $corners {
 }
 foreach corner $corners {
     say "comparator at $corner, mismatch samples" {
-        set raw [worst [coremeas::figure $sim_samples trim $corner mismatch offset_raw_mv]]
-        set trimmed [worst [coremeas::figure $sim_samples trim $corner mismatch offset_mv]]
-        format "offset before trim up to %s mV, after trim up to %s mV (row cmp_offset: 2 mV)" [fmt $raw] [fmt $trimmed]
+        set raw [coremeas::row_values $rows cmp_offset_raw "$corner sample *"]
+        set trimmed [coremeas::row_values $rows cmp_offset "$corner sample *"]
+        format "%d samples, offset before trim up to %s mV, after trim up to %s mV (row cmp_offset: 2 mV)" \
+            [llength $trimmed] [fmt [worst $raw]] [fmt [worst $trimmed]]
     }
 }
 say "comparator at ss_cold" {

@@ -47,79 +47,26 @@ proc coremeas::net_caps {text nets} {
     return $out
 }
 
-# what signoff sim prints: a dict with key {BENCH CORNER nominal|mismatch} and as value a dict of
-# figure -> {low high} as printed (or, for runs that failed, failed -> the reason), plus key
-# schematic -> the cells simulated from their schematics. A long line may end in "and N more":
-# those figures are not read. Every line must be a bench line, a row line or the closing line.
-proc coremeas::read_sim {text} {
-    set out [dict create schematic {}]
-    set closing 0
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        set line [string trimright $line]
-        if {$line eq "" || [string match "row *" $line] || [string match "note: *" $line]} {
-            continue
-        }
-        if {[string match "Not a sign-off.*" $line]} {
-            set closing 1
-            if {[regexp {Schematics? of ([^;]+);} $line -> cells]} {
-                dict set out schematic [regexp -all -inline {[A-Za-z_0-9]+} $cells]
-            }
-            continue
-        }
-        if {![regexp {^([a-z_0-9]+) ([a-z_0-9]+)( mismatch)?: (.+)$} $line -> bench corner mm body]} {
-            error "line $n: not a line of signoff sim: '$line'"
-        }
-        set key [list $bench $corner [expr {$mm eq "" ? "nominal" : "mismatch"}]]
-        if {[regexp {^[0-9]+ of [0-9]+ runs? failed: (.+)$} $body -> reason]} {
-            dict set out $key [dict create failed $reason]
-            continue
-        }
-        regsub { and [0-9]+ more$} $body {} body
-        set figures {}
-        foreach item [split $body ","] {
-            set item [string trim $item]
-            if {![regexp {^([A-Za-z_0-9]+)=(\S+?)(\(sigma [^)]*\))?$} $item -> name value]} {
-                error "line $n: unreadable figure '$item'"
-            }
-            if {[regexp {^(.+?)\.\.(.+)$} $value -> low high]} {
-                dict set figures $name [list $low $high]
-            } else {
-                dict set figures $name [list $value $value]
-            }
-        }
-        dict set out $key $figures
-    }
-    if {!$closing} {
-        error "no closing line: signoff sim stopped early"
-    }
-    return $out
-}
-
 proc coremeas::is_number {text} {
     regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text
 }
 
-# one figure's {low high} from read_sim's result; a missing one is an error
-proc coremeas::figure {sim bench corner kind name} {
-    set key [list $bench $corner $kind]
-    if {![dict exists $sim $key]} {
-        error "no $kind run of $bench at $corner"
+# a drawn cell's netlist in a signoff run's netlists/ folder must be its extraction: the file
+# CELL.spice opens with "* CELL, extracted by ..." and no CELL.schematic.spice stands beside it
+proc coremeas::check_extracted {dir cell} {
+    if {[file exists [file join $dir $cell.schematic.spice]]} {
+        error "the run simulated the schematic of $cell, not its layout"
     }
-    set figures [dict get $sim $key]
-    if {[dict exists $figures failed]} {
-        error "$bench at $corner ($kind) failed: [dict get $figures failed]"
+    set path [file join $dir $cell.spice]
+    if {![file exists $path]} {
+        error "the run has no netlist of $cell ($path)"
     }
-    if {![dict exists $figures $name]} {
-        error "$bench at $corner ($kind) printed no $name"
+    set f [open $path r]
+    set first [gets $f]
+    close $f
+    if {![string match "\* $cell, extracted by *" $first]} {
+        error "$path is not an extraction: its first line is '$first'"
     }
-    foreach v [dict get $figures $name] {
-        if {![is_number $v]} {
-            error "$bench at $corner ($kind): $name is not a number: '$v'"
-        }
-    }
-    return [dict get $figures $name]
 }
 
 # the rows of signoff's spec/values.csv: a list of {row where value unit netlist}; a file with

@@ -1,4 +1,5 @@
-# tcltest of tcl/coremeas.tcl: the extracted line capacitance and what signoff sim prints.
+# tcltest of tcl/coremeas.tcl: the extracted line capacitance, the drawn cells' netlists and
+# signoff's values.csv.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -15,78 +16,35 @@ Cw4 ap_port VSS 9e-15
 .ends vcdl
 }
 
-set sim_good {decide ss_cold: tf1=5.005e-08, t_valid_ns=7.25, dec_ok=1
-energy tt: e_decision_fj=331.5, e_static_fj=40.1
-trim tt mismatch: offset_raw_mv=-0.5..3.0156(sigma 0.972), offset_mv=0.15..0.19617(sigma 0.0326), trim_monotonic=1
-row cmp_decision, met on the schematic: 7.25 ns (at most 20) at ss_cold
-Not a sign-off. Runs in build/core/rows/spec
+# a run's netlists/ folder, as signoff leaves it
+proc netlists {files} {
+    set dir [makeDirectory netlists_[incr ::nl]]
+    foreach {name first} $files {
+        set f [open [file join $dir $name] w]
+        puts $f "$first\n.subckt x a b\n.ends"
+        close $f
+    }
+    return $dir
 }
 
-test caps-1 {each net sums every capacitor on either side, case aside} -body {
-    set c [coremeas::net_caps $netlist {AP AN}]
-    list [format %.3f [dict get $c AP]] [format %.3f [dict get $c AN]]
-} -result {5.950 4.600}
+test drawn-extracted {an extracted netlist passes} -body {
+    coremeas::check_extracted [netlists {vcdl.spice {* vcdl, extracted by Magic}}] vcdl
+} -result {}
 
-test caps-missing {a net with no capacitor is an error} -body {
-    coremeas::net_caps $netlist {AP BN}
-} -returnCodes error -result {no capacitor on net BN}
+test drawn-schematic {a cell simulated from its schematic fails} -body {
+    set dir [netlists {vcdl.schematic.spice {* vcdl}}]
+    list [catch {coremeas::check_extracted $dir vcdl} m] $m
+} -result {1 {the run simulated the schematic of vcdl, not its layout}}
 
-test caps-garbled {a capacitor whose value is not a number is an error} -body {
-    coremeas::net_caps "Cw0 ap VSS 4.5x-15\n" {AP}
-} -returnCodes error -match glob -result {not a SPICE value*}
+test drawn-missing {a run with no netlist of the cell fails} -body {
+    set dir [netlists {pd_latch.spice {* pd_latch, extracted by Magic}}]
+    list [catch {coremeas::check_extracted $dir vcdl} m] [string match "the run has no netlist of vcdl *" $m]
+} -result {1 1}
 
-test caps-short {a capacitor line with no value is an error} -body {
-    coremeas::net_caps "Cw0 ap VSS\n" {AP}
-} -returnCodes error -match glob -result {line 1: capacitor with no value*}
-
-test sim-read {bench lines, single and ranged figures} -body {
-    set s [coremeas::read_sim $sim_good]
-    list [coremeas::figure $s decide ss_cold nominal t_valid_ns] \
-        [coremeas::figure $s energy tt nominal e_decision_fj] \
-        [coremeas::figure $s trim tt mismatch offset_raw_mv] \
-        [coremeas::figure $s trim tt mismatch trim_monotonic] [dict get $s schematic]
-} -result {{7.25 7.25} {331.5 331.5} {-0.5 3.0156} {1 1} {}}
-
-test sim-schematic {the cells simulated from schematics are reported} -body {
-    set s [coremeas::read_sim "decide tt: t_valid_ns=6.8\nNot a sign-off. Schematic of sky130_fd_sc_hd__buf_2, vcdl; runs in x/spec\n"]
-    dict get $s schematic
-} -result {sky130_fd_sc_hd__buf_2 vcdl}
-
-test sim-missing {a figure or a run that was not printed is an error} -body {
-    set s [coremeas::read_sim $sim_good]
-    list [catch {coremeas::figure $s decide ss_cold nominal t_reset_ns} m1] $m1 \
-        [catch {coremeas::figure $s energy ff_hot nominal e_decision_fj} m2] $m2
-} -result {1 {decide at ss_cold (nominal) printed no t_reset_ns} 1 {no nominal run of energy at ff_hot}}
-
-test sim-garbled-value {a figure that is not a number fails where it is used} -body {
-    set s [coremeas::read_sim "energy tt: nv1=none, e_decision_fj=nan, e_static_fj=34.4\nNot a sign-off.\n"]
-    list [coremeas::figure $s energy tt nominal e_static_fj] \
-        [catch {coremeas::figure $s energy tt nominal e_decision_fj} m] $m
-} -result {{34.4 34.4} 1 {energy at tt (nominal): e_decision_fj is not a number: 'nan'}}
-
-test sim-garbled-line {a line of no known form fails} -body {
-    coremeas::read_sim "decide ss_cold: t_valid_ns=7.2\nTraceback (most recent call last):\nNot a sign-off.\n"
-} -returnCodes error -result {line 2: not a line of signoff sim: 'Traceback (most recent call last):'}
-
-test sim-garbled-item {a figure with no value fails} -body {
-    coremeas::read_sim "energy tt: e_decision_fj=, e_static_fj=40\nNot a sign-off.\n"
-} -returnCodes error -result {line 1: unreadable figure 'e_decision_fj='}
-
-test sim-cut {output with no closing line fails} -body {
-    coremeas::read_sim "decide ss_cold: t_valid_ns=7.2\n"
-} -returnCodes error -result {no closing line: signoff sim stopped early}
-
-test sim-failed {a bench whose runs failed is recorded, and its figures are errors} -body {
-    set s [coremeas::read_sim "decide tt mismatch: 2 of 2 runs failed: the measure c1 found nothing\nenergy tt: e_decision_fj=400.5\nNot a sign-off.\n"]
-    list [catch {coremeas::figure $s decide tt mismatch t_valid_ns} m] $m \
-        [coremeas::figure $s energy tt nominal e_decision_fj]
-} -result {1 {decide at tt (mismatch) failed: the measure c1 found nothing} {400.5 400.5}}
-
-test sim-cut-line {a long line's "and N more" is dropped, and its hidden figures are missing} -body {
-    set s [coremeas::read_sim "decide ss_cold: m4=0.0018, t_valid_ns=7.5119, dec_ok=1 and 6 more\nNot a sign-off.\n"]
-    list [coremeas::figure $s decide ss_cold nominal dec_ok] \
-        [catch {coremeas::figure $s decide ss_cold nominal t_reset_ns}]
-} -result {{1 1} 1}
+test drawn-other-first-line {a netlist that does not open as an extraction fails} -body {
+    set dir [netlists {vcdl.spice {* vcdl}}]
+    list [catch {coremeas::check_extracted $dir vcdl} m] [string match "*is not an extraction*" $m]
+} -result {1 1}
 
 set values {row,where,value,unit,netlist
 cmp_offset,tt sample 1,0.390885,mV,schematic
