@@ -28,7 +28,12 @@ module adc_model #(
   parameter real    T_SETTLE_NS    = 13.0,
   parameter real    T_SETTLE_EN_NS = 13.0,
   parameter real    T_RISE_NS      = 0.5,
-  parameter real    T_LOGIC_NS     = 1.5    // sequencer outputs, as the transistor benches' bridges
+  // the sequencer's paths to its output cells, as spice/partdsar.spice delays them
+  parameter real    T_BUSY_R_NS    = 0.669,
+  parameter real    T_BUSY_F_NS    = 1.368,
+  parameter real    T_CLKC_R_NS    = 0.471,
+  parameter real    T_CLKC_F_NS    = 1.142,
+  parameter real    T_B_NS         = 2.884
 ) (
   input  logic       clk,
   input  logic       rstn,
@@ -47,11 +52,11 @@ module adc_model #(
     .smp, .busy, .clkc, .b, .done, .d, .ovr
   );
 
-  // the sequencer's output delay
-  assign #(T_LOGIC_NS) smp_l  = smp;
-  assign #(T_LOGIC_NS) busy_l = busy;
-  assign #(T_LOGIC_NS) clkc_l = clkc;
-  assign #(T_LOGIC_NS) b_l    = b;
+  // the sequencer's output delays; smp is clk through its output cell alone
+  assign smp_l = smp;
+  assign #(T_BUSY_R_NS, T_BUSY_F_NS) busy_l = busy;
+  assign #(T_CLKC_R_NS, T_CLKC_F_NS) clkc_l = clkc;
+  assign #(T_B_NS) b_l = b;
 
   sampler #(.TAU_NS(TAU_TRACK_NS)) track (.smp(smp_l), .vd_s);
 

@@ -29,10 +29,15 @@ module tb_model #(
   parameter real    T_RESET_NS     = 0.8,
   parameter real    T_SETTLE_NS    = 13.0,
   parameter real    T_SETTLE_EN_NS = 13.0,
-  parameter real    T_RISE_NS      = 0.5
+  parameter real    T_RISE_NS      = 0.5,
+  parameter real    T_BUSY_R_NS    = 0.669,
+  parameter real    T_BUSY_F_NS    = 1.368,
+  parameter real    T_CLKC_R_NS    = 0.471,
+  parameter real    T_CLKC_F_NS    = 1.142,
+  parameter real    T_B_NS         = 2.884
 );
 
-  logic       clk = 1'b0, rstn = 1'b0;
+  logic       clk = 1'b0, rstn;
   logic [9:0] d;
   logic       done, ovr;
   integer     n = 16, k = 0, fd;
@@ -47,7 +52,8 @@ module tb_model #(
     .VREF_V(VREF_V), .VCM_V(VCM_V), .T_EN_NS(T_EN_NS), .T_EN_OFF_NS(T_EN_OFF_NS),
     .OFFSET_V(OFFSET_V), .NOISE_V(NOISE_V), .T_FS_NS(T_FS_NS), .T_SPAN_NS(T_SPAN_NS),
     .V_K_V(V_K_V), .TAU_DEC_NS(TAU_DEC_NS), .V_MIN_V(V_MIN_V), .T_RESET_NS(T_RESET_NS), .T_SETTLE_NS(T_SETTLE_NS),
-    .T_SETTLE_EN_NS(T_SETTLE_EN_NS), .T_RISE_NS(T_RISE_NS)
+    .T_SETTLE_EN_NS(T_SETTLE_EN_NS), .T_RISE_NS(T_RISE_NS), .T_BUSY_R_NS(T_BUSY_R_NS),
+    .T_BUSY_F_NS(T_BUSY_F_NS), .T_CLKC_R_NS(T_CLKC_R_NS), .T_CLKC_F_NS(T_CLKC_F_NS), .T_B_NS(T_B_NS)
   ) dut (.clk, .rstn, .d, .done, .ovr);
 
   initial begin
@@ -58,7 +64,9 @@ module tb_model #(
       $display("tb_model: cannot write %s", out);
       $finish(1);
     end
-    #200 rstn = 1'b1;
+    // an edge from x, so that the flops see RSTN fall
+    #0.001 rstn = 1'b0;
+    #199.999 rstn = 1'b1;
     #300.625;
     forever begin
       clk = 1'b1;

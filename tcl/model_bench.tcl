@@ -144,6 +144,29 @@ if {![regexp {sw_cap_mim_dw\s*=\s*\{([0-9.]+(?:[eE][-+]?[0-9]+)?)} $text -> mim_
 set wc_um [expr {3.0 + $mim_dw * 1e6}]
 
 # ---- the model
+# the sequencer's path delays as spice/partdsar.spice gives them: the input bridge, the d_cosim
+# step, each path's buffer and half the output bridge's edge (to VDD/2)
+set f [open [file join $root spice partdsar.spice] r]
+set text [read $f]
+close $f
+set num {([0-9.]+)n}
+if {![regexp "\\.model seq_in adc_bridge \[^\\n\]*rise_delay=$num" $text -> t_in]
+        || ![regexp "\\.model seq_cosim d_cosim \[^\\n\]*delay=$num" $text -> t_cosim]
+        || ![regexp "\\.model seq_out dac_bridge \[^\\n\]*\\n\\+ t_rise=$num" $text -> t_edge]} {
+    fail "spice/partdsar.spice: the sequencer's bridges or d_cosim model do not parse"
+}
+set t_fixed [expr {$t_in + $t_cosim + $t_edge / 2.0}]
+foreach path {busy clkc b} {
+    if {![regexp "\\.model seq_$path d_buffer rise_delay=$num fall_delay=$num" $text -> r fl]} {
+        fail "spice/partdsar.spice: no d_buffer delays for the sequencer's $path"
+    }
+    set delay_r($path) [expr {$r + $t_fixed}]
+    set delay_f($path) [expr {$fl + $t_fixed}]
+}
+if {$delay_r(b) != $delay_f(b)} {
+    fail "spice/partdsar.spice: b rises and falls at different delays, which the model does not take"
+}
+
 set sv [concat [glob [file join $root model *.sv]] [list [file join $root rtl sar_ctrl.sv]]]
 set common [dict create \
     TAU_TRACK_NS [dict get $track tau_track_ns] \
@@ -158,7 +181,9 @@ set common [dict create \
     TAU_DEC_NS [dict get $law tau_ns] V_MIN_V [dict get $law v_min_v] \
     T_RESET_NS $t_reset \
     T_SETTLE_NS [dict get $settle t_settle_ns] T_SETTLE_EN_NS [dict get $settle t_settle_en_ns] \
-    T_RISE_NS [dict get $settle t_rise_ns]]
+    T_RISE_NS [dict get $settle t_rise_ns] \
+    T_BUSY_R_NS $delay_r(busy) T_BUSY_F_NS $delay_f(busy) T_CLKC_R_NS $delay_r(clkc) \
+    T_CLKC_F_NS $delay_f(clkc) T_B_NS $delay_r(b)]
 set kt [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15)}]
 
 # one model run: the parameters over the common set, plusargs for the source; returns its codes
