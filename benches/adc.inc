@@ -129,8 +129,9 @@ echo "top_max_v = $&top_max"
 meas tran vcm_avg avg v(xadc.xdac.vcm) from=$&t0 to=$&t1
 echo "vcm_v = $&vcm_avg"
 
-* settle_dly's bias against the comparator's diode, and SETTLED after the first measured sample
-* (t_settle after EN, which follows the sample by the sampling edge order)
+* settle_dly's bias against the comparator's diode, and t_settle in the first measured
+* conversion: BUSY's second fall after t0 is VALID falling after the first race (EN already
+* high), counted from t0 because the sequencer already runs races after RSTN rises at 0.2 us
 meas tran vbn_sd avg v(xadc.vbn) from=$&t0 to=$&t1
 meas tran vdio avg v(IBIAS) from=$&t0 to=$&t1
 let vbn_gap = 1000 * abs(vbn_sd - vdio)
@@ -139,7 +140,7 @@ echo "vdiode_v = $&vdio"
 echo "vbn_diode_mv = $&vbn_gap"
 let t_b = -1
 let t_s = -1
-meas tran t_b when v(xadc.busy)=$&vh fall=2
+meas tran t_b when v(xadc.busy)=$&vh fall=2 from=$&t0
 meas tran t_s when v(xadc.settled)=$&vh fall=1 from=$&t_b
 let t_settle = (t_s - t_b) * 1e9
 echo "t_settle_ns = $&t_settle"
