@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: crossings all typ corners ramp mc test tcltest signoff cosim core core-signoff core-sim core-report layout plots model logic linearity clean check-corner
+.PHONY: crossings all typ corners ramp mc test tcltest signoff cosim core core-signoff core-sim core-report layout plots datasheet model logic linearity clean check-corner
 
 all: typ
 
@@ -112,6 +112,20 @@ plots: layout
 	@for c in $(LAYOUT_CELLS); do \
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds $$c doc/layout-$$c.png || exit 1; \
 	  echo "wrote doc/layout-$$c.png"; done
+
+# The datasheet's curves (doc/ds-*.png, gnuplot, installed from apt where missing) and its table
+# of results, both from a whole sign-off run's folder (DS_RUN), each naming the run (DS_NAME).
+DS_RUN ?= build/signoff/partdsar
+DS_NAME ?= run of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	  export DEBIAN_FRONTEND=noninteractive; apt-get update -q && apt-get install -y -q gnuplot-nox; } || \
+	  { echo "make datasheet: gnuplot could not be installed" >&2; exit 1; }
+	@test -f $(DS_RUN)/spec/values.csv || \
+	  { echo "make datasheet: $(DS_RUN)/spec/values.csv is missing: run make signoff first" >&2; exit 1; }
+	tclsh tcl/datasheet_plots.tcl $(DS_RUN) "$(DS_NAME)" build/datasheet doc
+	tclsh tcl/results_table.tcl --kind $(DS_RUN)/spec/table.md $(DS_RUN)/spec/values.csv "$(DS_NAME)" \
+	  doc/datasheet.md $(CONFIG) signoff/partdsar.limits.toml
 
 # The real-number model at every corner through the bench model: its parameters simulated at the
 # corner beside the transistor ramp (about 20 minutes a corner, two ngspice processes), then the

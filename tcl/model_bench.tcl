@@ -16,6 +16,10 @@ set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
 # --linearity: the long code sweep only (make linearity), no transistor ramp and no SNDR
 set linearity [expr {"--linearity" in $argv}]
+# PARTDSAR_MODEL_NO_RAMP=1: the parameters and the model without the transistor ramp, so no
+# agreement (the planted fault bridge_short, which row sndr catches, in a few minutes)
+set with_ramp [expr {!$linearity && !([info exists env(PARTDSAR_MODEL_NO_RAMP)]
+    && $env(PARTDSAR_MODEL_NO_RAMP) eq "1")}]
 set hits [expr {$linearity ? 64 : 16}]
 # the fixed seeds of the capacitor mismatch set and the comparator's noise
 set seeds {1 2 3 4}
@@ -78,9 +82,9 @@ cd $dir
 set t_start [clock milliseconds]
 
 # ---- the transistor ramp first, in the background: the longest run
-if {!$linearity} {
-    make_deck ramp
-    set ramp_pipe [open "|ngspice -b ramp.sp >& ramp.log" w]
+if {$with_ramp} {
+    make_deck model_ramp
+    set ramp_pipe [open "|ngspice -b model_ramp.sp >& model_ramp.log" w]
 }
 
 # ---- the parameters, one ngspice process at a time beside the ramp
@@ -272,15 +276,15 @@ if {$linearity} {
 
 # ---- the agreement: the nominal model (no mismatch, no noise, offset at trim 0000) on the
 # transistor ramp's own inputs
-if {!$linearity} {
+if {$with_ramp} {
     if {[catch {close $ramp_pipe} msg]} {
-        fail "ramp: ngspice failed ($msg); see [file join $dir ramp.log]"
+        fail "model_ramp: ngspice failed ($msg); see [file join $dir model_ramp.log]"
     }
-    check_log ramp
-    puts "ramp: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
+    check_log model_ramp
+    puts "model_ramp: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     source [file join $root tcl adcmeas.tcl]
-    if {[catch {adcmeas::read_run ramp.log 16} ramp]} {
-        fail "ramp: $ramp"
+    if {[catch {adcmeas::read_run model_ramp.log 16} ramp]} {
+        fail "model_ramp: $ramp"
     }
     set first [lindex $ramp 0]
     set last [lindex $ramp end]
@@ -316,7 +320,7 @@ if {!$linearity} {
 puts [format "dnl_lsb = %.4f" $worst_dnl]
 puts [format "inl_lsb = %.4f" $worst_inl]
 puts "missing_codes = $missing"
-if {!$linearity} {
+if {$with_ramp} {
     puts "agree_lsb = $agree"
     puts [format "conv_time_ns = %.2f" $conv_time]
 }

@@ -168,11 +168,12 @@ proc modelmeas::histogram {codes} {
     return $h
 }
 
-# DNL and INL of a ramp histogram (uniform input over the range): codes 1 .. 1022, whose
-# widths are whole. DNL_k = h_k / mean - 1; INL_k = the sum of DNL_1 .. DNL_k, the error of
-# code k's upper transition against the line through the end transitions. A histogram with
-# fewer than 4 hits a code on average cannot give a DNL.
-proc modelmeas::dnl_inl {hist} {
+# DNL and INL of a ramp histogram (uniform input over the range), code by code: codes 1 .. 1022,
+# whose widths are whole. DNL_k = h_k / mean - 1; INL_k = the sum of DNL_1 .. DNL_k, the error of
+# code k's upper transition against the line through the end transitions. Returns the lists
+# codes, dnl and inl, and hits_mean. A histogram with fewer than 4 hits a code on average cannot
+# give a DNL.
+proc modelmeas::dnl_inl_curve {hist} {
     if {[llength $hist] != 1024} {
         error "modelmeas: a histogram has 1024 codes, not [llength $hist]"
     }
@@ -188,19 +189,33 @@ proc modelmeas::dnl_inl {hist} {
     if {$mean < 4} {
         error "modelmeas: [format %.2f $mean] hits a code on average, at least 4 needed"
     }
-    set dnl_max 0.0
-    set inl_max 0.0
-    set missing 0
+    set codes {}
+    set dnl {}
+    set inl {}
     set sum 0.0
     for {set k 1} {$k <= 1022} {incr k} {
         set d [expr {[lindex $hist $k] / $mean - 1.0}]
-        if {[lindex $hist $k] == 0} { incr missing }
         set sum [expr {$sum + $d}]
-        set inl $sum
-        if {abs($d) > $dnl_max} { set dnl_max [expr {abs($d)}] }
-        if {abs($inl) > $inl_max} { set inl_max [expr {abs($inl)}] }
+        lappend codes $k
+        lappend dnl $d
+        lappend inl $sum
     }
-    return [dict create dnl_lsb $dnl_max inl_lsb $inl_max missing_codes $missing hits_mean $mean]
+    return [dict create codes $codes dnl $dnl inl $inl hits_mean $mean]
+}
+
+# the worst |DNL| and |INL| of a ramp histogram, its missing codes (no hits) among 1 .. 1022
+proc modelmeas::dnl_inl {hist} {
+    set curve [modelmeas::dnl_inl_curve $hist]
+    set dnl_max 0.0
+    set inl_max 0.0
+    set missing 0
+    foreach k [dict get $curve codes] d [dict get $curve dnl] i [dict get $curve inl] {
+        if {[lindex $hist $k] == 0} { incr missing }
+        if {abs($d) > $dnl_max} { set dnl_max [expr {abs($d)}] }
+        if {abs($i) > $inl_max} { set inl_max [expr {abs($i)}] }
+    }
+    return [dict create dnl_lsb $dnl_max inl_lsb $inl_max missing_codes $missing \
+        hits_mean [dict get $curve hits_mean]]
 }
 
 # worst |model - transistor| over codes paired by position

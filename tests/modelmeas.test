@@ -90,6 +90,16 @@ test dnl-5 {a histogram of the wrong length, or a garbled count, fails} -body {
     list [catch {modelmeas::dnl_inl [lrepeat 1000 10]}] [catch {modelmeas::dnl_inl $h}]
 } -result {1 1}
 
+test dnl-6 {the curve code by code: the wide code's DNL, INL stepping there and back at the missing one} -body {
+    set r [modelmeas::dnl_inl_curve [hist 100 101]]
+    set codes [dict get $r codes]
+    set dnl [dict get $r dnl]
+    set inl [dict get $r inl]
+    list [llength $codes] [lindex $codes 0] [lindex $codes end] \
+        [format %.3f [lindex $dnl 99]] [format %.3f [lindex $dnl 100]] \
+        [format %.3f [lindex $inl 98]] [format %.3f [lindex $inl 99]] [format %.3f [lindex $inl 100]]
+} -result {1022 1 1022 1.000 -1.000 0.000 1.000 0.000}
+
 test hist-1 {codes outside 0 .. 1023 fail} -body {
     modelmeas::histogram {0 5 1024}
 } -returnCodes error -match glob -result {*'1024' is not a 10-bit code*}

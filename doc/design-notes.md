@@ -20,6 +20,29 @@ that were not kept); the design's current figures are those of the run named in 
   first. vlnggen exits 0 when Verilator fails, so the Makefile checks that the `.so` exists.
 - **`>` in `.control`.** `let code = 512*(b9 > vh)` is read as output redirection. Fix: `gt`.
 
+- **An ideal source on the analog blocks' control lines.** The d_cosim bridges drove cdac,
+  settle_dly and the comparator straight, with a flat 1.5 ns for every path. Fix: the routed
+  netlist's slow-corner delays per path up to each output's driving cell (flow/sta.tcl,
+  seq_timing.txt) in d_buffers, and the driving cells themselves (buf_2 on b[9:0], BUSY, CLKC,
+  SMP) and the input pins' cells (clkbuf_4 on VALID, buf_2 on DEC, SETTLED, RSTN) from the kit's
+  transistor netlists in spice/partdsar.spice. VALID to B is then 3.31 ns at the slow corner
+  (flow run build/flow/sim-flow), which benches/dac_settle.sp takes for the L2 margin.
+- **Logic power five times its budget.** The routed sequencer takes 29.41 uW at tt (bench power,
+  build/flow/sim-power) against architecture.md's 6 uW: the flops 14.5 uW, nearly all in the 32
+  that VALID clocks at each of the ten decisions a period (about 45 fJ each a decision), and
+  VALID's clock tree 11.0 uW. Row power (80 uW) is met at 47.75 uW; the stretch row
+  power_stretch (40 uW, which gates nothing) is missed. Next: clock gating (dlclkp) so that
+  each decision clocks only the pointer, one bit of R and, at the last decision, the output
+  register.
+- **CI over its 45 minutes.** The bench trim stepped its transients at 25 ps, and the model
+  bench ran ramp.sp with its DAC-only cdac (the DAC's time-constant deck), which more than
+  doubles a whole-ADC run (296 s against 128 s for three conversions at tt). Fixes: trim at
+  100 ps steps at most (the search's result moved by one of its 31 uV steps, tt nominal); the
+  model bench runs benches/model_ramp.sp, the same inputs (benches/ramp_src.inc) without that
+  instance; the planted fault bridge_short runs the model bench without its transistor ramp
+  (PARTDSAR_MODEL_NO_RAMP=1: 2.2 minutes in a patched copy at tt), since row sndr, which
+  catches it, needs only the parameters.
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
