@@ -62,12 +62,16 @@ aseq_in [%vd(CLK VSS) %vd(RSTN VSS) %vd(VALID VSS) %vd(DEC VSS) %vd(SETTLED VSS)
 + [clk_d rstn_d valid_d dec_d settled_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
+* the pins' cells below take VDD through a 0 V source, so that bench power reads their current
+* apart from the analog blocks': OpenSTA's logic power counts them with their loads
+VLOGIC VDD VDDL 0
+
 * input pins' cells, as loads: two clkbuf_4 at the root of valid's tree, a buf_2 on each other
-XIV1 VALID VSS VSS VDD VDD valid_t1 sky130_fd_sc_hd__clkbuf_4
-XIV2 VALID VSS VSS VDD VDD valid_t2 sky130_fd_sc_hd__clkbuf_4
-XID DEC VSS VSS VDD VDD dec_b sky130_fd_sc_hd__buf_2
-XIS SETTLED VSS VSS VDD VDD settled_b sky130_fd_sc_hd__buf_2
-XIR RSTN VSS VSS VDD VDD rstn_b sky130_fd_sc_hd__buf_2
+XIV1 VALID VSS VSS VDDL VDDL valid_t1 sky130_fd_sc_hd__clkbuf_4
+XIV2 VALID VSS VSS VDDL VDDL valid_t2 sky130_fd_sc_hd__clkbuf_4
+XID DEC VSS VSS VDDL VDDL dec_b sky130_fd_sc_hd__buf_2
+XIS SETTLED VSS VSS VDDL VDDL settled_b sky130_fd_sc_hd__buf_2
+XIR RSTN VSS VSS VDDL VDDL rstn_b sky130_fd_sc_hd__buf_2
 
 * sequencer
 aseq [clk_d rstn_d valid_d dec_d settled_d]
@@ -120,19 +124,19 @@ aseq_out [busy_l clkc_l b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l]
 + t_rise=0.4n t_fall=0.4n
 
 * output cells: the routed netlist's buf_2 at every port; smp is clk through its buffer alone
-XOSMP CLK VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_2
-XOBUSY busy_a VSS VSS VDD VDD BUSY sky130_fd_sc_hd__buf_2
-XOCLKC clkc_a VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_2
-XOB9 b9_a VSS VSS VDD VDD B9 sky130_fd_sc_hd__buf_2
-XOB8 b8_a VSS VSS VDD VDD B8 sky130_fd_sc_hd__buf_2
-XOB7 b7_a VSS VSS VDD VDD B7 sky130_fd_sc_hd__buf_2
-XOB6 b6_a VSS VSS VDD VDD B6 sky130_fd_sc_hd__buf_2
-XOB5 b5_a VSS VSS VDD VDD B5 sky130_fd_sc_hd__buf_2
-XOB4 b4_a VSS VSS VDD VDD B4 sky130_fd_sc_hd__buf_2
-XOB3 b3_a VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_2
-XOB2 b2_a VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
-XOB1 b1_a VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
-XOB0 b0_a VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
+XOSMP CLK VSS VSS VDDL VDDL SMP sky130_fd_sc_hd__buf_2
+XOBUSY busy_a VSS VSS VDDL VDDL BUSY sky130_fd_sc_hd__buf_2
+XOCLKC clkc_a VSS VSS VDDL VDDL CLKC sky130_fd_sc_hd__buf_2
+XOB9 b9_a VSS VSS VDDL VDDL B9 sky130_fd_sc_hd__buf_2
+XOB8 b8_a VSS VSS VDDL VDDL B8 sky130_fd_sc_hd__buf_2
+XOB7 b7_a VSS VSS VDDL VDDL B7 sky130_fd_sc_hd__buf_2
+XOB6 b6_a VSS VSS VDDL VDDL B6 sky130_fd_sc_hd__buf_2
+XOB5 b5_a VSS VSS VDDL VDDL B5 sky130_fd_sc_hd__buf_2
+XOB4 b4_a VSS VSS VDDL VDDL B4 sky130_fd_sc_hd__buf_2
+XOB3 b3_a VSS VSS VDDL VDDL B3 sky130_fd_sc_hd__buf_2
+XOB2 b2_a VSS VSS VDDL VDDL B2 sky130_fd_sc_hd__buf_2
+XOB1 b1_a VSS VSS VDDL VDDL B1 sky130_fd_sc_hd__buf_2
+XOB0 b0_a VSS VSS VDDL VDDL B0 sky130_fd_sc_hd__buf_2
 
 * the code and flags leave the macro, where only the bench reads them: ideal edges at the
 * routed delay to the pin, their buf_2 included

@@ -13,7 +13,7 @@ if {$env(SIGNOFF_CORNER) ne "tt"} {
 set dir $env(SIGNOFF_DIR)
 set source [expr {$argc > 0 ? [lindex $argv 0] : "benches/power.sp"}]
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
-set analog_figures {vdd_uw vref_uw ibias_uw analog_uw}
+set analog_figures {vdd_uw vref_uw ibias_uw pin_cells_uw analog_uw}
 set inputs {clk rstn valid dec settled}
 set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -16,7 +16,7 @@ co-simulated in ngspice through d_cosim (Verilator). Full scale is 3 Vpp differe
  VINN -[1k]- boot_sw -SBN,BGN-+ (split cap,   +-TOPN-+ INN  vcdl->pd  |--DEC,VALID-+
               ^ SMPD          |  VCM inside)     ^ CLKC     ^ TRIM[3:0]| sar_ctrl  |
               +---- SMPD -----+ <- SMP, B[9:0]   |  VBN --> settle_dly | (d_cosim, |--D[9:0], DONE
- CLK ------------------------------------------------------------------| Verilator)|
+ CLK, RSTN ------------------------------------------------------------| Verilator)|--OVR
  IBIAS -> comparator (diode) ; VREF -> cdac          BUSY -> settle_dly -> SETTLED -+
 ```
 
@@ -108,9 +108,13 @@ have no value.
 
 ## Commands
 
-    make typ     # the whole ADC on transistors at tt: the 16 ramp codes against their ideal values
-    make core    # draws vcdl and pd_latch, signs them off (DRC, LVS, extraction), re-simulates the comparator
-    make test    # the tcltests, make core (3 trim samples a corner), then `signoff run signoff/partdsar.toml`
+    make typ         # the whole ADC on transistors at tt: the 16 ramp codes against their ideal values
+    make core        # draws vcdl and pd_latch, signs them off (DRC, LVS, extraction), re-simulates the comparator
+    make model       # the real-number model at every corner: SNDR, DNL and INL
+    make logic       # the sequencer's flow and its Icarus bench: failures, reset unknowns, slack, violations
+    make linearity   # the model's long code sweep at every corner, into doc/linearity.md
+    make datasheet   # doc/datasheet.md's table of results and its curves, from a whole sign-off run
+    make test        # the tcltests, the comparator's sign-off, then `signoff run signoff/partdsar.toml`
 
 `make corners` runs the ramp at every corner, and `make ramp CORNER=ss_cold` at one corner (an
 unknown name is an error). `make mc` runs the trim bench over 30 fixed-seed mismatch samples at
@@ -120,8 +124,25 @@ difference, the nominal comparator's offset at trim 0000, the offsets before and
 the decision time at ss_cold and the energy at tt, each marked as extracted. `make plots`
 redraws doc/layout-vcdl.png and doc/layout-pd_latch.png from the built GDS. `make crossings`
 runs each block's shortest bench at the crossing corners of crossings/crossings.toml, outside
-CI, and writes doc/crossings.md. `make model`, `make logic` and `make linearity` are not built
-yet and say so; signoff/pending lists them.
+CI, and writes doc/crossings.md.
+
+`make model` runs the bench model (tcl/model_bench.tcl) at tt, ss_cold and ff_hot into
+build/model/CORNER: at the corner it simulates the model's parameters (the comparator's offset
+at trim 0000 and its trim steps, the decision time at 13 inputs from 0.1 mV to 0.7 V,
+the .noise estimate, the DAC's units, bridge and LSB-node parasitic, the tracking time constant
+and settle_dly's delay) and the transistor ramp (benches/model_ramp.sp), runs the model
+(model/*.sv with rtl/sar_ctrl.sv) and prints sndr_db, dnl_lsb and inl_lsb of each corner; the
+bench also prints missing_codes and agree_lsb (the 16 ramp codes, model against transistors).
+SNDR is the worst of four mismatch and noise seeds, each a 2048-sample record of a 101.07 kHz
+sine (bin 207) at -0.5 dBFS with no window; DNL and INL come from a code sweep of 16 hits a
+code (seed 1). doc/model.md gives the model's equations. `make linearity` runs the sweep at 64
+hits a code for each of the four seeds at every corner and writes doc/linearity.md with the
+commit it ran on. `make logic` runs `make flow` (flow/run.sh: the kit's stock OpenROAD flow on
+rtl/sar_ctrl.sv, flow/README.md) and prints the routed setup and hold slack and the routing
+violations, then the Icarus bench (rtl/tb/sar_ctrl_tb.sv, tcl/logic_bench.tcl) and prints
+failures and reset_unknowns. `make datasheet` installs gnuplot (Debian package gnuplot-nox)
+where it is missing and takes DS_RUN (default build/signoff/partdsar, which `make test` leaves)
+and DS_NAME, the run's name in the table and the plots' titles.
 
 ## What it needs
 
@@ -150,8 +171,12 @@ yet and say so; signoff/pending lists them.
   a cross-coupled NAND pair whose VALID follows the first line to fire, delayed past the
   latch's resolution.
 - The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp).
-- The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim behind bridges whose
-  valid-to-b delay is 1.5 ns until the routed netlist gives its own (flow/README.md).
+- The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim. spice/partdsar.spice
+  gives each of its outputs the routed netlist's slow-corner delay up to the cell that drives
+  it (flow/README.md), and simulates those output cells (buf_2) and the input pins' cells from
+  the kit's transistor netlists, so no ideal source drives an analog block. RSTN (active low)
+  presets the sequencer and clears the output register and OVR; D9..D0 and DONE are held by an
+  output register clocked by VALID, and OVR rises when CLK rises before a conversion finished.
   settle_dly counts t_settle from the later of BUSY falling and cdac's drivers' enable EN
   rising, so the first race of a conversion also waits t_settle after the first trial code.
 - The comparator benches drive each input from a floating 0.66 pF MIM (the DAC's top node),

@@ -156,14 +156,16 @@ window (valid 100 ns, clk 1000 ns). A zero-delay replay counts no glitches.
 logic_uw includes the outputs' loads of sar_ctrl.sdc (2.70 uW of the 29.41 uW, from the activity
 of build/flow/sim-power read again without the set_load lines, build/flow/noload). The transistor
 run holds the output cells that drive cdac, settle_dly and the comparator, and the input pins'
-cells, on the macro's VDD, so their switching and those loads are counted in both parts: the
-total is high by about that much.
+cells, on VDDL, which spice/partdsar.spice joins to VDD through the 0 V source VLOGIC. The deck
+reads their power apart (pin_cells_uw) and leaves it out of analog_uw, since logic_uw counts
+those cells with their loads.
 
 | figure | value | run |
 |---|---|---|
-| analog_uw | 18.34 uW | build/flow/sim-power |
-| logic_uw | 29.41 uW | build/flow/sim-power |
-| total_uw | 47.75 uW | build/flow/sim-power |
+| analog_uw | 17.96 uW | build/pw (signoff sim, bench power at tt) |
+| pin_cells_uw | 4.49 uW, in logic_uw | build/pw |
+| logic_uw | 29.41 uW | build/pw |
+| total_uw | 47.37 uW | build/pw |
 
 Of the logic's power, the flops take 14.5 uW, nearly all in the 32 that valid clocks at every
 decision (about 45 fJ each a decision), and valid's clock tree 11.0 uW. The bench runs at tt
