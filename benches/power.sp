@@ -21,7 +21,7 @@ xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
 .control
 run
 let vh = v(half)[0]
-* VDD's power less that of the pins' kit cells (partdsar's VLOGIC), which the logic's part counts
+* VDD's power less that of the pins' kit cells (partdsar's VLOGIC): the analog blocks' alone
 let p_cells = v(VDD) * i(v.xadc.vlogic)
 let p_vdd = -v(VDD) * i(Vvdd) - p_cells
 let p_vref = v(VREF) * i(Vrefm)
@@ -40,10 +40,13 @@ let pvref = e_vref / 2u * 1e6
 let pib = e_ib / 2u * 1e6
 let pcells = e_cells / 2u * 1e6
 let analog = pvdd + pvref + pib
+* all that enters the macro's pins, the cells included (the specification's power)
+let pins = analog + pcells
 echo "vdd_uw = $&pvdd"
 echo "vref_uw = $&pvref"
 echo "ibias_uw = $&pib"
 echo "pin_cells_uw = $&pcells"
 echo "analog_uw = $&analog"
+echo "pins_uw = $&pins"
 .endc
 .end

@@ -13,7 +13,7 @@ if {$env(SIGNOFF_CORNER) ne "tt"} {
 set dir $env(SIGNOFF_DIR)
 set source [expr {$argc > 0 ? [lindex $argv 0] : "benches/power.sp"}]
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
-set analog_figures {vdd_uw vref_uw ibias_uw pin_cells_uw analog_uw}
+set analog_figures {vdd_uw vref_uw ibias_uw pin_cells_uw analog_uw pins_uw}
 set inputs {clk rstn valid dec settled}
 set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -220,4 +220,6 @@ if {![regexp -line {^logic_uw = ([-+0-9.eE]+)$} $sta_log -> logic]} {
 
 foreach name $analog_figures { puts "$name = [dict get $found $name]" }
 puts "logic_uw = $logic"
-puts "total_uw = [expr {[dict get $found analog_uw] + $logic}]"
+# the specification's total: all that enters the macro's pins in the transistor run plus the
+# routed netlist's power, so the pins' cells count in both (high by pin_cells_uw)
+puts "total_uw = [expr {[dict get $found pins_uw] + $logic}]"

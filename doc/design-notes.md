@@ -30,14 +30,16 @@ that were not kept); the design's current figures are those of the run named in 
 - **Logic power five times its budget.** The routed sequencer takes 29.41 uW at tt (bench power,
   build/pw) against architecture.md's 6 uW: the flops 14.5 uW, nearly all in the 32 that VALID
   clocks at each of the ten decisions a period (about 45 fJ each a decision), and VALID's clock
-  tree 11.0 uW. Row power (80 uW) is met at 47.37 uW; the stretch row power_stretch (40 uW,
+  tree 11.0 uW. Row power (80 uW) is met at 51.86 uW; the stretch row power_stretch (40 uW,
   which gates nothing) is missed. Next: clock gating (dlclkp) so that each decision clocks only
   the pointer, one bit of R and, at the last decision, the output register.
 - **Analog power over its 20 uW once the pins' cells were simulated.** With the sequencer's
   output and input cells on VDD, analog_uw read 22.44 uW at tt: 4.49 uW of it is those cells,
   which logic_uw counts again with their loads. Fix: the cells take VDDL, joined to VDD in
-  spice/partdsar.spice by a 0 V source (VLOGIC) that the bench power reads apart; analog_uw is
-  then 17.96 uW and the total 47.37 uW (build/pw).
+  spice/partdsar.spice by a 0 V source (VLOGIC) that the bench power reads apart; analog_uw, the
+  analog blocks alone, is then 17.96 uW (build/pw). The total keeps the specification's
+  definition (all that enters the pins plus OpenSTA's power), so it still counts those cells
+  twice and is high by 4.49 uW.
 - **CI over its 45 minutes.** The bench trim stepped its transients at 25 ps, and the model
   bench ran ramp.sp with its DAC-only cdac (the DAC's time-constant deck), which more than
   doubles a whole-ADC run (296 s against 128 s for three conversions at tt). Fixes: trim at

@@ -157,15 +157,18 @@ logic_uw includes the outputs' loads of sar_ctrl.sdc (2.70 uW of the 29.41 uW, f
 of build/flow/sim-power read again without the set_load lines, build/flow/noload). The transistor
 run holds the output cells that drive cdac, settle_dly and the comparator, and the input pins'
 cells, on VDDL, which spice/partdsar.spice joins to VDD through the 0 V source VLOGIC. The deck
-reads their power apart (pin_cells_uw) and leaves it out of analog_uw, since logic_uw counts
-those cells with their loads.
+reads their power apart (pin_cells_uw): analog_uw, the analog blocks' power (row analog_power),
+leaves it out, and pins_uw, all that enters the macro's pins, holds it. total_uw is pins_uw plus
+logic_uw, the specification's definition of power, so those cells count twice and the total is
+high by pin_cells_uw.
 
 | figure | value | run |
 |---|---|---|
 | analog_uw | 17.96 uW | build/pw (signoff sim, bench power at tt) |
-| pin_cells_uw | 4.49 uW, in logic_uw | build/pw |
+| pin_cells_uw | 4.49 uW | build/pw |
+| pins_uw | 22.45 uW | build/pw |
 | logic_uw | 29.41 uW | build/pw |
-| total_uw | 47.37 uW | build/pw |
+| total_uw | 51.86 uW | build/pw |
 
 Of the logic's power, the flops take 14.5 uW, nearly all in the 32 that valid clocks at every
 decision (about 45 fJ each a decision), and valid's clock tree 11.0 uW. The bench runs at tt
