@@ -13,7 +13,7 @@ if {$png eq ""} {
     exit 1
 }
 set corners {tt ss_cold ff_hot}
-file mkdir $work
+file mkdir $work $png
 
 proc read_text {path} {
     set f [open $path r]
@@ -51,7 +51,7 @@ set plots {}
 # the 16 ramp codes against ideal, each corner
 foreach c $corners {
     set rows {}
-    foreach conv [adcmeas::read_run [file join $spec ramp $c run.log] 16] {
+    foreach conv [adcmeas::read_run [file join $spec ramp $c ramp_adc.log] 16] {
         set vd [dict get $conv vd]
         set x [expr {($vd + 1.5) / $lsb}]
         lappend rows "$vd [expr {[dict get $conv code] - $x}]"
@@ -105,6 +105,7 @@ plot "$work/spectrum.dat" u 1:2 w l notitle
 
 # offset before and after the trim search over the mismatch samples
 set by {}
+set counts {}
 foreach c $corners {
     set rows {}
     foreach entry $values {
@@ -121,9 +122,11 @@ foreach c $corners {
         lappend rows "$n [dict get $s cmp_offset_raw] [dict get $s cmp_offset]"
     }
     write_dat [file join $work offset_$c.dat] $rows
+    lappend counts [llength $rows]
 }
+set n_samples [tcl::mathfunc::min {*}$counts]
 lappend plots offset [subst {
-set title "Extracted comparator, |offset| over 30 mismatch samples a corner ($name)"
+set title "Extracted comparator, |offset| over $n_samples mismatch samples a corner ($name)"
 set xlabel "sample"
 set ylabel "|offset| (mV)"
 plot "$work/offset_tt.dat" u 1:2 w p pt 6 lc 1 t "tt, before trim", "$work/offset_tt.dat" u 1:3 w p pt 7 lc 1 t "tt, after", \\
@@ -154,7 +157,7 @@ plot "$work/decide_tt.dat" u 1:2 w lp pt 7 t "tt", "$work/decide_ss_cold.dat" u 
 
 foreach {plot body} $plots {
     set script [file join $work $plot.gp]
-    write_dat $script [list "set terminal pngcairo size 720,420 font \"sans,9\"" \
+    write_dat $script [list "set terminal pngcairo size 720,420 font \"sans,9\" noenhanced" \
                            "set output \"[file join $png ds-$plot.png]\"" "set grid" "set key outside right" $body]
     if {[catch {exec gnuplot $script 2>@1} msg]} {
         puts stderr "datasheet_plots: gnuplot failed on $script: $msg"

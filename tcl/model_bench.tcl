@@ -1,5 +1,6 @@
 set root [file normalize [pwd]]
 source [file join $root tcl modelmeas.tcl]
+source [file join $root tcl benchdeck.tcl]
 
 proc fail {msg} {
     puts stderr "model: $msg"
@@ -16,75 +17,37 @@ set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
 # --linearity: the long code sweep only (make linearity), no transistor ramp and no SNDR
 set linearity [expr {"--linearity" in $argv}]
-# PARTDSAR_MODEL_NO_RAMP=1: the parameters and the model without the transistor ramp, so no
-# agreement (the planted fault bridge_short, which row sndr catches, in a few minutes)
-set with_ramp [expr {!$linearity && !([info exists env(PARTDSAR_MODEL_NO_RAMP)]
-    && $env(PARTDSAR_MODEL_NO_RAMP) eq "1")}]
+set with_ramp [expr {!$linearity}]
 set hits [expr {$linearity ? 64 : 16}]
 # the fixed seeds of the capacitor mismatch set and the comparator's noise
 set seeds {1 2 3 4}
 
-# ---- decks: header, netlist, the bench's own lines; leaf includes dropped, the others inlined
-# (partdsar.spice names the sequencer's library under $ROOT, which ngspice does not expand)
-proc make_deck {name} {
-    global root dir leaves env
-    set f [open [file join $root benches $name.sp] r]
-    set body [split [read $f] "\n"]
-    close $f
-    set out [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $body 1 end] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-            if {[file rootname [file tail $path]] in $leaves} { continue }
-            set f [open [file join $root $path] r]
-            set text [read $f]
-            close $f
-            if {[regexp -nocase -line {^\s*\.include} $text]} {
-                fail "$path includes another file, which the deck builder does not follow"
-            }
-            lappend out "* $path" [string map [list {$ROOT} $root] $text]
-            continue
-        }
-        lappend out $line
+proc run_deck {name} {
+    global root dir leaves
+    set t0 [clock milliseconds]
+    if {[catch {benchdeck::run $root $dir $name $leaves} log]} {
+        fail $log
     }
-    set f [open [file join $dir $name.sp] w]
-    puts $f [join $out "\n"]
-    close $f
-}
-
-proc check_log {name} {
-    global dir
-    set f [open [file join $dir $name.log] r]
-    set log [read $f]
-    close $f
-    foreach line [split $log "\n"] {
-        if {[regexp {^\s*Error\M} $line] || [regexp {^\s*\S+.*\mfailed!} $line]} {
-            fail "$name: ngspice reported: [string trim $line] (see [file join $dir $name.log])"
-        }
-    }
+    puts "$name: [expr {([clock milliseconds] - $t0) / 1000}] s"
     return $log
 }
 
-proc run_deck {name} {
-    global dir
-    make_deck $name
-    set t0 [clock milliseconds]
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} msg]} {
-        fail "$name: ngspice failed ($msg); see [file join $dir $name.log]"
-    }
-    puts "$name: [expr {([clock milliseconds] - $t0) / 1000}] s"
-    return [check_log $name]
-}
-
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $f
+benchdeck::spiceinit $dir
 cd $dir
 set t_start [clock milliseconds]
 
 # ---- the transistor ramp first, in the background: the longest run
+# (benches/ramp_adc.sp in four runs of 4 conversions side by side, each from its own warm-up
+# period, so that the bench ends in about a third of one whole ramp's time)
+set parts {0 1 2 3}
 if {$with_ramp} {
-    make_deck model_ramp
-    set ramp_pipe [open "|ngspice -b model_ramp.sp >& model_ramp.log" w]
+    foreach p $parts {
+        if {[catch {benchdeck::start $root $dir ramp_adc_$p $leaves ramp_adc \
+                        [list nconv 4 tshift [expr {4 * $p}]u]} pipe]} {
+            fail $pipe
+        }
+        set ramp_pipe($p) $pipe
+    }
 }
 
 # ---- the parameters, one ngspice process at a time beside the ramp
@@ -277,15 +240,25 @@ if {$linearity} {
 # ---- the agreement: the nominal model (no mismatch, no noise, offset at trim 0000) on the
 # transistor ramp's own inputs
 if {$with_ramp} {
-    if {[catch {close $ramp_pipe} msg]} {
-        fail "model_ramp: ngspice failed ($msg); see [file join $dir model_ramp.log]"
-    }
-    check_log model_ramp
-    puts "model_ramp: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     source [file join $root tcl adcmeas.tcl]
-    if {[catch {adcmeas::read_run model_ramp.log 16} ramp]} {
-        fail "model_ramp: $ramp"
+    # the parts' conversions on the whole ramp's time axis, numbered 1 to 16
+    set ramp {}
+    foreach p $parts {
+        if {[catch {benchdeck::finish $dir ramp_adc_$p $ramp_pipe($p)} msg]} {
+            fail $msg
+        }
+        if {[catch {adcmeas::read_run ramp_adc_$p.log 4} convs]} {
+            fail "ramp_adc_$p: $convs"
+        }
+        foreach c $convs {
+            foreach key {t_rise t_fall t_done} {
+                dict set c $key [expr {[dict get $c $key] + 4e-6 * $p}]
+            }
+            dict set c k [expr {[llength $ramp] + 1}]
+            lappend ramp $c
+        }
     }
+    puts "ramp_adc: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     set first [lindex $ramp 0]
     set last [lindex $ramp end]
     set slope [expr {([dict get $last vd] - [dict get $first vd]) / ([dict get $last t_fall] - [dict get $first t_fall])}]

@@ -1,20 +1,13 @@
-partdsar ramp: the whole ADC on transistors, a 16-code differential ramp at 0.75 V common mode
-.include benches/ramp_src.inc
-
-.include benches/fixture.sp
-.include spice/boot_sw.spice
+partdsar dac_tau: the DAC's own time constant for bench ramp, a DAC-only cdac at the first trial
+* The first trial at Vd = -1.46 V, sampled at 1.2 us from ideal buses, VREF behind its own 10 Ohm
+* and 2 nH. The ADC's own DAC cannot stand in: with the comparator in reset on the top nodes a
+* full-scale step leaves a ~1 mV tail that decays over tens of ns. Run beside benches/ramp_adc.sp
+* by tcl/ramp_bench.tcl, which divides the ADC's least plate-to-race time by tau_ns.
 .include spice/cdac.spice
-.include spice/vcdl.spice
-.include spice/pd_latch.spice
-.include spice/settle_dly.spice
-.include spice/comparator.spice
-.include spice/partdsar.spice
-.include benches/adc.inc
 
-* a second, DAC-only cdac for the DAC's own time constant: the first trial at Vd = -1.46 V,
-* sampled at 1.2 us from ideal buses, its VREF behind its own 10 Ohm and 2 nH. It doubles the
-* run time. The ADC's own DAC cannot stand in: with the comparator in reset on the top nodes a
-* full-scale step leaves a ~1 mV tail that decays over tens of ns.
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+Vhalf half 0 {vdd/2}
 Vtref tref_src 0 {vref}
 Rtref tref_src tref_r 10
 Ltref tref_r tref 2n
@@ -24,9 +17,13 @@ Btsbn tsbn 0 V = 0.75 + 0.73
 Btbgp tbgp 0 V = (v(tsbp) + {vdd}) * v(tsmpd) / {vdd}
 Btbgn tbgn 0 V = (v(tsbn) + {vdd}) * v(tsmpd) / {vdd}
 Xtau VDD VSS tref tsmp VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS tsbp tsbn tbgp tbgn tsmpd ttopp ttopn ten cdac
-.save v(ttopp) v(ttopn) v(ten)
+.save v(ttopp) v(ttopn) v(ten) v(half)
+* 20 ps steps at most: the 0.25 LSB crossing is read from a tail of about 1 ns time constant;
+* the run ends past 1.3 us, where the final value is read
+.tran 0.5n 1.31u 0 20p
 
 .control
+run
 * settling time to 0.25 LSB over ln(start error / 0.25 LSB), the start error being the largest
 * distance from the final value after EN rises
 let vh = v(half)[0]
@@ -39,7 +36,7 @@ meas tran terr_pk max terr from=$&t_ten to=1.3u
 meas tran t_in when terr=$&band cross=last from=$&t_ten to=1.3u
 let dac_settle_ns = (t_in - t_ten) * 1e9
 let tau_ns = dac_settle_ns / log(terr_pk / band)
-let plate_race_taus = t_plate_race_ns / tau_ns
-print dac_settle_ns tau_ns plate_race_taus
+echo "dac_settle_ns = $&dac_settle_ns"
+echo "tau_ns = $&tau_ns"
 .endc
 .end

@@ -1,0 +1,53 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl benchdeck.tcl]
+set cases [file join $root tests cases]
+set env(SIGNOFF_HEADER) /run/header.spice
+set env(SIGNOFF_NETLIST) /run/cells.spice
+
+proc read_text {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# benchdeck::make reads benches/DECK.sp under its root: a root whose benches/ holds the case deck
+proc case_root {} {
+    global root cases
+    set r [makeDirectory benchdeck_root]
+    file mkdir [file join $r benches] [file join $r tests cases]
+    file copy -force [file join $cases benchdeck_deck.sp] [file join $r benches deck.sp]
+    file copy -force [file join $cases benchdeck_inline.inc] [file join $r tests cases benchdeck_inline.inc]
+    return $r
+}
+
+test make-1 {header and netlist first, the leaf's include dropped, the other inlined, a parameter replaced} -body {
+    set r [case_root]
+    benchdeck::make $r $r part_2 {cdac} deck {tshift 8u}
+    set lines [split [read_text [file join $r part_2.sp]] "\n"]
+    list [lindex $lines 1] [lindex $lines 2] [lsearch -inline -glob $lines {.param tshift*}] \
+        [lsearch -inline -glob $lines {.param nconv*}] [llength [lsearch -all -glob $lines {*cdac*}]] \
+        [lsearch -inline -glob $lines {Vx *}]
+} -result {{.include /run/header.spice} {.include /run/cells.spice} {.param tshift = 8u} {.param nconv = 16} 0 {Vx x 0 1}}
+
+test make-2 {a parameter the deck does not set fails} -body {
+    set r [case_root]
+    benchdeck::make $r $r part {cdac} deck {tstep 1n}
+} -returnCodes error -match glob -result {*has no .param line for tstep*}
+
+test log-1 {an ngspice error line, or a failed measure, fails; a clean log is returned} -body {
+    global cases
+    set d [makeDirectory benchdeck_logs]
+    foreach n {error failed good} { file copy -force [file join $cases benchdeck_$n.log] [file join $d $n.log] }
+    list [catch {benchdeck::check_log $d error} m1] [string match {*unknown subckt*} $m1] \
+        [catch {benchdeck::check_log $d failed} m2] [string match {*failed!*} $m2] \
+        [string match {*tau_ns = 0.7*} [benchdeck::check_log $d good]]
+} -result {1 1 1 1 1}
+
+test log-2 {a run that wrote no log fails} -body {
+    benchdeck::check_log [makeDirectory benchdeck_none] missing
+} -returnCodes error -match glob -result {*wrote no log*}
+
+cleanupTests

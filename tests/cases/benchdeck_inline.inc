@@ -1,0 +1,2 @@
+* inlined by benchdeck::make, with $ROOT made the project's folder
+Vx x 0 1

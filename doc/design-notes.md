@@ -40,14 +40,24 @@ that were not kept); the design's current figures are those of the run named in 
   analog blocks alone, is then 17.96 uW (build/pw). The total keeps the specification's
   definition (all that enters the pins plus OpenSTA's power), so it still counts those cells
   twice and is high by 4.49 uW.
-- **CI over its 45 minutes.** The bench trim stepped its transients at 25 ps, and the model
-  bench ran ramp.sp with its DAC-only cdac (the DAC's time-constant deck), which more than
-  doubles a whole-ADC run (296 s against 128 s for three conversions at tt). Fixes: trim at
-  100 ps steps at most (the search's result moved by one of its 31 uV steps, tt nominal); the
-  model bench runs benches/model_ramp.sp, the same inputs (benches/ramp_src.inc) without that
-  instance; the planted fault bridge_short runs the model bench without its transistor ramp
-  (PARTDSAR_MODEL_NO_RAMP=1: 2.2 minutes in a patched copy at tt), since row sndr, which
-  catches it, needs only the parameters.
+- **CI over its 45 minutes.** The bench trim stepped its transients at 25 ps; the ramp deck
+  carried a second, DAC-only cdac for the DAC's time constant, which more than doubles a whole-ADC
+  run (296 s against 128 s for three conversions at tt), and under CI's load it ran past
+  signoff's 30-minute limit (the CI run of commit e33dcee); the model bench ran the same ramp
+  again; the two-slope deck ran its 32 conversions in one process; and signoff starts benches in
+  the order of the rows, so the two longest project benches started last. Fixes: trim at 100 ps
+  steps at most (the search's result moved by one of its 31 uV steps, tt nominal); bench ramp is
+  a command (tcl/ramp_bench.tcl) that runs the ADC's ramp (benches/ramp_adc.sp) and the DAC-only
+  deck (benches/dac_tau.sp: 5.038 ns to 0.25 LSB at ss_cold against 5.014 ns inside the ramp's
+  run, signoff sim runs build/ramp2-ss and build/ramp-ss) side by side; bench ramp_slopes runs its
+  two ramps side by side (tcl/slopes_bench.tcl, benches/ramp_fast.sp, whose first line starts
+  from a full-scale code as after the slow ramp; build/rs2-ss: 0.562 LSB at ss_cold, the slow
+  ramp's codes equal to the model bench's ramp in that CI run); rows ramp_two_slopes and held_typ
+  come first among the project's rows; the model bench runs its ramp as four runs of 4
+  conversions side by side, so that the planted fault bridge_short, which signoff runs on a clean
+  and a patched copy after every row, takes minutes. A first try ran that fault's model bench
+  without its ramp; the clean copy then printed no agreement, so the command failed without the
+  fault (the same CI run).
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
