@@ -20,6 +20,13 @@ that were not kept); the design's current figures are those of the run named in 
   first. vlnggen exits 0 when Verilator fails, so the Makefile checks that the `.so` exists.
 - **`>` in `.control`.** `let code = 512*(b9 > vh)` is read as output redirection. Fix: `gt`.
 
+- **One whole-ADC run off by hundreds of LSB (open, not reproduced).** A signoff sim run of bench
+  ramp at ss_cold (build/ramp2-ss) read codes up to 800 LSB low, with the top nodes at
+  -0.51 and 2.14 V. The same deck gave the right codes in the CI run of commit e33dcee (the model
+  bench), in build/rs2-ss and cut to three conversions alone; the runs part before 0.16 us:
+  the good runs' first "XSPICE time is behind vtime" (d_cosim cannot take back a step that
+  ngspice rejects) comes at 0.153 us and the bad one's at 1.04 us. Cause not found. The figures
+  of such a run fail their rows; nothing reads it as a pass.
 - **An ideal source on the analog blocks' control lines.** The d_cosim bridges drove cdac,
   settle_dly and the comparator straight, with a flat 1.5 ns for every path. Fix: the routed
   netlist's slow-corner delays per path up to each output's driving cell (flow/sta.tcl,
