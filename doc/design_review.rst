@@ -42,8 +42,8 @@ Plan review
      - serious
      - Cb = (32 Cu + Cp) / 31. A fixed bridge still leaves 32 x delta x Cp / (32 Cu + Cp) LSB
        against a parasitic that does not track the MIM corner (doc/design-notes.md).
-     - bench dac_bridge (row dac_bridge_steps, out_of_reach with three records in doc/attempts/)
-     - open: 0.198 LSB at ff_hot against 0.05; out of reach for a fixed bridge (pending)
+     - bench dac_bridge (row dac_bridge_steps, out_of_reach with three records in doc/attempts/); the model's DNL with the bridge and Cp its DAC deck measures (bench model); planted fault bridge_short (row sndr)
+     - open: 0.198 LSB at ff_hot against 0.05; out of reach for a fixed bridge (pending); the planted bridge_short takes the model's SNDR to 51.62 dB at tt (CI 2278bd4)
    * - DR5
      - The energy row's decision rate was not pinned (0.6-1.8 pJ at one decision a period).
      - serious
@@ -109,14 +109,14 @@ Plan review
      - kT/C is 0.11 mV rms differential, not 0.08.
      - lesser
      - the budget uses 0.11 mV.
-     - the model's noise terms (not built yet: pending row model)
-     - open
+     - bench model: kT/C on each sampled node (the top and LSB nodes of both sides) and the comparator's .noise estimate, seeded, in the SNDR record (row sndr)
+     - done: SNDR at least 59.76 dB (ff_hot; 60.27 at tt, 60.57 at ss_cold; CI 2278bd4)
    * - L5
      - CLK starting high tracks with an uncharged boost capacitor.
      - lesser
      - benches start CLK low and discard the first period; the overrun flag comes with the logic.
-     - benches/fixture.sp; the flag: pending row logic
-     - done in the benches; the flag is open
+     - benches/fixture.sp; OVR in rtl/sar_ctrl.sv, checked by the Icarus bench's periods with no DONE (row logic_bench)
+     - done: the benches discard the first period; the Icarus bench (row logic_bench) has 0 failures, its periods with no DONE and its overruns included (CI 2278bd4)
    * - L6
      - A trim code found at 27 C drifts 2-3 mV at the temperature ends (the review's estimate).
      - lesser
@@ -127,8 +127,8 @@ Plan review
      - The power table counted the comparator and the IBIAS pin apart.
      - lesser
      - one item.
-     - bench power (row analog_power)
-     - done: analog power 18.4 uW at tt; the total waits for the flow (pending: power)
+     - bench power (rows analog_power, power)
+     - done: analog blocks 17.96 uW at tt; total 51.86 uW against 80 (CI 2278bd4) (row power)
 
 Second round: the comparator as built, its layout, the model and the logic
 --------------------------------------------------------------------------
@@ -159,14 +159,14 @@ Second round: the comparator as built, its layout, the model and the logic
      - The output register and overrun flag had no state after reset.
      - serious
      - an active-low reset pin RSTN.
-     - the Icarus reset test (row logic_reset; not built yet)
-     - open (pending: logic)
+     - the Icarus reset test (row logic_reset)
+     - met: 0 unknown output bits after the reset test (row logic_reset, CI 2278bd4)
    * - DR15
      - A register clocked by DONE is invisible to STA.
      - serious
      - the output register clocked by valid.
-     - the flow's setup and hold rows (not built yet)
-     - open (pending: logic)
+     - the flow's setup and hold rows (logic_setup, logic_hold)
+     - met: setup slack 0.930 ns, hold slack 0.253 ns over the slow and fast corners (CI 2278bd4)
    * - DR16
      - 1.5-2 fF of wire on each of about 19 swinging nodes adds 90-120 fJ each: 440-490 fJ against 500.
      - serious
@@ -185,8 +185,8 @@ Second round: the comparator as built, its layout, the model and the logic
      - STA does not check DEC against the VALID edge that stores it.
      - serious
      - the flow's SDC rule in flow/README.md; the circuit side measured.
-     - row cmp_dec_margin; the SDC: pending row review2-case1
-     - circuit side met: DEC final at least 1.28 ns before VALID; the SDC is open (pending: review2-case1)
+     - row cmp_dec_margin; flow/sar_ctrl.sdc (dec's input delays against valid, rule in flow/README.md) in rows logic_setup and logic_hold
+     - met: DEC final at least 1.28 ns before VALID; the flow meets setup (0.930 ns, worst path dec to r[4]) with dec's maximum input delay of 18.724 ns (CI 2278bd4)
 
 Review of the first-race change (DR17)
 --------------------------------------
@@ -230,8 +230,8 @@ One reader checked the changed plan against the specification, by reading and ha
        unsampled DAC in the first period.
      - lesser
      - the benches discard the first period; the defined state at power-up comes with RSTN.
-     - the ramp's first measured conversion at every corner; RSTN: pending row logic
-     - met: the first measured conversion is right at every corner; RSTN open
+     - the ramp's first measured conversion at every corner; RSTN low for the first 0.2 us of every whole-ADC bench (benches/fixture.sp); the Icarus reset test (row logic_reset)
+     - met: the first measured conversion is right at every corner; 0 unknown output bits after the reset test (row logic_reset, CI 2278bd4)
    * - R5
      - A first trial code that arrives after EN rises would switch the plates inside t_settle.
      - lesser
@@ -279,3 +279,12 @@ This issue's checks
      - none yet: each is a pending row with its next step.
      - make crossings (doc/crossings.md, commit 612ffd5)
      - open (pending: crossings-settle, crossings-track, crossings-dac_levels)
+   * - Model and logic
+     - A model that cannot see a circuit fault, and a sequencer bench that cannot see a logic
+       fault, would pass a broken design.
+     - serious
+     - planted faults: bridge_short (cdac's bridge 3 Cu / 31 too small), caught through the
+       bridge that the model's DAC deck measures; pointer_before_store (R stored at the bit
+       below the one under trial).
+     - signoff's faults check (bridge_short: row sndr at tt; pointer_before_store: row logic_bench)
+     - both caught: bridge_short at SNDR 51.62 dB at tt, pointer_before_store at 54265 failed checks (CI 2278bd4)
