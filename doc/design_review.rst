@@ -128,7 +128,7 @@ Plan review
      - lesser
      - one item.
      - bench power (rows analog_power, power)
-     - done: analog blocks 17.96 uW at tt; total 51.86 uW against 80 (CI 2278bd4) (row power)
+     - done: analog blocks 17.96 uW at tt; total 51.86 uW against 80 (row power, CI 2278bd4)
 
 Second round: the comparator as built, its layout, the model and the logic
 --------------------------------------------------------------------------

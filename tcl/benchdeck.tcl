@@ -5,6 +5,21 @@
 # Errors are raised, for the bench to report.
 namespace eval benchdeck {}
 
+# a command bench's start: signoff's variables that every bench needs and NEEDS besides, the run
+# folder's .spiceinit, and the run folder made the current one; returns the folder
+proc benchdeck::begin {{needs {}}} {
+    global env
+    foreach v [concat {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} $needs] {
+        if {![info exists env($v)]} {
+            error "$v is not set: run this bench under signoff"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    benchdeck::spiceinit $dir
+    cd $dir
+    return $dir
+}
+
 # the run folder's .spiceinit: one thread a run
 proc benchdeck::spiceinit {dir} {
     set f [open [file join $dir .spiceinit] w]

@@ -7,12 +7,9 @@ proc fail {msg} {
     exit 1
 }
 
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($v)]} {
-        fail "$v is not set: run this bench under signoff"
-    }
+if {[catch {benchdeck::begin {SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VREF}} dir]} {
+    fail $dir
 }
-set dir $env(SIGNOFF_DIR)
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
 # --linearity: the long code sweep only (make linearity), no transistor ramp and no SNDR
@@ -32,8 +29,6 @@ proc run_deck {name} {
     return $log
 }
 
-benchdeck::spiceinit $dir
-cd $dir
 set t_start [clock milliseconds]
 
 # ---- the transistor ramp first, in the background: the longest run

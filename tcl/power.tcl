@@ -1,16 +1,14 @@
 set root [file normalize [pwd]]
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($v)]} {
-        puts stderr "power: $v is not set: run this bench under signoff"
-        exit 1
-    }
+source [file join $root tcl benchdeck.tcl]
+if {[catch {benchdeck::begin {SIGNOFF_CORNER}} dir]} {
+    puts stderr "power: $dir"
+    exit 1
 }
 # the kit's hd Liberty has a view at tt only among the sign-off corners (1.8 V, 25 C)
 if {$env(SIGNOFF_CORNER) ne "tt"} {
     puts stderr "power: the logic's power is read at tt only (sky130_fd_sc_hd__tt_025C_1v80), not at $env(SIGNOFF_CORNER)"
     exit 1
 }
-set dir $env(SIGNOFF_DIR)
 set source [expr {$argc > 0 ? [lindex $argv 0] : "benches/power.sp"}]
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 set analog_figures {vdd_uw vref_uw ibias_uw pin_cells_uw analog_uw pins_uw}
@@ -26,28 +24,20 @@ proc fail {message} {
     exit 1
 }
 
-# the deck: header, netlist, then the bench body without its title and leaf-cell includes; the
-# other includes inlined, since partdsar.spice names the sequencer's library under $ROOT, which
-# ngspice does not expand; at the end, the sequencer's inputs as its d_cosim saw them
-set f [open [file join $root $source] r]
+# the deck as benchdeck builds it (signoff's header and netlist, the leaves' includes dropped, the
+# others inlined), with the sequencer's inputs as its d_cosim saw them written at the end
+if {![regexp {^benches/(\w+)\.sp$} $source -> deck_name]} {
+    fail "the deck '$source' is not a deck of benches/"
+}
+if {[catch {benchdeck::make $root $dir power_run $leaves $deck_name} msg]} {
+    fail $msg
+}
+set f [open [file join $dir power_run.sp] r]
 set body [split [read $f] "\n"]
 close $f
-set out [list "partdsar power: transistor run with the sequencer's inputs recorded" \
-             ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+set out {}
 set window {}
-foreach line [lrange $body 1 end] {
-    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-        set cell [file rootname [file tail $path]]
-        if {$cell in $leaves} { continue }
-        set f [open [file join $root $path] r]
-        set text [read $f]
-        close $f
-        if {[regexp -nocase -line {^\s*\.include} $text]} {
-            fail "$path includes another file, which the deck builder does not follow"
-        }
-        lappend out "* $path" [string map [list {$ROOT} $root] $text]
-        continue
-    }
+foreach line $body {
     if {[regexp -nocase {^\s*meas\s+tran\s+e_vdd\s+integ\s+\S+\s+from=(\S+)\s+to=(\S+)} $line -> from to]} {
         set window [list $from $to]
     }
@@ -63,12 +53,8 @@ foreach t $window {
     lappend seconds [expr {$number * ($unit eq "u" ? 1e-6 : ($unit eq "n" ? 1e-9 : 1.0))}]
 }
 lassign $seconds t_from t_to
-set deck [file join $dir power_run.sp]
-set f [open $deck w]
+set f [open [file join $dir power_run.sp] w]
 puts $f [join $out "\n"]
-close $f
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
 close $f
 
 # the routed sequencer: a flow of this bench's own, run beside the transistor simulation on
@@ -79,17 +65,12 @@ set env(FLOW_CORES) 1
 set flow [open "|sh [file join $root flow run.sh] $flow_dir 2>@1" r]
 
 # the transistor run
-cd $dir
 file delete -force seq_in.vcd
-set rc [catch {exec ngspice -b power_run.sp > power_run.log 2>@1} msg]
-set f [open power_run.log r]
-set log [read $f]
-close $f
-if {$rc} { fail "ngspice failed ($msg); see [file join $dir power_run.log]" }
-foreach line [split $log "\n"] {
-    if {[regexp {^\s*Error\M} $line] || [regexp {^\s*\S+.*\mfailed!} $line]} {
-        fail "ngspice reported: [string trim $line] (see [file join $dir power_run.log])"
-    }
+if {[catch {exec ngspice -b power_run.sp > power_run.log 2>@1} msg]} {
+    fail "ngspice failed ($msg); see [file join $dir power_run.log]"
+}
+if {[catch {benchdeck::check_log $dir power_run} log]} {
+    fail $log
 }
 set found {}
 foreach line [split $log "\n"] {
@@ -222,4 +203,4 @@ foreach name $analog_figures { puts "$name = [dict get $found $name]" }
 puts "logic_uw = $logic"
 # the specification's total: all that enters the macro's pins in the transistor run plus the
 # routed netlist's power, so the pins' cells count in both (high by pin_cells_uw)
-puts "total_uw = [expr {[dict get $found pins_uw] + $logic}]"
+puts [format "total_uw = %.4f" [expr {[dict get $found pins_uw] + $logic}]]

@@ -14,19 +14,14 @@ proc fail {msg} {
     exit 1
 }
 
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($v)]} {
-        fail "$v is not set: run this bench under signoff"
-    }
+if {[catch {benchdeck::begin} dir]} {
+    fail $dir
 }
-set dir $env(SIGNOFF_DIR)
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 # the ramp deck's own figures (benches/adc.inc), each printed again here
 set adc_figures {t_plate_race_ns t_code_to_en_ns lsb_min_v lsb_max_v lsb_headroom_v top_min_v
     top_max_v vcm_v vbn_v vdiode_v vbn_diode_mv t_settle_ns}
 
-benchdeck::spiceinit $dir
-cd $dir
 if {[catch {
     set adc_pipe [benchdeck::start $root $dir ramp_adc $leaves]
     benchdeck::run $root $dir dac_tau $leaves

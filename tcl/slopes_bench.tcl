@@ -12,16 +12,11 @@ proc fail {msg} {
     exit 1
 }
 
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($v)]} {
-        fail "$v is not set: run this bench under signoff"
-    }
+if {[catch {benchdeck::begin} dir]} {
+    fail $dir
 }
-set dir $env(SIGNOFF_DIR)
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
-benchdeck::spiceinit $dir
-cd $dir
 if {[catch {
     set slow_pipe [benchdeck::start $root $dir ramp_adc $leaves]
     benchdeck::run $root $dir ramp_fast $leaves

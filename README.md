@@ -198,4 +198,4 @@ and DS_NAME, the run's name in the table and the plots' titles.
 - Trim: whole-ADC benches run at trim 0000. The plan's review estimates that a trim code found
   at 27 C drifts by 2-3 mV at the temperature ends (L6, not simulated here). The trim bench
   searches at each corner, and the on-chip start-up search of the 12-bit version answers it.
-  After a trim code changes, the trim bias (VBP, 0.23 pF) settles within about a microsecond.
+  No bench simulates how the trim bias (VBP, 0.23 pF) settles after a trim code changes.

@@ -68,8 +68,9 @@ TRIM3 selects. Rows trim_step, trim_monotonic and trim_cover in the table below 
 its monotonicity over the 16 codes and the range against the raw offset of each mismatch sample,
 and cmp_offset the offset left after the search. The trim code is a static pin: search it at the
 operating temperature. A code found at 27 C can drift by 2 to 3 mV at the temperature ends (an
-estimate of the plan's review, not simulated here). After a change of the trim code the trim
-bias settles within about 1 us.
+estimate of the plan's review, not simulated here). No bench here simulates the trim bias
+settling after a change of the trim code: change the code between conversions and discard the
+next one.
 
 ## Electrical characteristics
 

@@ -25,8 +25,11 @@ that were not kept); the design's current figures are those of the run named in 
   -0.51 and 2.14 V. The same deck gave the right codes in the CI run of commit e33dcee (the model
   bench), in build/rs2-ss and cut to three conversions alone; the runs part before 0.16 us:
   the good runs' first "XSPICE time is behind vtime" (d_cosim cannot take back a step that
-  ngspice rejects) comes at 0.153 us and the bad one's at 1.04 us. Cause not found. The figures
-  of such a run fail their rows; nothing reads it as a pass.
+  ngspice rejects) comes at 0.153 us and the bad one's at 1.04 us. Cause not found. Smaller
+  differences show too: the same tt ramp deck gave conv_time 806.51 ns and plate_race 29.638 in CI
+  2278bd4 and 806.20 ns and 29.621 in build/ramp4-tt (same codes), with its own build of the
+  d_cosim library. The figures of a run like the bad one fail their rows; nothing reads it as a
+  pass.
 - **An ideal source on the analog blocks' control lines.** The d_cosim bridges drove cdac,
   settle_dly and the comparator straight, with a flat 1.5 ns for every path. Fix: the routed
   netlist's slow-corner delays per path up to each output's driving cell (flow/sta.tcl,
