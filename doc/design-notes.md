@@ -67,7 +67,10 @@ that were not kept); the design's current figures are those of the run named in 
   conversions side by side, so that the planted fault bridge_short, which signoff runs on a clean
   and a patched copy after every row, takes minutes. A first try ran that fault's model bench
   without its ramp; the clean copy then printed no agreement, so the command failed without the
-  fault (the same CI run).
+  fault (the same CI run). Still at the limit (open): CI 2278bd4 took 38 min 4 s, CI 9cd3b50 with
+  the same benches 45 min 6 s (rows 2206 s against 1907 s, faults 429 s against 306 s). The tail
+  is ramp_slopes and held, which start after the locked rows' benches and ran 1402 s and 1347 s
+  under the model benches' load in CI 9cd3b50; next: each in more parts side by side.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
