@@ -25,18 +25,24 @@ Vhalf half 0 {vdd/2}
 Vclk clk 0 PULSE(0 {vdd} 0.5u 1.25n 1.25n 498.75n 1u)
 * RSTN as benches/fixture.sp drives it
 Vrstn rstn 0 PWL(0 0 0.2u 0 {0.2u + 1.25n} {vdd})
-aseq_in [%vd(clk 0) %vd(rstn 0) %vd(valid 0) %vd(dec 0) %vd(settled 0)]
-+ [clk_d rstn_d valid_d dec_d settled_d] seq_in
+* the d_cosim model's priming and the paths' gate, as in spice/partdsar.spice
+Vprime1 prime1 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+Vprime2 prime2 0 PWL(0 0 2n 0 2.1n {vdd})
+Vprimed primed 0 PWL(0 0 4n 0 4.1n {vdd})
+aseq_in [%vd(clk 0) %vd(rstn 0) %vd(valid 0) %vd(dec 0) %vd(settled 0) %vd(prime1 0) %vd(prime2 0)
++ %vd(primed 0)] [clk_d rstn_d valid_d dec_d settled_d prime1_d prime2_d primed_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-aseq [clk_d rstn_d valid_d dec_d settled_d]
+aseq [clk_d rstn_d valid_d dec_d settled_d prime1_d prime2_d]
 + [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 + done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d] seq_cosim
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=0.1n
-abusy busy_d busy_l seq_busy
-.model seq_busy d_buffer rise_delay=0.269n fall_delay=0.968n
-aclkc clkc_d clkc_l seq_clkc
-.model seq_clkc d_buffer rise_delay=0.071n fall_delay=0.742n
-aseq_out [busy_l clkc_l done_d] [%vd(busy 0) %vd(clkq 0) %vd(done 0)] seq_out
+abusy [busy_d primed_d] busy_l seq_busy
+.model seq_busy d_and rise_delay=0.269n fall_delay=0.968n
+aclkc [clkc_d primed_d] clkc_l seq_clkc
+.model seq_clkc d_and rise_delay=0.071n fall_delay=0.742n
+adone [done_d primed_d] done_l seq_done
+.model seq_done d_and rise_delay=1p fall_delay=1p
+aseq_out [busy_l clkc_l done_l] [%vd(busy 0) %vd(clkq 0) %vd(done 0)] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.4n t_fall=0.4n
 * the drivers' enable, high through the conversion as in the ADC

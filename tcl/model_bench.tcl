@@ -107,7 +107,7 @@ set wc_um [expr {3.0 + $mim_dw * 1e6}]
 
 # ---- the model
 # the sequencer's path delays as spice/partdsar.spice gives them: the input bridge, the d_cosim
-# step, each path's buffer and half the output bridge's edge (to VDD/2)
+# step, each path's gate and half the output bridge's edge (to VDD/2)
 set f [open [file join $root spice partdsar.spice] r]
 set text [read $f]
 close $f
@@ -119,8 +119,8 @@ if {![regexp "\\.model seq_in adc_bridge \[^\\n\]*rise_delay=$num" $text -> t_in
 }
 set t_fixed [expr {$t_in + $t_cosim + $t_edge / 2.0}]
 foreach path {busy clkc b} {
-    if {![regexp "\\.model seq_$path d_buffer rise_delay=$num fall_delay=$num" $text -> r fl]} {
-        fail "spice/partdsar.spice: no d_buffer delays for the sequencer's $path"
+    if {![regexp "\\.model seq_$path d_and rise_delay=$num fall_delay=$num" $text -> r fl]} {
+        fail "spice/partdsar.spice: no gate delays for the sequencer's $path"
     }
     set delay_r($path) [expr {$r + $t_fixed}]
     set delay_f($path) [expr {$fl + $t_fixed}]

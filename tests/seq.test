@@ -7,12 +7,12 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-proc run_seq_ideal {} {
+# One copy of the deck in build/tests/<name>; changes is a string map applied to the copy of
+# partdsar.spice. Returns the ngspice run's channel, started with the library preload (if any)
+# in LD_PRELOAD.
+proc start_seq_ideal {name {preload {}} {changes {}}} {
     global root
-    if {[catch {exec make -s -C $root cosim 2>@1} msg]} {
-        error "make cosim failed: $msg"
-    }
-    set dir [file join $root build tests seq_ideal]
+    set dir [file join $root build tests $name]
     file delete -force $dir
     file mkdir $dir
     set f [open [file join $root tests cases seq_ideal.sp] r]
@@ -25,39 +25,80 @@ proc run_seq_ideal {} {
         ".include [file join $sky libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-            set line ".include [file join $root $path]"
+            set line ".include [file join $dir [file tail $path]]"
         }
         lappend out $line
     }
-    set deck [file join $dir seq_ideal.sp]
-    set f [open $deck w]
+    set f [open [file join $dir seq_ideal.sp] w]
     puts $f [string map [list {$ROOT} $root] [join $out "\n"]]
     close $f
-    # The included parents carry $ROOT too: copy them with it written out.
+    # The included parents carry $ROOT: copy them with it written out.
     foreach inc {benches/fixture.sp spice/partdsar.spice} {
         set f [open [file join $root $inc] r]; set t [read $f]; close $f
+        set t [string map [list {$ROOT} $root] $t]
+        if {$inc eq "spice/partdsar.spice" && [llength $changes]} {
+            foreach {from to} $changes {
+                if {[string first $from $t] < 0} { error "partdsar.spice has no '$from' to change" }
+            }
+            set t [string map $changes $t]
+        }
         set g [open [file join $dir [file tail $inc]] w]
-        puts -nonewline $g [string map [list {$ROOT} $root] $t]; close $g
+        puts -nonewline $g $t; close $g
     }
-    set f [open $deck r]; set t [read $f]; close $f
-    set t [string map [list [file join $root benches fixture.sp] [file join $dir fixture.sp] \
-        [file join $root spice partdsar.spice] [file join $dir partdsar.spice]] $t]
-    set f [open $deck w]; puts -nonewline $f $t; close $f
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ngbehavior=hsa"
     close $f
-    set rc [catch {exec sh -c "cd $dir && ngspice -b seq_ideal.sp" 2>@1} log]
-    set f [open [file join $dir seq_ideal.log] w]; puts $f $log; close $f
-    if {$rc} { error "ngspice failed; see [file join $dir seq_ideal.log]" }
+    set prefix [expr {$preload eq "" ? "" : "LD_PRELOAD=$preload "}]
+    open "|sh -c {cd $dir && ${prefix}ngspice -b seq_ideal.sp 2>&1}" r
+}
+
+# The run's figures seq_*, once ngspice has ended; its output is kept in seq_ideal.log.
+proc finish_seq_ideal {name chan} {
+    global root
+    set log [read $chan]
+    set rc [catch {close $chan} msg]
+    set path [file join $root build tests $name seq_ideal.log]
+    set f [open $path w]; puts $f $log; close $f
+    if {$rc} { error "ngspice failed: $msg; see $path" }
     set fig {}
     foreach line [split $log "\n"] {
         if {[regexp {^\s*(seq_\w+)\s*=\s*(\S+)} $line -> n v]} { dict set fig $n $v }
     }
+    if {![dict exists $fig seq_err_codes]} { error "no seq_err_codes in $path" }
     return $fig
 }
 
+# A heap whose unset bytes read {ONE, STRONG} as XSPICE digital values (tests/cases/realloc_fill.c).
+proc build_heap_fill {} {
+    global root
+    set so [file join $root build tests realloc_fill.so]
+    file mkdir [file dirname $so]
+    exec gcc -shared -fPIC -O2 -Wall -o $so [file join $root tests cases realloc_fill.c] 2>@1
+    return $so
+}
+
+# The three runs side by side: the deck as it is, on that heap, and on that heap with a
+# deliberate test change to the copy of partdsar.spice that removes the d_cosim model's priming
+# pulses (PRIME1 low and PRIME2 high from the start), which shows that the heap does drop the
+# outputs' first rises.
+set unprimed [list \
+    {PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)} {PWL(0 0 1n 0)} \
+    {PWL(0 0 2n 0 2.1n {vdd})} {PWL(0 {vdd} 2n {vdd})}]
+set start_failed [catch {
+    exec make -s -C $root cosim 2>@1
+    set heap [build_heap_fill]
+    set runs [dict create seq_ideal [start_seq_ideal seq_ideal] \
+        seq_heap [start_seq_ideal seq_heap $heap] \
+        seq_heap_unprimed [start_seq_ideal seq_heap_unprimed $heap $unprimed]]
+} start_error]
+
+proc result {name} {
+    if {$::start_failed} { error "the runs did not start: $::start_error" }
+    finish_seq_ideal $name [dict get $::runs $name]
+}
+
 # VALID at VDD/2 to the input of B's output cell at VDD/2, as partdsar.spice models it: the input
-# bridge, the d_cosim step, the path's buffer and half the output bridge's edge
+# bridge, the d_cosim step, the path's gate and half the output bridge's edge
 proc modelled_valid_b_ns {} {
     set f [open [file join $::root spice partdsar.spice] r]
     set text [read $f]
@@ -65,19 +106,27 @@ proc modelled_valid_b_ns {} {
     set n {([0-9.]+)n}
     foreach {name pattern} [list in "\\.model seq_in adc_bridge\[^\n\]*rise_delay=$n" \
             step "\\.model seq_cosim d_cosim\[^\n\]*delay=$n" \
-            buffer "\\.model seq_b d_buffer rise_delay=$n" \
+            gate "\\.model seq_b d_and rise_delay=$n" \
             edge "\\.model seq_out dac_bridge\[^\n\]*\n\\+\[^\n\]*t_rise=$n"] {
         if {![regexp $pattern $text -> value]} { error "partdsar.spice: no $name delay" }
         set t($name) $value
     }
-    expr {$t(in) + $t(step) + $t(buffer) + $t(edge) / 2.0}
+    expr {$t(in) + $t(step) + $t(gate) + $t(edge) / 2.0}
 }
 
 test seq-ideal {six conversions with ideal analog blocks: every code exact, each within 1 us, VALID to B as modelled plus the output cell} -body {
-    set fig [run_seq_ideal]
+    set fig [result seq_ideal]
     set cell_ns [expr {[dict get $fig seq_valid_b_ns] - [modelled_valid_b_ns]}]
     list [dict get $fig seq_err_codes] [expr {[dict get $fig seq_conv_ns] <= 1000}] \
         [expr {$cell_ns > 0 && $cell_ns < 0.5}]
 } -result {0 1 1}
+
+test seq-heap {on a heap that leaves ONE wherever realloc leaves memory unset, every code exact} -body {
+    dict get [result seq_heap] seq_err_codes
+} -result 0
+
+test seq-heap-unprimed {on that heap without the priming pulses the outputs' first rises are lost: codes wrong} -body {
+    expr {[dict get [result seq_heap_unprimed] seq_err_codes] > 0}
+} -result 1
 
 cleanupTests

@@ -154,8 +154,9 @@ and DS_NAME, the run's name in the table and the plots' titles.
   models, the corners, the mismatch seeds and the cells to every bench, and judges each row of
   the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5 and a C++ compiler, Magic,
-  Netgen and KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), Tcl 8.6 with tcltest, and make.
+- ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5 and a C++ compiler, a C
+  compiler for tests/seq.test's heap library, Magic, Netgen and KLayout, the SKY130 kit under
+  `$PDK_ROOT` (sky130A), Tcl 8.6 with tcltest, and make.
   `.ci/run` installs the Debian packages among these where they are missing.
 - Icarus Verilog (the model and the sequencer's bench), the OpenROAD flow under `$FLOW_HOME`
   with its Yosys, OpenROAD and OpenSTA (flow/, bench power), and gnuplot for `make datasheet`
@@ -181,7 +182,10 @@ and DS_NAME, the run's name in the table and the plots' titles.
 - The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim. spice/partdsar.spice
   gives each of its outputs the routed netlist's slow-corner delay up to the cell that drives
   it (flow/README.md), and simulates those output cells (buf_2) and the input pins' cells from
-  the kit's transistor netlists, so no ideal source drives an analog block. RSTN (active low)
+  the kit's transistor netlists, so no ideal source drives an analog block. The d_cosim model
+  is primed in the first 4 ns, with its paths to the blocks held low meanwhile, because d_cosim
+  can otherwise drop an output's first rise depending on the heap (doc/design-notes.md).
+  RSTN (active low)
   presets the sequencer and clears the output register and OVR; D9..D0 and DONE are held by an
   output register clocked by VALID, and OVR rises when CLK rises before a conversion finished.
   settle_dly counts t_settle from the later of BUSY falling and cdac's drivers' enable EN

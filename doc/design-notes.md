@@ -20,20 +20,33 @@ that were not kept); the design's current figures are those of the run named in 
   first. vlnggen exits 0 when Verilator fails, so the Makefile checks that the `.so` exists.
 - **`>` in `.control`.** `let code = 512*(b9 > vh)` is read as output redirection. Fix: `gt`.
 
-- **One whole-ADC run off by hundreds of LSB (open, not reproduced).** A signoff sim run of bench
-  ramp at ss_cold (build/ramp2-ss) read codes up to 800 LSB low, with the top nodes at
-  -0.51 and 2.14 V. The same deck gave the right codes in the CI run of commit e33dcee (the model
-  bench), in build/rs2-ss and cut to three conversions alone; the runs part before 0.16 us:
-  the good runs' first "XSPICE time is behind vtime" (d_cosim cannot take back a step that
-  ngspice rejects) comes at 0.153 us and the bad one's at 1.04 us. Cause not found. Smaller
-  differences show too: the same tt ramp deck gave conv_time 806.51 ns and plate_race 29.638 in CI
-  2278bd4 and 806.20 ns and 29.621 in build/ramp4-tt (same codes), with its own build of the
-  d_cosim library. The figures of a run like the bad one fail their rows; nothing reads it as a
-  pass.
+- **Whole-ADC runs that depended on where their files lay.** A signoff sim run of bench ramp at
+  ss_cold (build/ramp2-ss) read codes up to 800 LSB low, and row ramp_corners failed the same way
+  at ss_cold (800.45 LSB) in the CI run of commit 3c16ca9, while clean clones of the same sources
+  in other folders converted correctly; identical decks in different folders also differed
+  slightly (conv_time 806.51 against 806.20 ns at tt, CI 2278bd4 and build/ramp4-tt). Cause:
+  ngspice's d_cosim compares each output with its event state memory before it has ever written
+  it, and cm_event_alloc grows that memory with realloc and leaves the new part unset (valgrind on
+  tests/cases/seq_ideal.sp: a conditional jump in d_cosim's output routine on a value that
+  realloc created). Where the heap happened to hold {ONE, STRONG}, the first rise of that output
+  never reached the circuit: B9 stayed low while the sequencer held it high, so the MSB plate sat
+  on the wrong reference through the ramp's negative half, and D9, D8, D5 and D2 lost their first
+  rises. The heap's content follows the deck's text, so a path or a comment changed the result:
+  four copies of the failing deck failed alike (nconv 1, /tmp/det), the same deck with the
+  passing run's cells file, whose only difference is a comment line, converted correctly, and so
+  did the failing deck under MALLOC_PERTURB_=255. Fix: the d_cosim wrapper (rtl/sar_ctrl_cosim.v)
+  drives every output high and then low from two priming inputs in the first 3 ns, which writes
+  that memory, and each path from the model to the blocks is an AND with PRIMED, which opens at
+  4 ns, so the priming never reaches the circuit and the run no longer depends on the heap.
+  tests/seq.test runs the sequencer deck on a heap that leaves {ONE, STRONG} wherever realloc
+  leaves memory unset (tests/cases/realloc_fill.c, preloaded): every code exact with the
+  priming, six codes wrong without it. The failing deck with the fixed partdsar.spice (nconv 1,
+  ss_cold) printed the same log line for line in its own folder, in a folder with a longer path
+  and on that heap, and converted correctly.
 - **An ideal source on the analog blocks' control lines.** The d_cosim bridges drove cdac,
   settle_dly and the comparator straight, with a flat 1.5 ns for every path. Fix: the routed
   netlist's slow-corner delays per path up to each output's driving cell (flow/sta.tcl,
-  seq_timing.txt) in d_buffers, and the driving cells themselves (buf_2 on b[9:0], BUSY, CLKC,
+  seq_timing.txt) in a delay element a path, and the driving cells themselves (buf_2 on b[9:0], BUSY, CLKC,
   SMP) and the input pins' cells (clkbuf_4 on VALID, buf_2 on DEC, SETTLED, RSTN) from the kit's
   transistor netlists in spice/partdsar.spice. VALID to B is then 3.31 ns at the slow corner
   (flow run build/flow/sim-flow), which benches/dac_settle.sp takes for the L2 margin.
