@@ -43,7 +43,7 @@ Plan review
      - Cb = (32 Cu + Cp) / 31. A fixed bridge still leaves 32 x delta x Cp / (32 Cu + Cp) LSB
        against a parasitic that does not track the MIM corner (doc/design-notes.md).
      - bench dac_bridge (row dac_bridge_steps, out_of_reach with three records in doc/attempts/); the model's DNL with the bridge and Cp its DAC deck measures (bench model); planted fault bridge_short (row sndr)
-     - open: 0.198 LSB at ff_hot against 0.05; out of reach for a fixed bridge (pending); the planted bridge_short takes the model's SNDR to 51.62 dB at tt (CI 2278bd4)
+     - open: 0.198 LSB at ff_hot against 0.05; out of reach for a fixed bridge (pending); the planted bridge_short takes the model's SNDR to 51.62 dB at tt (CI 00711b3)
    * - DR5
      - The energy row's decision rate was not pinned (0.6-1.8 pJ at one decision a period).
      - serious
@@ -110,13 +110,13 @@ Plan review
      - lesser
      - the budget uses 0.11 mV.
      - bench model: kT/C on each sampled node (the top and LSB nodes of both sides) and the comparator's .noise estimate, seeded, in the SNDR record (row sndr)
-     - done: SNDR at least 59.76 dB (ff_hot; 60.27 at tt, 60.57 at ss_cold; CI 2278bd4)
+     - done: SNDR at least 59.76 dB (ff_hot; 60.27 at tt, 60.57 at ss_cold; CI 00711b3)
    * - L5
      - CLK starting high tracks with an uncharged boost capacitor.
      - lesser
      - benches start CLK low and discard the first period; the overrun flag comes with the logic.
      - benches/fixture.sp; OVR in rtl/sar_ctrl.sv, checked by the Icarus bench's periods with no DONE (row logic_bench)
-     - done: the benches discard the first period; the Icarus bench (row logic_bench) has 0 failures, its periods with no DONE and its overruns included (CI 2278bd4)
+     - done: the benches discard the first period; the Icarus bench (row logic_bench) has 0 failures, its periods with no DONE and its overruns included (CI 00711b3)
    * - L6
      - A trim code found at 27 C drifts 2-3 mV at the temperature ends (the review's estimate).
      - lesser
@@ -128,7 +128,7 @@ Plan review
      - lesser
      - one item.
      - bench power (rows analog_power, power)
-     - done: analog blocks 17.96 uW at tt; total 51.86 uW against 80 (row power, CI 2278bd4)
+     - done: analog blocks 17.95 uW at tt; total 51.85 uW against 80 (row power, CI 00711b3)
 
 Second round: the comparator as built, its layout, the model and the logic
 --------------------------------------------------------------------------
@@ -160,13 +160,13 @@ Second round: the comparator as built, its layout, the model and the logic
      - serious
      - an active-low reset pin RSTN.
      - the Icarus reset test (row logic_reset)
-     - met: 0 unknown output bits after the reset test (row logic_reset, CI 2278bd4)
+     - met: 0 unknown output bits after the reset test (row logic_reset, CI 00711b3)
    * - DR15
      - A register clocked by DONE is invisible to STA.
      - serious
      - the output register clocked by valid.
      - the flow's setup and hold rows (logic_setup, logic_hold)
-     - met: setup slack 0.930 ns, hold slack 0.253 ns over the slow and fast corners (CI 2278bd4)
+     - met: setup slack 0.930 ns, hold slack 0.253 ns over the slow and fast corners (CI 00711b3)
    * - DR16
      - 1.5-2 fF of wire on each of about 19 swinging nodes adds 90-120 fJ each: 440-490 fJ against 500.
      - serious
@@ -186,7 +186,7 @@ Second round: the comparator as built, its layout, the model and the logic
      - serious
      - the flow's SDC rule in flow/README.md; the circuit side measured.
      - row cmp_dec_margin; flow/sar_ctrl.sdc (dec's input delays against valid, rule in flow/README.md) in rows logic_setup and logic_hold
-     - met: DEC final at least 1.28 ns before VALID; the flow meets setup (0.930 ns, worst path dec to r[4]) with dec's maximum input delay of 18.724 ns (CI 2278bd4)
+     - met: DEC final at least 1.28 ns before VALID; the flow meets setup (0.930 ns, worst path dec to r[4]) with dec's maximum input delay of 18.724 ns (CI 00711b3)
 
 Review of the first-race change (DR17)
 --------------------------------------
@@ -231,7 +231,7 @@ One reader checked the changed plan against the specification, by reading and ha
      - lesser
      - the benches discard the first period; the defined state at power-up comes with RSTN.
      - the ramp's first measured conversion at every corner; RSTN low for the first 0.2 us of every whole-ADC bench (benches/fixture.sp); the Icarus reset test (row logic_reset)
-     - met: the first measured conversion is right at every corner; 0 unknown output bits after the reset test (row logic_reset, CI 2278bd4)
+     - met: the first measured conversion is right at every corner; 0 unknown output bits after the reset test (row logic_reset, CI 00711b3)
    * - R5
      - A first trial code that arrives after EN rises would switch the plates inside t_settle.
      - lesser
@@ -287,4 +287,4 @@ This issue's checks
        bridge that the model's DAC deck measures; pointer_before_store (R stored at the bit
        below the one under trial).
      - signoff's faults check (bridge_short: row sndr at tt; pointer_before_store: row logic_bench)
-     - both caught: bridge_short at SNDR 51.62 dB at tt, pointer_before_store at 54265 failed checks (CI 2278bd4)
+     - both caught: bridge_short at SNDR 51.62 dB at tt, pointer_before_store at 54265 failed checks (CI 00711b3)

@@ -83,7 +83,14 @@ that were not kept); the design's current figures are those of the run named in 
   fault (the same CI run). Still at the limit (open): CI 2278bd4 took 38 min 4 s, CI 9cd3b50 with
   the same benches 45 min 6 s (rows 2206 s against 1907 s, faults 429 s against 306 s). The tail
   is ramp_slopes and held, which start after the locked rows' benches and ran 1402 s and 1347 s
-  under the model benches' load in CI 9cd3b50; next: each in more parts side by side.
+  under the model benches' load in CI 9cd3b50; next: each in more parts side by side. CI 00711b3
+  took 50 min 50 s (rows 2436 s, faults 534 s) with its whole-ADC decks about twice as slow as
+  in those runs (bench ramp 1312-1482 s against 633-662 s) while the trim samples took their
+  usual 35-50 s each. The tt ramp deck of that run, alone on the machine afterwards, took
+  1006 s, and the same deck with the netlist and wrapper from before the priming fix 1059 s beside
+  it, against 517 s for the same deck in build/ramp4-tt earlier that day: the machine ran the
+  large decks slower, and the fix costs no time. Not mended: the CI time depends on the
+  machine's speed for the whole-ADC decks, about 220 us of simulated time in all.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
