@@ -89,8 +89,10 @@ that were not kept); the design's current figures are those of the run named in 
   usual 35-50 s each. The tt ramp deck of that run, alone on the machine afterwards, took
   1006 s, and the same deck with the netlist and wrapper from before the priming fix 1059 s beside
   it, against 517 s for the same deck in build/ramp4-tt earlier that day: the machine ran the
-  large decks slower, and the fix costs no time. Not mended: the CI time depends on the
-  machine's speed for the whole-ADC decks, about 220 us of simulated time in all.
+  large decks slower, and the fix costs no time. CI 4071cd6, the same circuits with every figure
+  equal, took 43 min 24 s (rows 2102 s, faults 401 s) on the machine just started. Not mended:
+  the CI time depends on the machine's speed for the whole-ADC decks, about 220 us of simulated
+  time in all, and is within the 45 minutes by 1 min 36 s only.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
