@@ -3,6 +3,7 @@ energy: comparator energy per decision, run as the ADC runs it
 .include spice/pd_latch.spice
 .include spice/comparator.spice
 .include spice/settle_dly.spice
+.include spice/sar_seq.spice
 
 .param ibias_nom=0.3u
 .param vcm=0.88
@@ -20,31 +21,13 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vhalf half 0 {vdd/2}
 
-* the loop of the ADC: the sequencer (d_cosim, with the delays of spice/partdsar.spice) and
-* settle_dly on the comparator's VBN; CLK high 0.5 .. 1 us of each period is the track phase
+* the loop of the ADC: the sequencer (spice/sar_seq.spice, as partdsar holds it) and settle_dly
+* on the comparator's VBN; CLK high 0.5 .. 1 us of each period is the track phase
 Vclk clk 0 PULSE(0 {vdd} 0.5u 1.25n 1.25n 498.75n 1u)
 * RSTN as benches/fixture.sp drives it
 Vrstn rstn 0 PWL(0 0 0.2u 0 {0.2u + 1.25n} {vdd})
-* the d_cosim model's priming and the paths' gate, as in spice/partdsar.spice
-Vprime1 prime1 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-Vprime2 prime2 0 PWL(0 0 2n 0 2.1n {vdd})
-Vprimed primed 0 PWL(0 0 4n 0 4.1n {vdd})
-aseq_in [%vd(clk 0) %vd(rstn 0) %vd(valid 0) %vd(dec 0) %vd(settled 0) %vd(prime1 0) %vd(prime2 0)
-+ %vd(primed 0)] [clk_d rstn_d valid_d dec_d settled_d prime1_d prime2_d primed_d] seq_in
-.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-aseq [clk_d rstn_d valid_d dec_d settled_d prime1_d prime2_d]
-+ [smp_d busy_d clkc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+ done_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ovr_d] seq_cosim
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=0.1n
-abusy [busy_d primed_d] busy_l seq_busy
-.model seq_busy d_and rise_delay=0.269n fall_delay=0.968n
-aclkc [clkc_d primed_d] clkc_l seq_clkc
-.model seq_clkc d_and rise_delay=0.071n fall_delay=0.742n
-adone [done_d primed_d] done_l seq_done
-.model seq_done d_and rise_delay=1p fall_delay=1p
-aseq_out [busy_l clkc_l done_l] [%vd(busy 0) %vd(clkq 0) %vd(done 0)] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=0.4n t_fall=0.4n
+XSEQ clk rstn valid dec settled busy clkq nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
++ done nd9 nd8 nd7 nd6 nd5 nd4 nd3 nd2 nd1 nd0 novr 0 sar_seq
 * the drivers' enable, high through the conversion as in the ADC
 Ven en 0 {vdd}
 XSD vdd 0 vbn busy settled en settle_dly
@@ -52,9 +35,13 @@ XSD vdd 0 vbn busy settled en settle_dly
 Bclk clk_s 0 V = max(v(clkq), {vdd}*(1 - race))
 
 * +1.5 mV and -1.5 mV in turn, toggled by each VALID, so both lines fire and DEC changes
-atog valid_d tg_d tgn_d seq_tff
-.model seq_tff d_tff clk_delay=1.5n set_delay=1n reset_delay=1n
-atg [tg_d] [%vd(tg 0)] seq_out
+avalid [%vd(valid 0)] [valid_d] tog_in
+.model tog_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+atog valid_d tg_d tgn_d tog_tff
+.model tog_tff d_tff clk_delay=1.5n set_delay=1n reset_delay=1n
+atg [tg_d] [%vd(tg 0)] tog_out
+.model tog_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=0.4n t_fall=0.4n
 Binp vinp_s 0 V = {vcm} + 0.75m * (2 * v(tg) / {vdd} - 1)
 Binn vinn_s 0 V = {vcm} - 0.75m * (2 * v(tg) / {vdd} - 1)
 * top nodes charged while CLKC is high, floating through the race

@@ -44,5 +44,6 @@ Vinn vinn_src 0 PWL(0 {0.75 - (-1.46) / 2}
 .include spice/settle_dly.spice
 .include spice/comparator.spice
 .include spice/partdsar.spice
+.include spice/sar_seq.spice
 .include benches/adc.inc
 .end

@@ -11,6 +11,7 @@ Vinn vinn_src 0 PWL(0 0.9 2.2u 0.9 2.201u 0.525)
 .include spice/settle_dly.spice
 .include spice/comparator.spice
 .include spice/partdsar.spice
+.include spice/sar_seq.spice
 
 xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR partdsar

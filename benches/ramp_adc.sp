@@ -22,5 +22,6 @@ Vinn vinn_src 0 PWL(0 {0.75 - vda / 2} 1.75u {0.75 - vda / 2} {tend} {0.75 - vdb
 .include spice/settle_dly.spice
 .include spice/comparator.spice
 .include spice/partdsar.spice
+.include spice/sar_seq.spice
 .include benches/adc.inc
 .end

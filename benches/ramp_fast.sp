@@ -11,5 +11,6 @@ partdsar ramp_fast: the whole ADC on transistors, the ramp's 16 levels on lines 
 .include spice/settle_dly.spice
 .include spice/comparator.spice
 .include spice/partdsar.spice
+.include spice/sar_seq.spice
 .include benches/adc.inc
 .end

@@ -28,7 +28,7 @@ module adc_model #(
   parameter real    T_SETTLE_NS    = 13.0,
   parameter real    T_SETTLE_EN_NS = 13.0,
   parameter real    T_RISE_NS      = 0.5,
-  // the sequencer's paths to its output cells, as spice/partdsar.spice delays them
+  // the sequencer's paths to its output cells, as spice/sar_seq.spice delays them
   parameter real    T_BUSY_R_NS    = 0.669,
   parameter real    T_BUSY_F_NS    = 1.368,
   parameter real    T_CLKC_R_NS    = 0.471,

@@ -2,7 +2,7 @@
 //
 // vlnggen orders a module's ports as Verilator lists them, not as they are declared, so the
 // wrapper has one input vector and one output vector. d_cosim maps the k-th node of its
-// bracketed list to bit (msb - k) of the vector, so the instance in spice/partdsar.spice lists
+// bracketed list to bit (msb - k) of the vector, so the instance in spice/sar_seq.spice lists
 //   inputs  [clk rstn valid dec settled prime1 prime2]
 //   outputs [smp busy clkc b9 .. b0 done d9 .. d0 ovr]
 // in the order of the concatenations below. Not synthesised: the flow reads sar_ctrl.sv only.

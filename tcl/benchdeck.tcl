@@ -1,7 +1,7 @@
 # benchdeck.tcl: the ngspice decks of the command benches (model, ramp). A deck of benches/ is
 # written into the run folder with signoff's header and netlist first, the leaf cells' includes
 # dropped (the netlist holds them, extracted where drawn) and every other include inlined, since
-# partdsar.spice names the sequencer's library under $ROOT, which ngspice does not expand.
+# sar_seq.spice names the sequencer's library under $ROOT, which ngspice does not expand.
 # Errors are raised, for the bench to report.
 namespace eval benchdeck {}
 

@@ -106,27 +106,27 @@ if {![regexp {sw_cap_mim_dw\s*=\s*\{([0-9.]+(?:[eE][-+]?[0-9]+)?)} $text -> mim_
 set wc_um [expr {3.0 + $mim_dw * 1e6}]
 
 # ---- the model
-# the sequencer's path delays as spice/partdsar.spice gives them: the input bridge, the d_cosim
+# the sequencer's path delays as spice/sar_seq.spice gives them: the input bridge, the d_cosim
 # step, each path's gate and half the output bridge's edge (to VDD/2)
-set f [open [file join $root spice partdsar.spice] r]
+set f [open [file join $root spice sar_seq.spice] r]
 set text [read $f]
 close $f
 set num {([0-9.]+)n}
 if {![regexp "\\.model seq_in adc_bridge \[^\\n\]*rise_delay=$num" $text -> t_in]
         || ![regexp "\\.model seq_cosim d_cosim \[^\\n\]*delay=$num" $text -> t_cosim]
         || ![regexp "\\.model seq_out dac_bridge \[^\\n\]*\\n\\+ t_rise=$num" $text -> t_edge]} {
-    fail "spice/partdsar.spice: the sequencer's bridges or d_cosim model do not parse"
+    fail "spice/sar_seq.spice: the sequencer's bridges or d_cosim model do not parse"
 }
 set t_fixed [expr {$t_in + $t_cosim + $t_edge / 2.0}]
 foreach path {busy clkc b} {
     if {![regexp "\\.model seq_$path d_and rise_delay=$num fall_delay=$num" $text -> r fl]} {
-        fail "spice/partdsar.spice: no gate delays for the sequencer's $path"
+        fail "spice/sar_seq.spice: no gate delays for the sequencer's $path"
     }
     set delay_r($path) [expr {$r + $t_fixed}]
     set delay_f($path) [expr {$fl + $t_fixed}]
 }
 if {$delay_r(b) != $delay_f(b)} {
-    fail "spice/partdsar.spice: b rises and falls at different delays, which the model does not take"
+    fail "spice/sar_seq.spice: b rises and falls at different delays, which the model does not take"
 }
 
 set sv [concat [glob [file join $root model *.sv]] [list [file join $root rtl sar_ctrl.sv]]]

@@ -42,7 +42,7 @@ foreach line $body {
         set window [list $from $to]
     }
     if {[regexp -nocase {^\s*\.endc} $line]} {
-        lappend out "eprvcd [join [lmap n $inputs {string cat xadc. $n _d}]] > seq_in.vcd"
+        lappend out "eprvcd [join [lmap n $inputs {string cat xadc.xseq. $n _d}]] > seq_in.vcd"
     }
     lappend out $line
 }
@@ -99,7 +99,7 @@ set timescale {}
 while {[gets $f line] >= 0} {
     set line [string trim $line]
     if {[regexp {^\$timescale\s+(.*?)\s*\$end$} $line -> timescale]} {
-    } elseif {[regexp {^\$var\s+\S+\s+1\s+(\S+)\s+xadc\.(\w+)_d\s} $line -> id name]} {
+    } elseif {[regexp {^\$var\s+\S+\s+1\s+(\S+)\s+xadc\.xseq\.(\w+)_d\s} $line -> id name]} {
         dict set ids $id $name
     } elseif {[regexp {^#(\d+)$} $line -> now]} {
     } elseif {[regexp {^([01xXzZ])(\S+)$} $line -> value id] && [dict exists $ids $id]} {

@@ -1,16 +1,16 @@
-# tcltest of the sequencer in the loop: tests/cases/seq_ideal.sp (the real rtl/sar_ctrl.sv through
-# d_cosim, the real spice/partdsar.spice, ideal analog stand-ins) run in plain ngspice at
-# 1.8 V / 1.5 V and the kit's tt models, which partdsar.spice's input and output cells
-# (sky130_fd_sc_hd) need. The deck is copied with its .include paths and $ROOT written out (what
-# signoff does for its own decks).
+# tcltest of the sequencer in the loop: tests/cases/seq_ideal.sp (the real rtl/sar_ctrl.sv
+# through d_cosim, the real spice/partdsar.spice and spice/sar_seq.spice, ideal analog
+# stand-ins) run in plain ngspice at 1.8 V / 1.5 V and the kit's tt models, which
+# partdsar.spice's input and output cells (sky130_fd_sc_hd) need. The deck is copied with its
+# .include paths and $ROOT written out (what signoff does for its own decks).
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# One copy of the deck in build/tests/<name>; changes is a string map applied to the copy of
-# partdsar.spice. Returns the ngspice run's channel, started with the library preload (if any)
-# in LD_PRELOAD.
-proc start_seq_ideal {name {preload {}} {changes {}}} {
+# One copy of the deck in build/tests/<name>, with the patch (if any) applied to its copy of
+# sar_seq.spice. Returns the ngspice run's channel, started with the library preload (if any) in
+# LD_PRELOAD.
+proc start_seq_ideal {name {preload {}} {patch {}}} {
     global root
     set dir [file join $root build tests $name]
     file delete -force $dir
@@ -33,17 +33,14 @@ proc start_seq_ideal {name {preload {}} {changes {}}} {
     puts $f [string map [list {$ROOT} $root] [join $out "\n"]]
     close $f
     # The included parents carry $ROOT: copy them with it written out.
-    foreach inc {benches/fixture.sp spice/partdsar.spice} {
+    foreach inc {benches/fixture.sp spice/partdsar.spice spice/sar_seq.spice} {
         set f [open [file join $root $inc] r]; set t [read $f]; close $f
-        set t [string map [list {$ROOT} $root] $t]
-        if {$inc eq "spice/partdsar.spice" && [llength $changes]} {
-            foreach {from to} $changes {
-                if {[string first $from $t] < 0} { error "partdsar.spice has no '$from' to change" }
-            }
-            set t [string map $changes $t]
-        }
         set g [open [file join $dir [file tail $inc]] w]
-        puts -nonewline $g $t; close $g
+        puts -nonewline $g [string map [list {$ROOT} $root] $t]; close $g
+    }
+    if {$patch ne ""} {
+        exec patch --batch --forward --no-backup-if-mismatch [file join $dir sar_seq.spice] \
+            < $patch 2>@1
     }
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ngbehavior=hsa"
@@ -77,13 +74,10 @@ proc build_heap_fill {} {
     return $so
 }
 
-# The three runs side by side: the deck as it is, on that heap, and on that heap with a
-# deliberate test change to the copy of partdsar.spice that removes the d_cosim model's priming
-# pulses (PRIME1 low and PRIME2 high from the start), which shows that the heap does drop the
-# outputs' first rises.
-set unprimed [list \
-    {PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)} {PWL(0 0 1n 0)} \
-    {PWL(0 0 2n 0 2.1n {vdd})} {PWL(0 {vdd} 2n {vdd})}]
+# The three runs side by side: the deck as it is, on that heap, and on that heap with the
+# deliberate test bug tests/cases/unprimed.patch (no priming pulses), which shows that the heap
+# does drop the outputs' first rises.
+set unprimed [file join $root tests cases unprimed.patch]
 set start_failed [catch {
     exec make -s -C $root cosim 2>@1
     set heap [build_heap_fill]
@@ -97,10 +91,10 @@ proc result {name} {
     finish_seq_ideal $name [dict get $::runs $name]
 }
 
-# VALID at VDD/2 to the input of B's output cell at VDD/2, as partdsar.spice models it: the input
+# VALID at VDD/2 to the input of B's output cell at VDD/2, as sar_seq.spice models it: the input
 # bridge, the d_cosim step, the path's gate and half the output bridge's edge
 proc modelled_valid_b_ns {} {
-    set f [open [file join $::root spice partdsar.spice] r]
+    set f [open [file join $::root spice sar_seq.spice] r]
     set text [read $f]
     close $f
     set n {([0-9.]+)n}
@@ -108,7 +102,7 @@ proc modelled_valid_b_ns {} {
             step "\\.model seq_cosim d_cosim\[^\n\]*delay=$n" \
             gate "\\.model seq_b d_and rise_delay=$n" \
             edge "\\.model seq_out dac_bridge\[^\n\]*\n\\+\[^\n\]*t_rise=$n"] {
-        if {![regexp $pattern $text -> value]} { error "partdsar.spice: no $name delay" }
+        if {![regexp $pattern $text -> value]} { error "sar_seq.spice: no $name delay" }
         set t($name) $value
     }
     expr {$t(in) + $t(step) + $t(gate) + $t(edge) / 2.0}

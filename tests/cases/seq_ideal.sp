@@ -25,6 +25,7 @@ Vinn vinn_src 0 PWL(0 {0.75 - vd1/2} 2.55u {0.75 - vd1/2} 2.56u {0.75 - vd2/2}
 
 .include benches/fixture.sp
 .include spice/partdsar.spice
+.include spice/sar_seq.spice
 
 * VREF as a node, for the ideal code in .control.
 Vvref_n vref_n 0 {vref}

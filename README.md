@@ -157,7 +157,7 @@ and DS_NAME, the run's name in the table and the plots' titles.
   the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5 and a C++ compiler, a C
-  compiler for tests/seq.test's heap library, Magic, Netgen and KLayout, the SKY130 kit under
+  compiler and patch for tests/seq.test, Magic, Netgen and KLayout, the SKY130 kit under
   `$PDK_ROOT` (sky130A), Tcl 8.6 with tcltest, and make.
   `.ci/run` installs the Debian packages among these where they are missing.
 - Icarus Verilog (the model and the sequencer's bench), the OpenROAD flow under `$FLOW_HOME`
@@ -181,15 +181,16 @@ and DS_NAME, the run's name in the table and the plots' titles.
   a cross-coupled NAND pair whose VALID follows the first line to fire, delayed past the
   latch's resolution.
 - The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp).
-- The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim. spice/partdsar.spice
-  gives each of its outputs the routed netlist's slow-corner delay up to the cell that drives
-  it (flow/README.md), and simulates those output cells (buf_2) and the input pins' cells from
-  the kit's transistor netlists, so no ideal source drives an analog block. The d_cosim model
-  is primed in the first 4 ns, with its paths to the blocks held low meanwhile, because d_cosim
-  can otherwise drop an output's first rise depending on the heap (doc/design-notes.md).
-  RSTN (active low)
-  presets the sequencer and clears the output register and OVR; D9..D0 and DONE are held by an
-  output register clocked by VALID, and OVR rises when CLK rises before a conversion finished.
+- The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim (spice/sar_seq.spice, one
+  netlist for partdsar and the energy bench). sar_seq gives each of its outputs the routed
+  netlist's slow-corner delay up to the cell that drives it (flow/README.md), and
+  spice/partdsar.spice simulates those output cells (buf_2) and the input pins' cells from the
+  kit's transistor netlists, so no ideal source drives an analog block. The d_cosim model is
+  primed in the first 4 ns, with its paths to the blocks held low meanwhile, because d_cosim can
+  otherwise drop an output's first rise depending on the heap (doc/design-notes.md). RSTN
+  (active low) presets the sequencer and clears the output register and OVR; D9..D0 and DONE
+  are held by an output register clocked by VALID, and OVR rises when CLK rises before a
+  conversion finished.
   settle_dly counts t_settle from the later of BUSY falling and cdac's drivers' enable EN
   rising, so the first race of a conversion also waits t_settle after the first trial code.
 - The comparator benches drive each input from a floating 0.66 pF MIM (the DAC's top node),

@@ -40,15 +40,26 @@ that were not kept); the design's current figures are those of the run named in 
   4 ns, so the priming never reaches the circuit and the run no longer depends on the heap.
   tests/seq.test runs the sequencer deck on a heap that leaves {ONE, STRONG} wherever realloc
   leaves memory unset (tests/cases/realloc_fill.c, preloaded): every code exact with the
-  priming, six codes wrong without it. The failing deck with the fixed partdsar.spice (nconv 1,
+  priming, six codes wrong with the deliberate test bug tests/cases/unprimed.patch (make tcltest,
+  build/tests/seq_heap_unprimed). The failing deck with the fixed partdsar.spice (nconv 1,
   ss_cold) printed the same log line for line in its own folder, in a folder with a longer path
   and on that heap, and converted correctly.
+- **A second copy of the sequencer in the energy bench.** benches/energy.sp carried its own
+  d_cosim instance, bridges, priming and the busy and clkc delays, copied from partdsar.spice, so
+  a new flow run or a change to the priming would have left the comparator's energy measured
+  with a stale sequencer. Fix: the sequencer's netlist is one subcircuit, spice/sar_seq.spice,
+  that partdsar and the energy bench both instantiate, and the model bench and tests/seq.test
+  read its delays there. The ramp codes, conversion time and SNDR of bench model and the power
+  figures at tt are unchanged (signoff sim runs build/rv-model and build/rv-power against CI
+  4071cd6); the energy bench, now with every sequencer output bridged and DONE at its routed
+  delay, read 693.06 fJ at tt against 692.24 (build/rv-energy), its races 30.09 ns a bit
+  against 30.11.
 - **An ideal source on the analog blocks' control lines.** The d_cosim bridges drove cdac,
   settle_dly and the comparator straight, with a flat 1.5 ns for every path. Fix: the routed
   netlist's slow-corner delays per path up to each output's driving cell (flow/sta.tcl,
-  seq_timing.txt) in a delay element a path, and the driving cells themselves (buf_2 on b[9:0], BUSY, CLKC,
-  SMP) and the input pins' cells (clkbuf_4 on VALID, buf_2 on DEC, SETTLED, RSTN) from the kit's
-  transistor netlists in spice/partdsar.spice. VALID to B is then 3.31 ns at the slow corner
+  seq_timing.txt) in one delay element a path (spice/sar_seq.spice), and the driving cells
+  themselves (buf_2 on b[9:0], BUSY, CLKC, SMP) and the input pins' cells (clkbuf_4 on VALID,
+  buf_2 on DEC, SETTLED, RSTN) from the kit's transistor netlists in spice/partdsar.spice. VALID to B is then 3.31 ns at the slow corner
   (flow run build/flow/sim-flow), which benches/dac_settle.sp takes for the L2 margin.
 - **Logic power five times its budget.** The routed sequencer takes 29.41 uW at tt (bench power,
   build/pw) against architecture.md's 6 uW: the flops 14.5 uW, nearly all in the 32 that VALID

@@ -14,7 +14,7 @@ runs the model, so each figure it prints comes from that run.
 | cdac_model.sv | cdac | two nodes a side joined by the bridge, charges frozen at the sampling instant, each capacitor drawn once from the kit's MIM matching, kT/C on both nodes; EN after SMP |
 | cmp_model.sv | comparator | DEC = 1 when vd + offset + noise < 0; VALID after the decision delay; no decision at a zero effective input |
 | settle_model.sv | settle_dly | SETTLED falls t_settle after the later of BUSY falling and EN rising |
-| adc_model.sv | partdsar | the blocks and sar_ctrl, with the path delays of busy, clkc and b that spice/partdsar.spice gives the sequencer |
+| adc_model.sv | partdsar | the blocks and sar_ctrl, with the path delays of busy, clkc and b that spice/sar_seq.spice gives the sequencer |
 | tb_model.sv | bench | CLK and RSTN as benches/fixture.sp drives them; one line a period with the code, DONE and OVR |
 
 The decision delay follows the measured races:

@@ -122,10 +122,10 @@ run.sh prints these figures as "name = number".
 OUT/seq_timing.txt lists, at the slow corner, each output's worst delay from every input edge
 that moves it (valid, clk and settled, rising and falling), the same delay up to the input of
 the cell that drives the output, that cell, and the cells that each input drives.
-spice/partdsar.spice takes these: its d_cosim bridges and per-path gates give each output the
-delay up to its driving cell, and the driving cells (buf_2 on b[9:0], smp, busy and clkc) and
-the input pins' cells are simulated from the kit's transistor netlists, so that no ideal source
-drives an analog block. benches/dac_settle.sp takes valid_to_b_ns for the L2 margin.
+spice/sar_seq.spice takes these: its d_cosim bridges and per-path gates give each output the
+delay up to its driving cell. spice/partdsar.spice simulates the driving cells (buf_2 on
+b[9:0], smp, busy and clkc) and the input pins' cells from the kit's transistor netlists, so
+that no ideal source drives an analog block. benches/dac_settle.sp takes valid_to_b_ns for the L2 margin.
 OUT/sta.log holds the worst setup and hold paths, and OUT/route.log the nets named by the
 routing checks.
 
