@@ -37,8 +37,9 @@ Bclk clk_s 0 V = max(v(clkq), {vdd}*(1 - race))
 * +1.5 mV and -1.5 mV in turn, toggled by each VALID, so both lines fire and DEC changes
 avalid [%vd(valid 0)] [valid_d] tog_in
 .model tog_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-atog valid_d tg_d tgn_d tog_tff
-.model tog_tff d_tff clk_delay=1.5n set_delay=1n reset_delay=1n
+* a D flop with its inverted output on D toggles at each VALID
+atog tgn_d valid_d NULL NULL tg_d tgn_d tog_ff
+.model tog_ff d_dff clk_delay=1.5n set_delay=1n reset_delay=1n rise_delay=0.1n fall_delay=0.1n
 atg [tg_d] [%vd(tg 0)] tog_out
 .model tog_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.4n t_fall=0.4n
@@ -63,7 +64,10 @@ meas tran tdb when v(done)=$&vh rise=1 from=3u to=3.5u
 meas tran tv1 when v(valid)=$&vh rise=1 from=2u
 meas tran tv10 when v(valid)=$&vh rise=10 from=2u
 let t_bit_ns = (tv10 - tv1) / 9 * 1e9
-let e_decision_fj = e_dyn_run / 20 * 1e15
+* DEC rises at half of the 20 decisions; without the tenth rise the input did not alternate, and
+* e_decision_fj is left undefined, so the run gives no value
+meas tran tdec10 when v(dec)=$&vh rise=10 from=1.5u to=3.5u
+let e_decision_fj = e_dyn_run / 20 * 1e15 + 0 * tdec10
 let p_uw = e_dyn_run / 2e-6 * 1e6
 let conv_a_ns = (tda - 2u) * 1e9
 let conv_b_ns = (tdb - 3u) * 1e9

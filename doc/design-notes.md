@@ -138,6 +138,16 @@ that were not kept); the design's current figures are those of the run named in 
 - **A pfet-only trim selector left the unit gates floating at ss_cold** (VBP about 0.62 V, below
   the pfet's threshold). Fix: the transmission gate.
 
+- **The energy bench never alternated its input.** benches/energy.sp meant to toggle the input
+  between +1.5 mV and -1.5 mV at each VALID, so that DEC rises at half the decisions as in a
+  conversion, but its toggle was a d_tff instance with VALID on the toggle input and nothing on
+  the clock: the input stayed at -1.5 mV, line N won every race and DEC never rose. DEC returns to
+  zero at each reset, so a race won by line P costs DEC's wire and loads once more (70 fJ at tt).
+  Fix: a D flop with its inverted output on D, clocked by VALID; the bench now needs DEC's tenth
+  rise in the two measured periods, or it gives no energy (the old toggle then gives none,
+  build/g in a copy). The figure at tt rises from 693.06 to 729.28 fJ extracted (build/en1) and
+  from 370.02 to 404.48 fJ on the schematic (build/en1s).
+
 ## DAC and sampling switches (boot_sw, cdac)
 
 - **Decision levels one LSB high in the DR1 deck's first run.** The trial code for the level of
