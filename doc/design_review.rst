@@ -288,3 +288,112 @@ This issue's checks
        below the one under trial).
      - signoff's faults check (bridge_short: row sndr at tt; pointer_before_store: row logic_bench)
      - both caught: bridge_short at SNDR 51.62 dB at tt, pointer_before_store at 54265 failed checks (CI 00711b3)
+
+Third round: the parts beyond the specification
+-----------------------------------------------
+
+One reader checked the plan's new parts (the comparator redrawn for energy, the start-up trim
+search, the other blocks drawn, the logic's power) against the blocks as built, by reading and
+hand calculation. Each finding is planned for the part of the design named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR18
+     - CLKC = SMP or DONE or SETTLED, and settle_dly runs only while cdac's EN is high: with SMP
+       held high to keep the top nodes on VCM, no race of a search can start. Forcing EN high
+       instead drives VREF into the input bus through the plate drivers.
+     - serious
+     - a CAL signal from the sequencer: BUSY and CLKC ignore SMP while CAL is high, settle_dly
+       is enabled by EN or CAL, the input switches stay open and the drivers hold their code.
+     - the start-up trim search: its transistor bench runs the races through the sequencer's
+       RTL in d_cosim with a moving input on the pins
+     - planned
+   * - DR19
+     - tt, raw offset +3.0 mV: trial +4 kicks VBP about 85 mV, which takes about 1 us to recover
+       through the trim bias's 40 nA; races 45-90 ns later keep bit 2, and the search ends at +6
+       or +7, 6-7.5 mV off.
+     - serious
+     - one trial code a CLK period, every trim bit changed at its start, the races at its end.
+     - the start-up trim search: a bench of VBP's settling after codes 0 to 4, 3 to 4, 4 to 6
+       and +0 to -4 at every corner; the search's residual on the extracted comparator
+     - planned
+   * - DR20
+     - At power-up the IBIAS pin's 2.6 pF reaches VBN in about 3.5 us and VBP settles in 5-8 us;
+       a search started at RSTN's release ends at +/-7 and leaves up to 9.5 mV.
+     - lesser
+     - the first race waits N CLK periods after RSTN rises, N from a power-up bench.
+     - the start-up trim search: a power-up bench (every node at 0 V, VDD ramped, the IBIAS
+       fixture, every corner) printing VBN's and VBP's settling, the code found and the
+       residual; the datasheet states the wait
+     - planned
+   * - DR21
+     - With each side's MSB and LSB units in one array, about 25 um of TOP metal4 facing the LSB
+       node gives Cx near 1 fF: the LSB array's weight shifts by about 1.4 LSB, and an LSB
+       plate's coupling Cy to TOP adds about 1.6 LSB per fF.
+     - serious
+     - grounded dummy units and a grounded metal4 shield between the MSB and LSB parts, no LSB
+       plate wire near TOP metal, Cb = (32 Cu + Cp) / 31 - Cx from extraction, each Cy held to
+       about 0.03 fF.
+     - the drawn DAC: the DR1 and DR4 decks and the model on the extracted cdac
+     - planned
+   * - DR22
+     - Raw offset +4.5 mV, a search at -40 C finds +3 with a 1.5 mV step; at 125 C the step is
+       1.4-1.7 times larger and the code leaves -1.8 to -3.2 mV.
+     - lesser
+     - a search started between conversions by a rising edge of CALEN, without a reset.
+     - the start-up trim search: a bench of the offset at a fixed code at -40, 27 and 125 C;
+       the datasheet gives the temperature change after which to search again
+     - planned
+   * - L8
+     - With noise far below the estimate both counts of the search saturate and tie.
+     - lesser
+     - on a tie the search keeps the successive approximation's code; the residual is
+       budgeted as one step.
+     - the start-up trim search: its Icarus bench with noise far smaller than the estimate
+     - planned
+   * - L9
+     - A noise source that draws more often than once a race averages down.
+     - lesser
+     - one draw a race, held through it.
+     - the start-up trim search's transistor bench
+     - planned
+   * - L10
+     - The counting step could step past the trim range.
+     - lesser
+     - the code clamps at +/-7.
+     - the start-up trim search: its Icarus bench at both ends of the range
+     - planned
+   * - L11
+     - The logic's power target of 10 uW cannot be met with the pointer and result on valid.
+     - lesser
+     - the target is about 18 uW; the output register, DONE and the overrun flag through the
+       kit's clock gate.
+     - the sequencer's power (bench power)
+     - planned
+   * - L12
+     - The first drawing measured 3.7 fJ a femtofarad of swinging wire, so a 420 fJ energy
+       target left no room.
+     - lesser
+     - the target is 440 fJ extracted: <= 300 fJ on the schematic and <= 37 fF of wire.
+     - row cmp_energy on the redrawn comparator; make core prints the swinging nodes' wiring
+     - planned
+   * - L13
+     - Drawing settle_dly costs part of its 1.9 % margin on t_settle at ss_cold.
+     - lesser
+     - its current source resized with the drawing.
+     - settle_dly drawn: rows settle_time and l2_margin on its extraction
+     - planned
+   * - L14
+     - OVR armed during a search would flag a search as an overrun.
+     - lesser
+     - OVR is not armed during a search, and SMP stays high until the first CLK rise after it.
+     - the start-up trim search: its Icarus bench
+     - planned
