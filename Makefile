@@ -15,21 +15,24 @@ SIGNOFF ?= signoff
 
 all: typ
 
+# Every target that simulates draws the layout first, since $(CONFIG) reads the drawn cells from
+# build/layout, and builds the sequencer's library where its benches co-simulate it.
+
 # The whole ADC on transistors at typical: the 16 ramp codes against their ideal values, then
 # code_err_lsb and conv_time_ns (signoff sim prints all that the bench prints).
-typ: cosim
+typ: layout cosim
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 
 # The same ramp at one corner (CORNER=tt|ss_cold|ff_hot) or at every corner.
-ramp: check-corner cosim
+ramp: check-corner layout cosim
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
 
-corners: cosim
+corners: layout cosim
 	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ramp --corner $$c || exit 1; done
 
 # The comparator's trim bench: 30 fixed-seed mismatch samples at each corner, offset before
 # and after the trim search at that corner.
-mc:
+mc: layout
 	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --corner $$c --samples 30 || exit 1; done
 
 check-corner:
@@ -47,7 +50,7 @@ test: tcltest
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: cosim
+signoff: layout cosim
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log
 	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
@@ -132,7 +135,7 @@ datasheet:
 # model's SNDR, DNL and INL of each corner printed from its run. signoff sim exits 1 when a row
 # is missed, which passes here: signoff judges the rows.
 MODEL_OUT ?= build/model
-model: cosim
+model: layout cosim
 	@mkdir -p $(MODEL_OUT)
 	@for c in $(CORNERS); do \
 	  echo "$(SIGNOFF) sim $(CONFIG) model --corner $$c -j 1 --out $(MODEL_OUT)/$$c"; \
@@ -151,7 +154,7 @@ model: cosim
 # corner, recorded in doc/linearity.md with the commit it ran on; a corner that fails is listed
 # there, and the target fails after writing the page.
 LIN_OUT ?= build/linearity
-linearity:
+linearity: layout
 	@mkdir -p $(LIN_OUT)
 	@for c in $(CORNERS); do \
 	  echo "$(SIGNOFF) sim $(CONFIG) linearity --corner $$c -j 1 --out $(LIN_OUT)/$$c"; \
