@@ -109,7 +109,8 @@ draw-%:
 	@test -s build/layout/$*.gds || { echo "make: layout/$*.tcl wrote no build/layout/$*.gds (build/layout/$*.log)" >&2; exit 1; }
 	@echo "drew build/layout/$*.gds"
 
-# The layout pictures kept in doc/, each marked with its cell and commit.
+# The layout pictures kept in doc/, each marked with its cell and the commit it shows; refused
+# while the layout scripts differ from that commit.
 plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "make plots: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	@for c in $(LAYOUT_CELLS); do \

@@ -12,12 +12,18 @@ TITLE_LAYER = (1000, 0)
 WIDTH_PX = 1100
 
 
-def commit_label(root):
-    head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
-                          capture_output=True, text=True, check=True).stdout.strip()
-    status = subprocess.run(["git", "-C", root, "status", "--porcelain"],
-                            capture_output=True, text=True, check=True).stdout
-    return head + ("+changes" if status.strip() else "")
+def git(root, *words):
+    return subprocess.run(["git", "-C", root, *words], capture_output=True, text=True, check=True).stdout
+
+
+# the commit that a picture names, refused while the layout scripts differ from it
+def committed_state(root):
+    changed = git(root, "status", "--porcelain", "--untracked-files=all", "--", "layout").splitlines()
+    head = git(root, "rev-parse", "--short", "HEAD").strip()
+    if changed:
+        sys.exit(f"plot_layout: the layout scripts differ from commit {head} "
+                 f"({', '.join(line[3:] for line in changed)}): commit them, then draw and plot again")
+    return head
 
 
 def main():
@@ -25,11 +31,17 @@ def main():
         sys.exit("usage: plot_layout.py CELL.gds CELL OUT.png")
     gds, cell_name, png = sys.argv[1:]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot_layout: PDK_ROOT is not set")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if not os.path.isfile(gds):
         sys.exit(f"plot_layout: no {gds}")
     if not os.path.isfile(lyp):
         sys.exit(f"plot_layout: no layer properties {lyp}")
+    commit = committed_state(root)
+    script = os.path.join(root, "layout", f"{cell_name}.tcl")
+    if os.path.isfile(script) and os.path.getmtime(gds) < os.path.getmtime(script):
+        sys.exit(f"plot_layout: {gds} is older than layout/{cell_name}.tcl: draw it again (make layout)")
 
     layout = db.Layout()
     layout.read(gds)
@@ -39,7 +51,7 @@ def main():
 
     # title as polygons under the cell, so that it scales with the picture
     box = cell.dbbox()
-    text = f"{cell_name}  commit {commit_label(root)}"
+    text = f"{cell_name}  commit {commit}"
     generator = db.TextGenerator.default_generator()
     title = generator.text(text, layout.dbu, 1.0)
     scale = min(0.05 * box.height(), 0.9 * box.width() / (title.bbox().width() * layout.dbu))

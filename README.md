@@ -152,7 +152,7 @@ and DS_NAME, the run's name in the table and the plots' titles.
 
 ## What it needs
 
-- **signoff** (/opt/signoff on this machine): the project's sign-off. It supplies the kit's
+- **signoff** (the `signoff` command): the project's sign-off. It supplies the kit's
   models, the corners, the mismatch seeds and the cells to every bench, and judges each row of
   the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
