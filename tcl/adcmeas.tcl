@@ -1,16 +1,5 @@
-# adcmeas.tcl: measurement code for partdsar's whole-ADC benches.
-#
-# Definitions (specification.md, "How it is checked"):
-#   LSB = 3 V / 1024. For a sampled differential input Vd, x = (Vd + 1.5 V) / LSB.
-#   The ideal code is the integer nearest x (clamped to 0..1023); a code's error is code - x
-#   in LSB (signed here; the rows judge its magnitude), so a perfect quantiser errs by <= 0.5.
-#   conv_time: from the clock's rising edge that starts a period's sample to DONE rising.
-#
-# A run is read from the lines a whole-ADC deck prints, one a conversion:
-#   conv K t_rise_s T1 t_fall_s T2 vd_v V t_done_s T3 code C
-# Fewer conversions than asked for, a missing file, or a conversion line that does not parse
-# is an error with a message: never a padded or zero result.
-
+# LSB = 3 V / 1024; conv_time runs from the clock's rising edge that starts a period's sample to
+# DONE rising
 namespace eval adcmeas {
     variable vref 1.5
     variable lsb [expr {3.0 / 1024.0}]
@@ -31,7 +20,8 @@ proc adcmeas::ideal_code {vd} {
     return $c
 }
 
-# Signed error of a code against its sampled input, in LSB (code - x).
+# Signed error of a code against its sampled input, in LSB (code - x); the rows judge its
+# magnitude, so a perfect quantiser errs by at most 0.5.
 proc adcmeas::code_error {code vd} {
     return [expr {$code - [x_of $vd]}]
 }
@@ -57,9 +47,11 @@ proc adcmeas::sar_ideal {vd} {
     return [expr {1023 - $r}]
 }
 
-# Read the conversion lines of a run log. Returns a list of dicts (k t_rise t_fall vd t_done
-# code), in order. Errors: missing file, a conv line that does not parse, a repeated or
-# missing index, fewer than $need conversions.
+# Read the conversion lines of a run log, one a conversion:
+#   conv K t_rise_s T1 t_fall_s T2 vd_v V t_done_s T3 code C
+# Returns a list of dicts (k t_rise t_fall vd t_done code), in order. A missing file, a line that
+# does not parse, a repeated or missing index or fewer than $need conversions is an error, never
+# a padded or zero result.
 proc adcmeas::read_run {path {need 16}} {
     if {![file exists $path]} {
         error "adcmeas: run file '$path' does not exist"
@@ -155,4 +147,60 @@ proc adcmeas::slopes {convs n} {
         if {abs($d) > abs($worst)} { set worst $d }
     }
     return [dict create slow $slow fast $fast lag_mean_lsb [expr {$sum / $n}] lag_worst_lsb $worst]
+}
+
+# The conversions of runs that each cover NCONV conversions of one ramp, run I starting
+# I x NCONV periods of 1 us into it: numbered on and shifted onto the whole ramp's time axis.
+proc adcmeas::join_runs {runs nconv} {
+    set convs {}
+    set shift 0.0
+    foreach run $runs {
+        if {[llength $run] != $nconv} {
+            error "adcmeas: a part holds [llength $run] conversions, $nconv expected"
+        }
+        foreach c $run {
+            foreach key {t_rise t_fall t_done} {
+                dict set c $key [expr {[dict get $c $key] + $shift}]
+            }
+            dict set c k [expr {[llength $convs] + 1}]
+            lappend convs $c
+        }
+        set shift [expr {$shift + $nconv * 1e-6}]
+    }
+    return $convs
+}
+
+# The figures of benches/adc.inc over runs whose measured periods tile one ramp, in order, each
+# run's figures a dict: least and greatest values over all, averages as the mean over equal
+# windows (to the 6 digits that the deck prints), t_settle_ns from the first conversion, and the
+# bias gap from the mean of the signed gaps (vbn_gap_uv), which the parts must print.
+proc adcmeas::join_figures {parts} {
+    set rules {t_plate_race_ns min t_code_to_en_ns min lsb_min_v min lsb_headroom_v min
+        top_min_v min lsb_max_v max top_max_v max vcm_v mean vbn_v mean vdiode_v mean
+        vbn_gap_uv mean t_settle_ns first vbn_diode_mv gap}
+    if {![llength $parts]} {
+        error "adcmeas: no runs to join"
+    }
+    set joined [dict create]
+    foreach name [dict keys [lindex $parts 0]] {
+        if {![dict exists $rules $name]} {
+            error "adcmeas: no rule joins the figure $name"
+        }
+        set values [lmap part $parts {dict get $part $name}]
+        switch [dict get $rules $name] {
+            min { set v [lindex [lsort -real $values] 0] }
+            max { set v [lindex [lsort -real $values] end] }
+            mean { set v [format %.6g [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]] }
+            first { set v [lindex $values 0] }
+            gap { set v {} }
+        }
+        dict set joined $name $v
+    }
+    if {[dict exists $joined vbn_diode_mv]} {
+        if {![dict exists $joined vbn_gap_uv]} {
+            error "adcmeas: the parts print no vbn_gap_uv to join vbn_diode_mv from"
+        }
+        dict set joined vbn_diode_mv [format %.6g [expr {abs([dict get $joined vbn_gap_uv]) / 1000}]]
+    }
+    return $joined
 }

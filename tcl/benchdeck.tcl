@@ -96,6 +96,67 @@ proc benchdeck::finish {dir name pipe} {
     return [benchdeck::check_log $dir $name]
 }
 
+# runs RUNS, each {NAME DECK PARAMS} as benchdeck::make takes them, as ngspice processes side by
+# side in DIR, at most $NGSPICE_PROCESSES at once where that is set (all at once elsewhere);
+# returns each run's log by name, or raises the first failure once every run has ended
+proc benchdeck::side_by_side {root dir leaves runs} {
+    global env
+    set most [llength $runs]
+    if {[info exists env(NGSPICE_PROCESSES)]} {
+        if {![string is integer -strict $env(NGSPICE_PROCESSES)] || $env(NGSPICE_PROCESSES) < 1} {
+            error "NGSPICE_PROCESSES is '$env(NGSPICE_PROCESSES)', not a count of processes"
+        }
+        set most [expr {min($most, $env(NGSPICE_PROCESSES))}]
+    }
+    variable ended
+    set waiting $runs
+    set running {}
+    set failures {}
+    set logs [dict create]
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $most && ![llength $failures]} {
+            set waiting [lassign $waiting run]
+            lassign $run name deck params
+            if {[catch {benchdeck::make $root $dir $name $leaves $deck $params} msg]} {
+                lappend failures $msg
+                break
+            }
+            set pipe [open "|ngspice -b [file join $dir $name.sp] < /dev/null 2>@1" r]
+            set log [open [file join $dir $name.log] w]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list benchdeck::copy_out $pipe $log $name]
+            dict set running $name $pipe
+        }
+        if {![dict size $running]} { break }
+        vwait [namespace current]::ended
+        lassign $ended name outcome
+        dict unset running $name
+        if {$outcome ne ""} {
+            lappend failures "$name: ngspice failed ($outcome); see [file join $dir $name.log]"
+        } elseif {[catch {benchdeck::check_log $dir $name} log]} {
+            lappend failures $log
+        } else {
+            dict set logs $name $log
+        }
+    }
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
+    return $logs
+}
+
+# copies a run's output into its log; at the end, closes both and records the run's outcome
+# (empty when ngspice exited 0)
+proc benchdeck::copy_out {pipe log name} {
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} { return }
+    close $log
+    fconfigure $pipe -blocking 1
+    set outcome ""
+    if {[catch {close $pipe} msg]} { set outcome $msg }
+    set [namespace current]::ended [list $name $outcome]
+}
+
 # writes deck NAME and runs ngspice on it in DIR; returns its log
 proc benchdeck::run {root dir name leaves} {
     benchdeck::make $root $dir $name $leaves

@@ -11,15 +11,15 @@ proc vd_slow {t} {
     return [expr {-1.46 + $s * ($t - $ts1)}]
 }
 
-# before the first line, the last level of the slow ramp (+1.46 V), sampled by the warm-up
-# conversion at 1.0 us, so that the first line starts from a full-scale code as it would after
-# the slow ramp; then conversion k of 16 samples the slow ramp's level k at the same instant
-# (ts1 + (k - 1) us), on a line of slope 2 s that runs from 0.69 us before its sampling instant
-# (the whole track phase and more) to 0.30 us after it (after DONE at every corner); 10 ns
-# joins one line to the next
-set v_last [vd_slow [expr {$ts1 + 15e-6}]]
+# before the first line, the level vwarm of the deck, sampled by the warm-up conversion at
+# 1.0 us (the slow ramp's last level, so that the first line starts from a full-scale code as
+# it would after the slow ramp); then conversion k of 16 samples the slow ramp's level k at the
+# same instant (ts1 + (k - 1) us), on a line of slope 2 s that runs from 0.69 us before its
+# sampling instant (the whole track phase and more) to 0.30 us after it (after DONE at every
+# corner); 10 ns joins one line to the next. Every line is raised by the deck's vshift, which
+# lets a run start later in the 16 levels.
 set t_first [expr {$ts1 - 0.69e-6}]
-set pts [list 0 $v_last [expr {$t_first - 10e-9}] $v_last]
+set pts [list 0 vwarm [expr {$t_first - 10e-9}] vwarm]
 for {set k 1} {$k <= 16} {incr k} {
     set tk [expr {$ts1 + ($k - 1) * 1e-6}]
     set vk [vd_slow $tk]
@@ -31,8 +31,13 @@ for {set k 1} {$k <= 16} {incr k} {
 proc pwl {name node sign pts} {
     set line "$name $node 0 PWL("
     set items {}
+    set op [expr {$sign > 0 ? "+" : "-"}]
     foreach {t v} $pts {
-        lappend items [format "%.6e %.6f" $t [expr {0.75 + $sign * $v / 2}]]
+        if {$v eq "vwarm"} {
+            lappend items [format "%.6e {0.75 %s vwarm / 2}" $t $op]
+        } else {
+            lappend items [format "%.6e {0.75 %s (%.6f + vshift) / 2}" $t $op $v]
+        }
     }
     set out {}
     set cur $line

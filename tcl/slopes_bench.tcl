@@ -1,8 +1,3 @@
-# slopes_bench.tcl: signoff's command for bench ramp_slopes (DR6). Runs the specification's ramp
-# (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice its slope
-# (benches/ramp_fast.sp) as two ngspice processes side by side at the corner, then prints both
-# ramps' codes, the worst error of both (code_err_lsb) and the tracking lag, the fast ramp's
-# signed error less the slow one's, code by code. Any failed run or unread line exits 1.
 set root [file normalize [pwd]]
 source [file join $root tcl benchdeck.tcl]
 source [file join $root tcl adcmeas.tcl]
@@ -17,16 +12,31 @@ if {[catch {benchdeck::begin} dir]} {
 }
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
+# The specification's ramp (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice
+# its slope (benches/ramp_fast.sp), each in four runs of 4 conversions, all eight side by side.
+set parts 4
+set nconv 4
+set runs {}
+foreach deck {ramp_adc ramp_fast} {
+    for {set p 0} {$p < $parts} {incr p} {
+        lappend runs [list ${deck}_$p $deck [list nconv $nconv tshift [expr {$nconv * $p}]u]]
+    }
+}
 if {[catch {
-    set slow_pipe [benchdeck::start $root $dir ramp_adc $leaves]
-    benchdeck::run $root $dir ramp_fast $leaves
-    benchdeck::finish $dir ramp_adc $slow_pipe
-    set convs [concat [adcmeas::read_run [file join $dir ramp_adc.log] 16] \
-                      [adcmeas::read_run [file join $dir ramp_fast.log] 16]]
-    set r [adcmeas::slopes $convs 16]
+    benchdeck::side_by_side $root $dir $leaves $runs
+    set convs {}
+    foreach deck {ramp_adc ramp_fast} {
+        lappend convs {*}[adcmeas::join_runs [lmap p [lsearch -all -inline -index 1 $runs $deck] {
+            adcmeas::read_run [file join $dir [lindex $p 0].log] $nconv
+        }] $nconv]
+    }
+    set r [adcmeas::slopes $convs [expr {$parts * $nconv}]]
 } msg]} {
     fail $msg
 }
+
+# both ramps' codes, the worst error of both and the tracking lag, the fast ramp's signed error
+# less the slow one's, code by code
 puts "specification's slope:"
 puts [adcmeas::report [dict get $r slow] slow_]
 puts "twice the slope:"

@@ -50,4 +50,49 @@ test log-2 {a run that wrote no log fails} -body {
     benchdeck::check_log [makeDirectory benchdeck_none] missing
 } -returnCodes error -match glob -result {*wrote no log*}
 
+# an ngspice of the test's own on PATH: it notes its start and end in the folder's order.txt,
+# prints a figure, and fails on a deck named fail_*
+proc stub_path {} {
+    set bin [makeDirectory benchdeck_bin]
+    set f [open [file join $bin ngspice] w]
+    puts $f {#!/bin/sh
+deck=$(basename "$2" .sp)
+dir=$(dirname "$2")
+echo "start $deck" >> "$dir/order.txt"
+sleep 0.3
+echo "end $deck" >> "$dir/order.txt"
+echo "x = 1"
+case "$deck" in fail_*) exit 1;; esac
+exit 0}
+    close $f
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
+proc side_by_side_in {most runs} {
+    global env
+    set r [case_root]
+    file delete -force [file join $r order.txt]
+    set path $env(PATH)
+    set env(PATH) [stub_path]:$path
+    set env(NGSPICE_PROCESSES) $most
+    try {
+        set rc [catch {benchdeck::side_by_side $r $r {cdac} $runs} out]
+    } finally {
+        set env(PATH) $path
+        unset env(NGSPICE_PROCESSES)
+    }
+    list $rc $out [split [string trim [read_text [file join $r order.txt]]] "\n"]
+}
+
+test side-by-side-1 {every run's log by name; at most NGSPICE_PROCESSES at once} -body {
+    lassign [side_by_side_in 1 {{a deck {}} {b deck {tshift 4u}}}] rc logs order
+    list $rc [lsort [dict keys $logs]] [string match {*x = 1*} [dict get $logs b]] $order
+} -result {0 {a b} 1 {{start a} {end a} {start b} {end b}}}
+
+test side-by-side-2 {a failed run is raised once every run has ended} -body {
+    lassign [side_by_side_in 2 {{fail_a deck {}} {b deck {}}}] rc msg order
+    list $rc [string match {fail_a: ngspice failed*} $msg] [llength $order]
+} -result {1 1 4}
+
 cleanupTests
