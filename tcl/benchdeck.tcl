@@ -108,19 +108,19 @@ proc benchdeck::side_by_side {root dir leaves runs} {
         }
         set most [expr {min($most, $env(NGSPICE_PROCESSES))}]
     }
+    # every deck first, so that the runs started later read the same files
+    foreach run $runs {
+        lassign $run name deck params
+        benchdeck::make $root $dir $name $leaves $deck $params
+    }
     variable ended
-    set waiting $runs
+    set waiting [lmap run $runs {lindex $run 0}]
     set running {}
     set failures {}
     set logs [dict create]
     while {[llength $waiting] || [dict size $running]} {
         while {[llength $waiting] && [dict size $running] < $most && ![llength $failures]} {
-            set waiting [lassign $waiting run]
-            lassign $run name deck params
-            if {[catch {benchdeck::make $root $dir $name $leaves $deck $params} msg]} {
-                lappend failures $msg
-                break
-            }
+            set waiting [lassign $waiting name]
             set pipe [open "|ngspice -b [file join $dir $name.sp] < /dev/null 2>@1" r]
             set log [open [file join $dir $name.log] w]
             fconfigure $pipe -blocking 0
