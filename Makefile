@@ -39,12 +39,18 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
-# The README's test command: the tcltests, the drawn comparator's own sign-off, then the whole
-# sign-off, whose runs of the extracted comparator core-report prints. Only SIGNOFF PASS is
-# signed off; SIGNOFF OPEN (all that failed is in signoff/pending) passes this target.
-test: tcltest
-	$(MAKE) core-signoff CORE_JOBS=$(JOBS)
-	$(MAKE) signoff
+# The README's test command: the tcltests, then the drawn comparator's own sign-off beside the
+# whole sign-off (its log printed once both have ended), then the extracted comparator's figures
+# from the whole sign-off's runs (core-report). Only SIGNOFF PASS is signed off; SIGNOFF OPEN (all
+# that failed is in signoff/pending) passes this target.
+test: tcltest layout cosim
+	@mkdir -p build
+	@$(MAKE) core-signoff > build/core-signoff.log 2>&1 & core=$$!; \
+	  $(MAKE) signoff; status=$$?; \
+	  wait $$core; core_status=$$?; \
+	  cat build/core-signoff.log; \
+	  test $$core_status -eq 0 || echo "make test: the drawn comparator's sign-off failed (build/core-signoff.log)" >&2; \
+	  test $$status -eq 0 && test $$core_status -eq 0
 	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
 
 tcltest:
@@ -69,7 +75,6 @@ CORE_OUT ?= build/core
 CORE_RUN ?= $(CORE_OUT)/sim
 SAMPLES ?= 30
 CORE_JOBS ?= 2
-JOBS ?= $(shell nproc)
 
 core: core-signoff
 	@$(MAKE) -s core-sim
@@ -93,11 +98,13 @@ core-report:
 	@tclsh tcl/core_report.tcl $(CORE_RUN) "$(CORNERS)" "$(LAYOUT_CELLS)" || \
 	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN))" >&2; exit 1; }
 
-layout: $(addprefix draw-,$(LAYOUT_CELLS))
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Magic goes on after an error in its script, so the old GDS is removed first and a script that
-# stops early leaves none.
-draw-%:
+# A cell is drawn again when its script is newer than its GDS, so that the sign-offs that make
+# test runs side by side read one drawing; draw-CELL draws it whatever its age. Magic goes on
+# after an error in its script, so the old GDS is removed first and a script that stops early
+# leaves none.
+define draw_cell
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f layout/$*.tcl || { echo "make: layout/$*.tcl is missing, so $* cannot be drawn" >&2; exit 1; }
 	@mkdir -p build/layout
@@ -108,6 +115,13 @@ draw-%:
 	  { echo "make: layout/$*.tcl reported an error (build/layout/$*.log)" >&2; exit 1; }
 	@test -s build/layout/$*.gds || { echo "make: layout/$*.tcl wrote no build/layout/$*.gds (build/layout/$*.log)" >&2; exit 1; }
 	@echo "drew build/layout/$*.gds"
+endef
+
+build/layout/%.gds: layout/%.tcl
+	$(draw_cell)
+
+draw-%:
+	$(draw_cell)
 
 # The layout pictures kept in doc/, each marked with its cell and the commit it shows; refused
 # while the layout scripts differ from that commit.
