@@ -138,9 +138,6 @@ let vbn_gap = 1000 * abs(vbn_sd - vdio)
 echo "vbn_v = $&vbn_sd"
 echo "vdiode_v = $&vdio"
 echo "vbn_diode_mv = $&vbn_gap"
-* signed and in uV, since the benches that split a ramp into runs join it from their averages
-let vbn_gap_signed = 1e6 * (vbn_sd - vdio)
-echo "vbn_gap_uv = $&vbn_gap_signed"
 let t_b = -1
 let t_s = -1
 meas tran t_b when v(xadc.busy)=$&vh fall=2 from=$&t0

@@ -169,38 +169,3 @@ proc adcmeas::join_runs {runs nconv} {
     }
     return $convs
 }
-
-# The figures of benches/adc.inc over runs whose measured periods tile one ramp, in order, each
-# run's figures a dict: least and greatest values over all, averages as the mean over equal
-# windows (to the 6 digits that the deck prints), t_settle_ns from the first conversion, and the
-# bias gap from the mean of the signed gaps (vbn_gap_uv), which the parts must print.
-proc adcmeas::join_figures {parts} {
-    set rules {t_plate_race_ns min t_code_to_en_ns min lsb_min_v min lsb_headroom_v min
-        top_min_v min lsb_max_v max top_max_v max vcm_v mean vbn_v mean vdiode_v mean
-        vbn_gap_uv mean t_settle_ns first vbn_diode_mv gap}
-    if {![llength $parts]} {
-        error "adcmeas: no runs to join"
-    }
-    set joined [dict create]
-    foreach name [dict keys [lindex $parts 0]] {
-        if {![dict exists $rules $name]} {
-            error "adcmeas: no rule joins the figure $name"
-        }
-        set values [lmap part $parts {dict get $part $name}]
-        switch [dict get $rules $name] {
-            min { set v [lindex [lsort -real $values] 0] }
-            max { set v [lindex [lsort -real $values] end] }
-            mean { set v [format %.6g [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]] }
-            first { set v [lindex $values 0] }
-            gap { set v {} }
-        }
-        dict set joined $name $v
-    }
-    if {[dict exists $joined vbn_diode_mv]} {
-        if {![dict exists $joined vbn_gap_uv]} {
-            error "adcmeas: the parts print no vbn_gap_uv to join vbn_diode_mv from"
-        }
-        dict set joined vbn_diode_mv [format %.6g [expr {abs([dict get $joined vbn_gap_uv]) / 1000}]]
-    }
-    return $joined
-}

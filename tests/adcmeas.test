@@ -110,19 +110,4 @@ test join-runs-short {a part short of its conversions is an error} -body {
     adcmeas::join_runs [list [lrange $c 0 1] [lrange $c 0 0]] 2
 } -returnCodes error -match glob -result {*holds 1 conversions, 2 expected*}
 
-test join-figures {least, greatest, mean and first over the parts; the bias gap from the means} -body {
-    set a {t_plate_race_ns 5.0 lsb_min_v 0.30 lsb_max_v 1.40 vbn_v 0.500 vdiode_v 0.498 vbn_diode_mv 0.002 vbn_gap_uv 2 t_settle_ns 13.1}
-    set b {t_plate_race_ns 4.5 lsb_min_v 0.35 lsb_max_v 1.45 vbn_v 0.504 vdiode_v 0.499 vbn_diode_mv 0.001 vbn_gap_uv -1 t_settle_ns 13.4}
-    set j [adcmeas::join_figures [list $a $b]]
-    lmap name {t_plate_race_ns lsb_min_v lsb_max_v vbn_v vdiode_v vbn_diode_mv t_settle_ns} {dict get $j $name}
-} -result {4.5 0.30 1.45 0.502 0.4985 0.0005 13.1}
-
-test join-figures-gap {the bias gap needs the signed gaps} -body {
-    adcmeas::join_figures [list {vbn_diode_mv 0.002} {vbn_diode_mv 0.001}]
-} -returnCodes error -match glob -result {*no vbn_gap_uv*}
-
-test join-figures-unknown {a figure without a rule is an error} -body {
-    adcmeas::join_figures [list {code_sum 3} {code_sum 4}]
-} -returnCodes error -match glob -result {*no rule joins the figure code_sum*}
-
 cleanupTests
