@@ -28,14 +28,14 @@ proc benchdeck::spiceinit {dir} {
 }
 
 # the deck benches/DECK.sp as NAME.sp in DIR; PARAMS (name value ...) replaces the deck's own
-# ".param name = ..." lines, each of which must exist
-proc benchdeck::make {root dir name leaves {deck ""} {params {}}} {
+# ".param name = ..." lines, each of which must exist; LINES go in after the netlist
+proc benchdeck::make {root dir name leaves {deck ""} {params {}} {lines {}}} {
     global env
     if {$deck eq ""} { set deck $name }
     set f [open [file join $root benches $deck.sp] r]
     set body [split [read $f] "\n"]
     close $f
-    set out [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set out [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$lines]
     set left [dict keys $params]
     foreach line [lrange $body 1 end] {
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> pname] && [dict exists $params $pname]} {
@@ -96,9 +96,9 @@ proc benchdeck::finish {dir name pipe} {
     return [benchdeck::check_log $dir $name]
 }
 
-# runs RUNS, each {NAME DECK PARAMS} as benchdeck::make takes them, as ngspice processes side by
-# side in DIR, at most $NGSPICE_PROCESSES at once where that is set (all at once elsewhere);
-# returns each run's log by name, or raises the first failure once every run has ended
+# runs RUNS, each {NAME DECK PARAMS ?LINES?} as benchdeck::make takes them, as ngspice processes
+# side by side in DIR, at most $NGSPICE_PROCESSES at once where that is set (all at once
+# elsewhere); returns each run's log by name, or raises the first failure once every run has ended
 proc benchdeck::side_by_side {root dir leaves runs} {
     global env
     set most [llength $runs]
@@ -110,8 +110,8 @@ proc benchdeck::side_by_side {root dir leaves runs} {
     }
     # every deck first, so that the runs started later read the same files
     foreach run $runs {
-        lassign $run name deck params
-        benchdeck::make $root $dir $name $leaves $deck $params
+        lassign $run name deck params lines
+        benchdeck::make $root $dir $name $leaves $deck $params $lines
     }
     variable ended
     set waiting [lmap run $runs {lindex $run 0}]

@@ -13,13 +13,14 @@ if {[catch {benchdeck::begin} dir]} {
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
 # The specification's ramp (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice
-# its slope (benches/ramp_fast.sp), each in four runs of 4 conversions, all eight side by side.
+# its slope (benches/ramp_fast.sp), each in four runs of 4 conversions, all eight side by side;
+# KLU, the faster solver, since the bench is judged by its codes.
 set parts 4
 set nconv 4
 set runs {}
 foreach deck {ramp_adc ramp_fast} {
     for {set p 0} {$p < $parts} {incr p} {
-        lappend runs [list ${deck}_$p $deck [list nconv $nconv tshift [expr {$nconv * $p}]u]]
+        lappend runs [list ${deck}_$p $deck [list nconv $nconv tshift [expr {$nconv * $p}]u] {{.options klu}}]
     }
 }
 if {[catch {

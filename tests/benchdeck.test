@@ -32,6 +32,12 @@ test make-1 {header and netlist first, the leaf's include dropped, the other inl
         [lsearch -inline -glob $lines {Vx *}]
 } -result {{.include /run/header.spice} {.include /run/cells.spice} {.param tshift = 8u} {.param nconv = 16} 0 {Vx x 0 1}}
 
+test make-lines {extra lines go in after the netlist} -body {
+    set r [case_root]
+    benchdeck::make $r $r part {cdac} deck {} {{.options klu}}
+    lrange [split [read_text [file join $r part.sp]] "\n"] 1 3
+} -result {{.include /run/header.spice} {.include /run/cells.spice} {.options klu}}
+
 test make-2 {a parameter the deck does not set fails} -body {
     set r [case_root]
     benchdeck::make $r $r part {cdac} deck {tstep 1n}
