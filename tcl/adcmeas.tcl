@@ -149,23 +149,49 @@ proc adcmeas::slopes {convs n} {
     return [dict create slow $slow fast $fast lag_mean_lsb [expr {$sum / $n}] lag_worst_lsb $worst]
 }
 
-# The conversions of runs that each cover NCONV conversions of one ramp, run I starting
-# I x NCONV periods of 1 us into it: numbered on and shifted onto the whole ramp's time axis.
-proc adcmeas::join_runs {runs nconv} {
+# The conversions of runs over parts of one ramp, each given as {CONVS SHIFT}, its conversions
+# and its start in the ramp's time (s): numbered on and shifted onto the ramp's time axis.
+proc adcmeas::join_runs {runs} {
     set convs {}
-    set shift 0.0
     foreach run $runs {
-        if {[llength $run] != $nconv} {
-            error "adcmeas: a part holds [llength $run] conversions, $nconv expected"
-        }
-        foreach c $run {
+        lassign $run part shift
+        foreach c $part {
             foreach key {t_rise t_fall t_done} {
                 dict set c $key [expr {[dict get $c $key] + $shift}]
             }
             dict set c k [expr {[llength $convs] + 1}]
             lappend convs $c
         }
-        set shift [expr {$shift + $nconv * 1e-6}]
     }
     return $convs
+}
+
+# The runs that split a ramp of NCONV conversions into PARTS, each {NAME PARAMS SHIFT LEAD}: every
+# run after the first starts one conversion early, so that its first measured conversion follows
+# a conversion of the ramp as in one whole run (not its own warm-up conversion); that lead
+# conversion is left out (LEAD 1).
+proc adcmeas::parts {deck nconv parts} {
+    set each [expr {$nconv / $parts}]
+    if {$each * $parts != $nconv} {
+        error "adcmeas: $nconv conversions do not split into $parts equal runs"
+    }
+    set runs {}
+    for {set p 0} {$p < $parts} {incr p} {
+        set lead [expr {$p > 0}]
+        set start [expr {$each * $p - $lead}]
+        lappend runs [list ${deck}_$p [list nconv [expr {$each + $lead}] tshift ${start}u] \
+            [expr {$start * 1e-6}] $lead]
+    }
+    return $runs
+}
+
+# The conversions of the runs that adcmeas::parts made, read from DIR/NAME.log and joined.
+proc adcmeas::read_parts {dir runs} {
+    set joined {}
+    foreach run $runs {
+        lassign $run name params shift lead
+        set part [read_run [file join $dir $name.log] [dict get $params nconv]]
+        lappend joined [list [lrange $part $lead end] $shift]
+    }
+    join_runs $joined
 }

@@ -228,7 +228,9 @@ if {$linearity} {
 if {$with_ramp} {
     source [file join $root tcl adcmeas.tcl]
     # the parts' conversions on the whole ramp's time axis, numbered 1 to 16
-    if {[catch {adcmeas::join_runs [lmap p $parts { adcmeas::read_run ramp_adc_$p.log 4 }] 4} ramp]} {
+    if {[catch {adcmeas::join_runs [lmap p $parts {
+            list [adcmeas::read_run ramp_adc_$p.log 4] [expr {4e-6 * $p}]
+        }]} ramp]} {
         fail "ramp_adc: $ramp"
     }
     set first [lindex $ramp 0]

@@ -61,9 +61,25 @@ foreach {name paths} $units {
 }
 set first [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 1}]]
 set last [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]
+# below a command bench's run, each of its own ngspice runs (NAME.log beside NAME.sp)
+proc own_runs {folder} {
+    set found {}
+    foreach sp [lsort [glob -nocomplain -directory $folder *.sp]] {
+        set log [file rootname $sp].log
+        if {[file tail $sp] eq "run.sp" || ![file exists $log]} { continue }
+        lassign [exec stat -c {%W %Y} $log] born written
+        if {$born > 0} { lappend found [file tail $log] $born $written }
+    }
+    return $found
+}
+
 puts [format "%8s %8s  %s" start_s seconds run]
 foreach row [lsort -integer -index 1 $rows] {
     lassign $row name start end
     puts [format "%8d %8d  %s" [expr {$start - $first}] [expr {$end - $start}] $name]
+    if {[string match "fault *" $name]} { continue }
+    foreach {log born written} [own_runs [file join $run spec $name]] {
+        puts [format "%8d %8d    %s" [expr {$born - $first}] [expr {$written - $born}] $log]
+    }
 }
 puts [format "%8d %8d  all" 0 [expr {$last - $first}]]

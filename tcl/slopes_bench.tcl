@@ -13,25 +13,22 @@ if {[catch {benchdeck::begin} dir]} {
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
 # The specification's ramp (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice
-# its slope (benches/ramp_fast.sp), each in four runs of 4 conversions, all eight side by side;
+# its slope (benches/ramp_fast.sp), each in four runs (adcmeas::parts), all eight side by side;
 # KLU, the faster solver, since the bench is judged by its codes.
-set parts 4
-set nconv 4
-set runs {}
+set runs [dict create]
 foreach deck {ramp_adc ramp_fast} {
-    for {set p 0} {$p < $parts} {incr p} {
-        lappend runs [list ${deck}_$p $deck [list nconv $nconv tshift [expr {$nconv * $p}]u] {{.options klu}}]
-    }
+    dict set runs $deck [adcmeas::parts $deck 16 4]
 }
 if {[catch {
-    benchdeck::side_by_side $root $dir $leaves $runs
-    set convs {}
-    foreach deck {ramp_adc ramp_fast} {
-        lappend convs {*}[adcmeas::join_runs [lmap p [lsearch -all -inline -index 1 $runs $deck] {
-            adcmeas::read_run [file join $dir [lindex $p 0].log] $nconv
-        }] $nconv]
-    }
-    set r [adcmeas::slopes $convs [expr {$parts * $nconv}]]
+    benchdeck::side_by_side $root $dir $leaves [concat {*}[lmap deck {ramp_adc ramp_fast} {
+        lmap run [dict get $runs $deck] {
+            lassign $run name params
+            list $name $deck $params {{.options klu}}
+        }
+    }]]
+    set convs [concat [adcmeas::read_parts $dir [dict get $runs ramp_adc]] \
+                      [adcmeas::read_parts $dir [dict get $runs ramp_fast]]]
+    set r [adcmeas::slopes $convs 16]
 } msg]} {
     fail $msg
 }

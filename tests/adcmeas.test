@@ -99,15 +99,18 @@ test slopes-count {a run short of 2 x 16 conversions is an error} -body {
     adcmeas::slopes [adcmeas::read_run [file join $cases run_good.log] 16] 16
 } -returnCodes error -match glob -result {*2 x 16 needed*}
 
-test join-runs {runs of a ramp's parts: numbered on and shifted by their periods} -body {
+test join-runs {runs of a ramp's parts: numbered on and shifted by their starts} -body {
     set c [adcmeas::read_run [file join $cases run_good.log] 16]
-    set joined [adcmeas::join_runs [list [lrange $c 0 1] [lrange $c 0 1]] 2]
+    set joined [adcmeas::join_runs [list [list [lrange $c 0 1] 0] [list [lrange $c 0 1] 2e-6]]]
     lmap j $joined { list [dict get $j k] [format %.3f [expr {([dict get $j t_rise] - [dict get [lindex $c 0] t_rise]) * 1e6}]] }
 } -result {{1 0.000} {2 1.000} {3 2.000} {4 3.000}}
 
-test join-runs-short {a part short of its conversions is an error} -body {
-    set c [adcmeas::read_run [file join $cases run_good.log] 16]
-    adcmeas::join_runs [list [lrange $c 0 1] [lrange $c 0 0]] 2
-} -returnCodes error -match glob -result {*holds 1 conversions, 2 expected*}
+test parts {four runs of 4: each after the first one conversion early, that conversion left out} -body {
+    adcmeas::parts ramp_adc 16 4
+} -result {{ramp_adc_0 {nconv 4 tshift 0u} 0.0 0} {ramp_adc_1 {nconv 5 tshift 3u} 3e-6 1} {ramp_adc_2 {nconv 5 tshift 7u} 7e-6 1} {ramp_adc_3 {nconv 5 tshift 11u} 1.1e-5 1}}
+
+test parts-uneven {a count that does not split evenly is an error} -body {
+    adcmeas::parts held 16 3
+} -returnCodes error -match glob -result {*do not split into 3 equal runs*}
 
 cleanupTests
