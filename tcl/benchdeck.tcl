@@ -81,10 +81,10 @@ proc benchdeck::check_log {dir name} {
     return $log
 }
 
-# writes deck NAME (from benches/DECK.sp with PARAMS, as benchdeck::make) and starts ngspice on
-# it in DIR, in the background; returns the pipe
-proc benchdeck::start {root dir name leaves {deck ""} {params {}}} {
-    benchdeck::make $root $dir $name $leaves $deck $params
+# writes deck NAME (from benches/DECK.sp with PARAMS and LINES, as benchdeck::make) and starts
+# ngspice on it in DIR, in the background; returns the pipe
+proc benchdeck::start {root dir name leaves {deck ""} {params {}} {lines {}}} {
+    benchdeck::make $root $dir $name $leaves $deck $params $lines
     return [open "|ngspice -b [file join $dir $name.sp] >& [file join $dir $name.log]" w]
 }
 

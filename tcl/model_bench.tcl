@@ -19,29 +19,36 @@ set hits [expr {$linearity ? 64 : 16}]
 # the fixed seeds of the capacitor mismatch set and the comparator's noise
 set seeds {1 2 3 4}
 
+proc run_deck {name} {
+    global root dir leaves
+    set t0 [clock milliseconds]
+    if {[catch {benchdeck::run $root $dir $name $leaves} log]} {
+        fail $log
+    }
+    puts "$name: [expr {([clock milliseconds] - $t0) / 1000}] s"
+    return $log
+}
+
 set t_start [clock milliseconds]
 
-# ---- every ngspice run side by side: the transistor ramp (benches/ramp_adc.sp in four runs of 4
-# conversions, each from its own warm-up period, so that it takes about a third of one whole
-# ramp's time), then the parameters. The ramp runs take KLU, the faster solver, since the
-# agreement reads only their codes; the parameters keep the default solver, since their figures
-# are analog and KLU breaks .noise.
+# ---- the transistor ramp first, in the background: the longest run
+# (benches/ramp_adc.sp in four runs of 4 conversions side by side, each from its own warm-up
+# period, so that the bench ends in about a third of one whole ramp's time). KLU, the faster
+# solver, since the agreement reads only the ramp's codes; the parameters keep the default
+# solver, since their figures are analog and KLU breaks .noise.
 set parts {0 1 2 3}
-set runs {}
 if {$with_ramp} {
     foreach p $parts {
-        lappend runs [list ramp_adc_$p ramp_adc [list nconv 4 tshift [expr {4 * $p}]u] {{.options klu}}]
+        if {[catch {benchdeck::start $root $dir ramp_adc_$p $leaves ramp_adc \
+                        [list nconv 4 tshift [expr {4 * $p}]u] {{.options klu}}} pipe]} {
+            fail $pipe
+        }
+        set ramp_pipe($p) $pipe
     }
 }
-foreach deck {trim model_decide noise model_dac track_res settle} {
-    lappend runs [list $deck $deck {}]
-}
-if {[catch {benchdeck::side_by_side $root $dir $leaves $runs} logs]} {
-    fail $logs
-}
-puts "ngspice runs: [expr {([clock milliseconds] - $t_start) / 1000}] s"
 
-set trim_log [dict get $logs trim]
+# ---- the parameters, one ngspice process at a time beside the ramp
+set trim_log [run_deck trim]
 if {![regexp {signed offset at 0000 \(mV\):\s*(\S+)} $trim_log -> off0_mv]
         || ![regexp {offsets of codes 0..15 \(mV\):\s*([-+0-9.eE ]+)} $trim_log -> offs_mv]} {
     fail "trim: the deck printed no signed offsets; see [file join $dir trim.log]"
@@ -56,7 +63,7 @@ foreach o $offs_mv {
 }
 set trim [modelmeas::figures trim.log {trim_step_max_mv}]
 
-set dec_log [dict get $logs model_decide]
+set dec_log [run_deck model_decide]
 set t_reset [dict get [modelmeas::figures model_decide.log {t_reset_ns}] t_reset_ns]
 set races {}
 foreach {- vin t dec} [regexp -all -inline {race \d+ vd_v (\S+) t_ns (\S+) dec (\S+)} $dec_log] {
@@ -75,9 +82,13 @@ if {[llength $races] != 13} {
 }
 set law [modelmeas::fit_delay $races]
 
+run_deck noise
 set noise [modelmeas::figures noise.log {noise_uv_rms}]
+run_deck model_dac
 set dac [modelmeas::figures model_dac.log {cu_ff cb_ff cp_ff ctp_ff t_en_ns t_en_off_ns}]
+run_deck track_res
 set track [modelmeas::figures track_res.log {tau_track_ns}]
+run_deck settle
 set settle [modelmeas::figures settle.log {t_settle_ns t_settle_en_ns t_rise_ns}]
 
 # the kit's MIM matching (cap_mim_m3_1: sw_mm_cmim over the unit's sqrt(wc lc), wc = w + dw)
@@ -228,11 +239,18 @@ if {$linearity} {
 if {$with_ramp} {
     source [file join $root tcl adcmeas.tcl]
     # the parts' conversions on the whole ramp's time axis, numbered 1 to 16
-    if {[catch {adcmeas::join_runs [lmap p $parts {
-            list [adcmeas::read_run ramp_adc_$p.log 4] [expr {4e-6 * $p}]
-        }]} ramp]} {
-        fail "ramp_adc: $ramp"
+    set ramp {}
+    foreach p $parts {
+        if {[catch {benchdeck::finish $dir ramp_adc_$p $ramp_pipe($p)} msg]} {
+            fail $msg
+        }
+        if {[catch {adcmeas::read_run ramp_adc_$p.log 4} convs]} {
+            fail "ramp_adc_$p: $convs"
+        }
+        lappend ramp [list $convs [expr {4e-6 * $p}]]
     }
+    set ramp [adcmeas::join_runs $ramp]
+    puts "ramp_adc: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     set first [lindex $ramp 0]
     set last [lindex $ramp end]
     set slope [expr {([dict get $last vd] - [dict get $first vd]) / ([dict get $last t_fall] - [dict get $first t_fall])}]
