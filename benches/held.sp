@@ -1,7 +1,7 @@
 partdsar held: the whole ADC at the ramp's 16 input values, each held through its track phase
 .param nconv = 16
 * tshift: where in the 16 conversions this run starts, 0 for all of them (bench held runs them
-* as four runs of 4 side by side, tshift 0, 4, 8 and 12 us, each with its own warm-up period)
+* in four runs side by side, each with its own warm-up period; adcmeas::parts)
 .param tshift = 0
 .param step = {2.92 / 15}
 .param vshift = {step * tshift / 1u}

@@ -105,6 +105,127 @@ that were not kept); the design's current figures are those of the run named in 
   the CI time depends on the machine's speed for the whole-ADC decks, about 220 us of simulated
   time in all, and is within the 45 minutes by 1 min 36 s only.
 
+## CI time
+
+`bash .ci/run` is `make test`: the tcltests, then the drawn comparator's sign-off
+(signoff/comparator.toml) and the whole sign-off (signoff/partdsar.toml) side by side, then
+core-report. The whole sign-off starts its bench runs in the order of its rows, the locked rows
+first, eight runs at a time on eight cores, and plants the four faults once every row has its
+value. A command bench may run several ngspice processes, so more processes than cores share the
+machine for most of the run. Once no single long run is left to finish alone, the rows take
+about as long as their processor time divided by eight, and only less processor time shortens
+them.
+
+### Time of each bench
+
+The runs below were made with `signoff sim ... -j 1` on this machine's eight cores while two
+other workers simulated the comparator (load average 4.4 to 8.1, median 6.1, sampled each minute
+from 02:45 to 04:00; 3 to 7 earlier), with at most three ngspice processes of these runs at once
+(NGSPICE_PROCESSES=1 to 3 for the command benches). Under that load a run takes about 2.5 times
+as long as in CI: one ramp run of the model bench at tt took 365-494 s here, against about 180 s
+for the whole model bench at tt in CI 4071cd6 (two of them in series are its 401 s of faults).
+Each time is one ngspice process, from its log's first to its last write (tcl/run_times.tcl on
+the run folder).
+
+| Bench, runs | Corner | ngspice processes | Seconds each | Run folder |
+|---|---|---|---|---|
+| ramp: whole ramp (ramp_adc), DAC time constant (dac_tau) | tt | 2 | 1677, 175 | build/base-ramp-tt |
+| ramp in four runs of 4 (tried, not kept) | tt | 5 | 473-556, 297 | build/new-ramp-tt |
+| held, whole (before) | tt | 1 | 1690 | build/base-held-tt |
+| held, four runs with KLU | tt | 4 | 353-381 | build/new-held-tt |
+| ramp_slopes, both ramps whole (before) | ss_cold | 2 | 1622, 1606 | build/old/build/base-slopes-ss |
+| ramp_slopes, eight runs with KLU | ss_cold | 8 | 330-387 slow, 370-426 fast | build/new-slopes-ss |
+| ramp_slopes, eight runs without KLU | ss_cold | 8 | NOKLU_SLOPES | build/noklu/build/noklu-slopes-ss |
+| model: ramp in four runs with KLU, then the parameter decks | tt | 10 | 365-494 ramp; trim 124, model_decide 85, noise 1, model_dac 47, track_res 134, settle 14 | build/new-model-tt |
+| model without KLU (the bench's decks before) | tt | 10 | NOKLU_MODEL | build/noklu/build/noklu-model-tt |
+| model's Icarus runs (4 sine records, the code sweep, the agreement) | tt | none | about 40 in all | build/new-model-tt |
+| trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 124 | build/new-model-tt |
+| decide | ss_cold | 1 | 28, 65 | build/base-short2, build/base-short |
+| energy | tt | 1 | 103 | build/base-short |
+| vcm | tt, ss_cold, ff_hot | 1 | 24, 38, 28 | build/base-short |
+| dac_levels | tt, ss_cold, ff_hot | 1 | 177, 260, 181 | build/base-short |
+| dac_bridge | tt | 1 | 485 | build/base-short |
+| track_res | tt, ss_cold | 1 | 100, 82 | build/base-short2 |
+| boot_stress | tt, ff_hot | 1 | 225, 253 | build/base-short2 |
+| edge_order | ss_cold | 1 | 30 | build/base-short2 |
+| logic | tt | none (Icarus) | 2 | build/base-short |
+| POWER_ROW
+| TCLTEST_ROW
+
+Not measured: dac_bridge at ss_cold and ff_hot, edge_order at tt and ff_hot, decide at tt and
+ff_hot, settle, cin, noise and dac_settle at their corners, trim samples at ss_cold and ff_hot,
+the ramp at ss_cold and ff_hot (its deck at ss_cold is the slow ramp of ramp_slopes, 1622 s),
+and the planted faults. The model bench at ss_cold and ff_hot was not run.
+
+### What was changed
+
+- **held and ramp_slopes end the rows.** Both are project rows, so they start only after the
+  locked rows' 100 or so runs, about half-way through the rows, and each ran one whole-ADC process
+  of 1,600-1,700 s here. Fix: each runs its 16 conversions as four runs of 4 side by side, as the
+  model bench's ramp already did, each run from its own warm-up period (benches/held.sp and
+  benches/ramp_fast.sp take tshift as benches/ramp_adc.sp does; tcl/gen_ramp_slopes.tcl writes
+  the fast ramp's sources with the deck's vshift and vwarm), through benchdeck::side_by_side
+  (tcl/held_bench.tcl, tcl/slopes_bench.tcl). held now prints its codes, code_err_lsb and
+  conv_time_ns only: the deck's figures over a window (lsb_min_v to t_settle_ns), which no row
+  reads from held, would take in each run's start from power-up.
+- **KLU for the runs judged by their codes.** ngspice uses Sparse 1.3 unless told otherwise; with
+  `.options klu` one conversion of the whole ADC at tt took 211 s against 294 s, its code equal,
+  its DONE 0.33 ns earlier and its window figures moved in the fourth to fifth digit (t_plate_race_ns
+  15.7157 against 15.7081, lsb_min_v 0.190183 against 0.190192; build/klu, one process each,
+  in turn). held, both ramps of ramp_slopes and the model bench's ramp runs take it; bench ramp,
+  bench power and every analog deck keep the default, since their figures are analog (and KLU
+  breaks .noise).
+- **held at tt** (build/base-held-tt, its post script run by hand on its run.log because the script
+  had been removed from the tree while the run went on, against build/new-held-tt): every code,
+  sampled input and error equal, code_err_lsb 0.5620 in both; the longest conversion 806.40 ns
+  against 806.24 ns, single conversions moved by up to 0.6 ns. 1690 s against four runs of
+  353-381 s.
+- **ramp_slopes at ss_cold** (build/old/build/base-slopes-ss, a clean export of commit 3a4fcbe,
+  against build/new-slopes-ss): code_err_lsb 0.5627 in both (row ramp_two_slopes). Three codes
+  moved by one LSB, each of a conversion whose input lies within 0.07 LSB of the transition it
+  decides: the slow ramp's fifth (x = 279.438) from 279 to 280, the fast ramp's fifth (x =
+  279.437) from 280 to 279 and its twelfth (x = 744.563) from 745 to 744. So slow_code_err_lsb
+  went from 0.4554 to 0.5620, lag_mean_lsb from 0.0633 to -0.1250 and lag_worst_lsb from 1.0007
+  to -1.0007; the longest conversions from 842.58 and 842.59 ns to 842.74 and 842.84 ns. NOKLU_SLOPES_TEXT
+  1622 s and 1606 s against eight runs of 330-426 s.
+- **The model bench** runs its ramp and its six parameter decks side by side (ten processes), the
+  ramp with KLU; before, the parameter decks ran one after another beside the ramp. At tt
+  (build/noklu/build/noklu-model-tt, the same decks without KLU, which are the bench's decks
+  before, against build/new-model-tt): NOKLU_MODEL_TEXT
+- **make test** ran the comparator's sign-off before the whole sign-off. It now runs beside it,
+  with its log printed after (build/core-signoff.log), and each drawn cell's GDS is a file target
+  drawn again only when its script is newer, so that the two sign-offs read one drawing.
+- **Not changed.** Bench ramp stays one whole run: in four runs (build/new-ramp-tt against
+  build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from 0.180126
+  to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from power-up; it
+  starts first anyway. `.save` keeps every vector: each one is read by benches/adc.inc's
+  .control (by reading). The step limit is the 0.5 ns print step, and the races set the steps
+  far below it; a looser tolerance moves the figures as KLU does, so none was tried.
+
+### Estimate
+
+On eight idle cores .ci/run should take about 36 minutes: about 1,800 s of rows, 345 s of
+faults and 50 s before them, against 2,102 s, 401 s and 101 s in CI 4071cd6. The reasoning:
+
+- The rows were replayed in signoff's order, eight runs at a time, every process sharing the
+  eight cores equally, with the times of the table (the times not measured taken as those of
+  the nearest bench measured). Before the change the replay ends the rows at 4,692 s of this
+  machine's time, held and ramp_slopes starting at 2,315 s and ending last, 540 s after the
+  rest; that is CI 4071cd6's 2,102 s at 0.448 CI seconds for each second here. After it the
+  replay ends at 4,012 s, the short benches ending last, only 28 s after the rows' processor
+  time over eight cores (3,984 s): 1,797 s in CI.
+- The faults end with bridge_short, which runs the model bench at tt twice in series: 1,057 s of
+  replay before, which is CI 4071cd6's 401 s at 0.379, and 910 s after, since the ramp's four
+  runs take KLU: 345 s.
+- Before the rows: the tcltests (TCLTEST_SECONDS), the library and the drawing (about 20 s); the
+  comparator's sign-off (COMPARATOR_SECONDS) now runs beside the rows.
+
+So the rows are bound by their processor time, most of it in the trim samples (36 %), the model
+bench (19 %), bench ramp (17 %) and ramp_slopes and held (14 %); what is left would shorten the
+run only by taking less of it. Measured but not applied, since each moves analog or search
+figures that rows judge: KLU for bench ramp's three whole runs (about 75 s of CI from the rows)
+and for the trim samples (TRIM_KLU_TEXT).
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
