@@ -39,18 +39,20 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
-# The README's test command: the tcltests, then the drawn comparator's own sign-off beside the
-# whole sign-off (its log printed once both have ended), then the extracted comparator's figures
-# from the whole sign-off's runs (core-report). Only SIGNOFF PASS is signed off; SIGNOFF OPEN (all
-# that failed is in signoff/pending) passes this target.
-test: tcltest layout cosim
+# The README's test command: the tcltests and the drawn comparator's sign-off beside the whole
+# sign-off (their logs printed once all three have ended), then the extracted comparator's
+# figures from the whole sign-off's runs (core-report). Only SIGNOFF PASS is signed off; SIGNOFF
+# OPEN (all that failed is in signoff/pending) passes this target.
+test: layout cosim
 	@mkdir -p build
-	@$(MAKE) core-signoff > build/core-signoff.log 2>&1 & core=$$!; \
+	@$(MAKE) -s tcltest > build/tcltest.log 2>&1 & tests=$$!; \
+	  $(MAKE) core-signoff > build/core-signoff.log 2>&1 & core=$$!; \
 	  $(MAKE) signoff; status=$$?; \
-	  wait $$core; core_status=$$?; \
-	  cat build/core-signoff.log; \
+	  wait $$tests; tests_status=$$?; wait $$core; core_status=$$?; \
+	  cat build/tcltest.log build/core-signoff.log; \
+	  test $$tests_status -eq 0 || echo "make test: the tcltests failed (build/tcltest.log)" >&2; \
 	  test $$core_status -eq 0 || echo "make test: the drawn comparator's sign-off failed (build/core-signoff.log)" >&2; \
-	  test $$status -eq 0 && test $$core_status -eq 0
+	  test $$status -eq 0 && test $$tests_status -eq 0 && test $$core_status -eq 0
 	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
 
 tcltest:

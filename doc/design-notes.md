@@ -132,14 +132,15 @@ the run folder).
 | ramp: whole ramp (ramp_adc), DAC time constant (dac_tau) | tt | 2 | 1677, 175 | build/base-ramp-tt |
 | ramp in four runs of 4 (tried, not kept) | tt | 5 | 473-556, 297 | build/new-ramp-tt |
 | held, whole (before) | tt | 1 | 1690 | build/base-held-tt |
-| held, four runs with KLU | tt | 4 | 353-381 | build/new-held-tt |
+| held, four runs with KLU, each after the first one conversion early | tt | 4 | HELD_TIMES | build/hist-held-tt |
 | ramp_slopes, both ramps whole (before) | ss_cold | 2 | 1622, 1606 | build/old/build/base-slopes-ss |
-| ramp_slopes, eight runs with KLU | ss_cold | 8 | 330-387 slow, 370-426 fast | build/new-slopes-ss |
-| ramp_slopes, eight runs without KLU | ss_cold | 8 | NOKLU_SLOPES | build/noklu/build/noklu-slopes-ss |
-| model: ramp in four runs with KLU, then the parameter decks | tt | 10 | 365-494 ramp; trim 124, model_decide 85, noise 1, model_dac 47, track_res 134, settle 14 | build/new-model-tt |
-| model without KLU (the bench's decks before) | tt | 10 | NOKLU_MODEL | build/noklu/build/noklu-model-tt |
+| ramp_slopes, eight runs with KLU, each after the first one conversion early | ss_cold | 8 | 421-524 slow, 407-484 fast | build/hist/build/hist-slopes-ss |
+| ramp_slopes, eight runs of 4 with KLU (tried) | ss_cold | 8 | 330-387 slow, 370-426 fast | build/new-slopes-ss |
+| ramp_slopes, eight runs of 4 without KLU (tried) | ss_cold | 8 | 586-605 slow, 677-698 fast | build/noklu/build/noklu-slopes-ss |
+| model: ramp in four runs with KLU, parameter decks | tt | 10 | 365-494 ramp; trim 124, model_decide 85, noise 1, model_dac 47, track_res 134, settle 14 | build/new-model-tt |
+| model: ramp in four runs without KLU (before) | tt | 10 | 531-698 ramp; trim 123, model_decide 85 | build/noklu/build/noklu-model-tt |
 | model's Icarus runs (4 sine records, the code sweep, the agreement) | tt | none | about 40 in all | build/new-model-tt |
-| trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 124 | build/new-model-tt |
+| trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 123-124 | build/new-model-tt |
 | decide | ss_cold | 1 | 28, 65 | build/base-short2, build/base-short |
 | energy | tt | 1 | 103 | build/base-short |
 | vcm | tt, ss_cold, ff_hot | 1 | 24, 38, 28 | build/base-short |
@@ -149,8 +150,7 @@ the run folder).
 | boot_stress | tt, ff_hot | 1 | 225, 253 | build/base-short2 |
 | edge_order | ss_cold | 1 | 30 | build/base-short2 |
 | logic | tt | none (Icarus) | 2 | build/base-short |
-| POWER_ROW
-| TCLTEST_ROW
+EXTRA_ROWS
 
 Not measured: dac_bridge at ss_cold and ff_hot, edge_order at tt and ff_hot, decide at tt and
 ff_hot, settle, cin, noise and dac_settle at their corners, trim samples at ss_cold and ff_hot,
@@ -159,48 +159,60 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
 
 ### What was changed
 
-- **held and ramp_slopes end the rows.** Both are project rows, so they start only after the
-  locked rows' 100 or so runs, about half-way through the rows, and each ran one whole-ADC process
-  of 1,600-1,700 s here. Fix: each runs its 16 conversions as four runs of 4 side by side, as the
-  model bench's ramp already did, each run from its own warm-up period (benches/held.sp and
+- **held and ramp_slopes ended the rows.** Both are project rows, so they start only after the
+  locked rows' hundred or so runs, about half-way through the rows, and each ran one whole-ADC
+  process of 1,600-1,700 s here. Fix: each runs its 16 conversions in four runs side by side,
+  as the model bench's ramp already did, each from its own warm-up period (benches/held.sp and
   benches/ramp_fast.sp take tshift as benches/ramp_adc.sp does; tcl/gen_ramp_slopes.tcl writes
   the fast ramp's sources with the deck's vshift and vwarm), through benchdeck::side_by_side
-  (tcl/held_bench.tcl, tcl/slopes_bench.tcl). held now prints its codes, code_err_lsb and
-  conv_time_ns only: the deck's figures over a window (lsb_min_v to t_settle_ns), which no row
-  reads from held, would take in each run's start from power-up.
-- **KLU for the runs judged by their codes.** ngspice uses Sparse 1.3 unless told otherwise; with
+  (tcl/held_bench.tcl, tcl/slopes_bench.tcl). Every run after the first starts one conversion
+  early and leaves that conversion out (adcmeas::parts): without it, the first conversion of
+  the second run at ss_cold, whose input lies 0.06 LSB from the transition it decides, read 280
+  in place of the whole run's 279, with KLU and without it (build/new-slopes-ss,
+  build/noklu/build/noklu-slopes-ss, whose last two fast runs were stopped at the bench's 40
+  minutes, since NGSPICE_PROCESSES=2 ran the eight runs two at a time). held now prints its
+  codes, code_err_lsb and conv_time_ns only: the deck's figures over a window (lsb_min_v to
+  t_settle_ns), which no row reads from held, would take in each run's start from power-up.
+- **KLU for the runs judged by their codes.** ngspice uses Sparse 1.3 unless told otherwise. With
   `.options klu` one conversion of the whole ADC at tt took 211 s against 294 s, its code equal,
-  its DONE 0.33 ns earlier and its window figures moved in the fourth to fifth digit (t_plate_race_ns
-  15.7157 against 15.7081, lsb_min_v 0.190183 against 0.190192; build/klu, one process each,
-  in turn). held, both ramps of ramp_slopes and the model bench's ramp runs take it; bench ramp,
-  bench power and every analog deck keep the default, since their figures are analog (and KLU
-  breaks .noise).
-- **held at tt** (build/base-held-tt, its post script run by hand on its run.log because the script
-  had been removed from the tree while the run went on, against build/new-held-tt): every code,
-  sampled input and error equal, code_err_lsb 0.5620 in both; the longest conversion 806.40 ns
-  against 806.24 ns, single conversions moved by up to 0.6 ns. 1690 s against four runs of
-  353-381 s.
+  its DONE 0.33 ns earlier and its window figures moved in the fourth or fifth digit
+  (t_plate_race_ns from 15.7157 to 15.7081, lsb_min_v from 0.190183 to 0.190192; build/klu, the
+  two runs one after the other). held, both ramps of ramp_slopes and the model bench's ramp runs
+  take it (their runs took 0.6 to 0.9 times as long as without it, under changing load). Bench
+  ramp, bench power and every analog deck keep the default, since their figures are analog and
+  KLU breaks .noise.
+- **held at tt** (build/base-held-tt, its post script, tcl/ramp_post.tcl of commit 3a4fcbe, run
+  by hand on its run.log, since the script had left the tree while the run went on; against
+  build/hist-held-tt): HELD_TEXT
 - **ramp_slopes at ss_cold** (build/old/build/base-slopes-ss, a clean export of commit 3a4fcbe,
-  against build/new-slopes-ss): code_err_lsb 0.5627 in both (row ramp_two_slopes). Three codes
-  moved by one LSB, each of a conversion whose input lies within 0.07 LSB of the transition it
-  decides: the slow ramp's fifth (x = 279.438) from 279 to 280, the fast ramp's fifth (x =
-  279.437) from 280 to 279 and its twelfth (x = 744.563) from 745 to 744. So slow_code_err_lsb
-  went from 0.4554 to 0.5620, lag_mean_lsb from 0.0633 to -0.1250 and lag_worst_lsb from 1.0007
-  to -1.0007; the longest conversions from 842.58 and 842.59 ns to 842.74 and 842.84 ns. NOKLU_SLOPES_TEXT
-  1622 s and 1606 s against eight runs of 330-426 s.
-- **The model bench** runs its ramp and its six parameter decks side by side (ten processes), the
-  ramp with KLU; before, the parameter decks ran one after another beside the ramp. At tt
-  (build/noklu/build/noklu-model-tt, the same decks without KLU, which are the bench's decks
-  before, against build/new-model-tt): NOKLU_MODEL_TEXT
+  against build/hist/build/hist-slopes-ss, an export of this change with the bench's minutes
+  raised to 90 for NGSPICE_PROCESSES=2): the slow ramp's 16 codes and errors equal,
+  slow_code_err_lsb 0.4554 in both. Two codes of the fast ramp moved by one LSB, each of a
+  conversion whose input lies within 0.07 LSB of the transition it decides: the fifth (x =
+  279.437) from 280 to 279 and the twelfth (x = 744.56) from 745 to 744. So code_err_lsb (row
+  ramp_two_slopes, at most 2 LSB) went from 0.5627 to 0.5613, lag_mean_lsb from 0.0633 to
+  -0.0628 and lag_worst_lsb from 1.0007 to -1.0000. Without KLU and without the early start
+  the fifth also read 279 (build/noklu/build/noklu-slopes-ss), so the split moves it; whether
+  KLU or the split moves the twelfth was not run. The longest conversions went from 842.58 and
+  842.59 ns to 842.74 and 842.84 ns. 1,622 s and 1,606 s against eight runs of 407-524 s.
+- **The model bench's ramp takes KLU.** At tt (build/noklu/build/noklu-model-tt, the same decks
+  without KLU, which are the bench's decks before, against build/new-model-tt) the 16 codes and
+  sampled inputs of the ramp runs are equal, and so are the figures of the trim and
+  model_decide decks, which are the same decks in both. The run without KLU stopped at the
+  bench's 45 minutes, since NGSPICE_PROCESSES=1 ran its runs one after another, before its
+  last parameter decks and the model; the run with KLU gave sndr_db 60.269, dnl_lsb 0.3125,
+  inl_lsb 0.375, agree_lsb 1. Its ramp runs took 365-494 s against 531-698 s. (That run ran the
+  parameter decks side by side with the ramp, a structure not kept: in the replay below, ten
+  processes on eight idle cores slow the ramp that sets the planted fault's time.)
 - **make test** ran the comparator's sign-off before the whole sign-off. It now runs beside it,
-  with its log printed after (build/core-signoff.log), and each drawn cell's GDS is a file target
-  drawn again only when its script is newer, so that the two sign-offs read one drawing.
+  with its log printed after (build/core-signoff.log), and each drawn cell's GDS is a file
+  target drawn again only when its script is newer, so that the two sign-offs read one drawing.
 - **Not changed.** Bench ramp stays one whole run: in four runs (build/new-ramp-tt against
-  build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from 0.180126
-  to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from power-up; it
-  starts first anyway. `.save` keeps every vector: each one is read by benches/adc.inc's
-  .control (by reading). The step limit is the 0.5 ns print step, and the races set the steps
-  far below it; a looser tolerance moves the figures as KLU does, so none was tried.
+  build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from
+  0.180126 to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from
+  power-up; it starts first anyway. `.save` keeps every vector, since each one is read by
+  benches/adc.inc's .control (by reading). Step limits and tolerances were not tried: any
+  change to them moves the figures as KLU does.
 
 ### Estimate
 
