@@ -107,9 +107,8 @@ that were not kept); the design's current figures are those of the run named in 
 
 ## CI time
 
-`bash .ci/run` is `make test`: the tcltests, then the drawn comparator's sign-off
-(signoff/comparator.toml) and the whole sign-off (signoff/partdsar.toml) side by side, then
-core-report. The whole sign-off starts its bench runs in the order of its rows, the locked rows
+`bash .ci/run` is `make test`: the tcltests and the drawn comparator's sign-off
+(signoff/comparator.toml) beside the whole sign-off (signoff/partdsar.toml), then core-report. The whole sign-off starts its bench runs in the order of its rows, the locked rows
 first, eight runs at a time on eight cores, and plants the four faults once every row has its
 value. A command bench may run several ngspice processes, so more processes than cores share the
 machine for most of the run. Once no single long run is left to finish alone, the rows take
@@ -118,12 +117,11 @@ them.
 
 ### Time of each bench
 
-The runs below were made with `signoff sim ... -j 1` on this machine's eight cores while two
-other workers simulated the comparator (load average 4.4 to 8.1, median 6.1, sampled each minute
-from 02:45 to 04:00; 3 to 7 earlier), with at most three ngspice processes of these runs at once
-(NGSPICE_PROCESSES=1 to 3 for the command benches). Under that load a run takes about 2.5 times
-as long as in CI: one ramp run of the model bench at tt took 365-494 s here, against about 180 s
-for the whole model bench at tt in CI 4071cd6 (two of them in series are its 401 s of faults).
+The runs below were made with `signoff sim ... -j 1` (-j 2 for the trim samples) on this
+machine's eight cores while two other workers simulated the comparator (load average 3.1 to
+9.0, median 7.7, sampled each minute from 02:45 to 05:00; 3 to 7 earlier), with at most three
+ngspice processes of these runs at once (NGSPICE_PROCESSES=1 to 3 for the command benches).
+Under that load a run takes 2.2 to 2.6 times as long as in CI (the scale of the estimate below).
 Each time is one ngspice process, from its log's first to its last write (tcl/run_times.tcl on
 the run folder).
 
@@ -132,7 +130,8 @@ the run folder).
 | ramp: whole ramp (ramp_adc), DAC time constant (dac_tau) | tt | 2 | 1677, 175 | build/base-ramp-tt |
 | ramp in four runs of 4 (tried, not kept) | tt | 5 | 473-556, 297 | build/new-ramp-tt |
 | held, whole (before) | tt | 1 | 1690 | build/base-held-tt |
-| held, four runs with KLU, each after the first one conversion early | tt | 4 | HELD_TIMES | build/hist-held-tt |
+| held, four runs with KLU, each after the first one conversion early | tt | 4 | 424-530 | build/hist-held-tt |
+| held, four runs of 4 with KLU (tried) | tt | 4 | 353-381 | build/new-held-tt |
 | ramp_slopes, both ramps whole (before) | ss_cold | 2 | 1622, 1606 | build/old/build/base-slopes-ss |
 | ramp_slopes, eight runs with KLU, each after the first one conversion early | ss_cold | 8 | 421-524 slow, 407-484 fast | build/hist/build/hist-slopes-ss |
 | ramp_slopes, eight runs of 4 with KLU (tried) | ss_cold | 8 | 330-387 slow, 370-426 fast | build/new-slopes-ss |
@@ -141,6 +140,8 @@ the run folder).
 | model: ramp in four runs without KLU (before) | tt | 10 | 531-698 ramp; trim 123, model_decide 85 | build/noklu/build/noklu-model-tt |
 | model's Icarus runs (4 sine records, the code sweep, the agreement) | tt | none | about 40 in all | build/new-model-tt |
 | trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 123-124 | build/new-model-tt |
+| trim, the same deck with KLU and without it, side by side | tt | 2 | 86.7, 100.2 | build/klu-trim |
+| trim, two samples and the nominal comparator, without KLU and with it | ss_cold, ff_hot | 1-2 | 51-100; 38-179 under other load | build/old/build/base-trim, build/klu-trim-run |
 | decide | ss_cold | 1 | 28, 65 | build/base-short2, build/base-short |
 | energy | tt | 1 | 103 | build/base-short |
 | vcm | tt, ss_cold, ff_hot | 1 | 24, 38, 28 | build/base-short |
@@ -150,7 +151,8 @@ the run folder).
 | boot_stress | tt, ff_hot | 1 | 225, 253 | build/base-short2 |
 | edge_order | ss_cold | 1 | 30 | build/base-short2 |
 | logic | tt | none (Icarus) | 2 | build/base-short |
-EXTRA_ROWS
+| the tcltests (tests/all.tcl; seq.test runs three ngspice processes) | tt | 3 | 112 in all | tests/all.tcl by hand |
+| the comparator's sign-off (make core-signoff, -j 2) | all | 1-2 | 33 in all | build/core/signoff |
 
 Not measured: dac_bridge at ss_cold and ff_hot, edge_order at tt and ff_hot, decide at tt and
 ff_hot, settle, cin, noise and dac_settle at their corners, trim samples at ss_cold and ff_hot,
@@ -183,7 +185,10 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   KLU breaks .noise.
 - **held at tt** (build/base-held-tt, its post script, tcl/ramp_post.tcl of commit 3a4fcbe, run
   by hand on its run.log, since the script had left the tree while the run went on; against
-  build/hist-held-tt): HELD_TEXT
+  build/hist-held-tt): every code, sampled input and
+  error equal, code_err_lsb 0.5620 in both; the longest conversion 806.40 ns against 806.25 ns,
+  single conversions moved by up to 0.6 ns. 1,690 s against four runs of 424-530 s. Four runs
+  of 4 without the early start (build/new-held-tt) also kept every code.
 - **ramp_slopes at ss_cold** (build/old/build/base-slopes-ss, a clean export of commit 3a4fcbe,
   against build/hist/build/hist-slopes-ss, an export of this change with the bench's minutes
   raised to 90 for NGSPICE_PROCESSES=2): the slow ramp's 16 codes and errors equal,
@@ -204,9 +209,15 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   inl_lsb 0.375, agree_lsb 1. Its ramp runs took 365-494 s against 531-698 s. (That run ran the
   parameter decks side by side with the ramp, a structure not kept: in the replay below, ten
   processes on eight idle cores slow the ramp that sets the planted fault's time.)
-- **make test** ran the comparator's sign-off before the whole sign-off. It now runs beside it,
-  with its log printed after (build/core-signoff.log), and each drawn cell's GDS is a file
-  target drawn again only when its script is newer, so that the two sign-offs read one drawing.
+- **The trim bench takes KLU.** Its 93 runs are a third of the rows' processor time. The nominal
+  comparator's search at tt took 86.7 s with KLU against 100.2 s without it, side by side, with
+  all 16 offsets and every figure equal (build/klu-trim); two mismatch samples and the nominal
+  comparator at ss_cold and ff_hot gave every figure equal too (build/old/build/base-trim
+  against build/klu-trim-run). The other 84 samples were not compared.
+- **make test** ran the tcltests and the comparator's sign-off before the whole sign-off. Both
+  now run beside it, with their logs printed after (build/tcltest.log, build/core-signoff.log),
+  and each drawn cell's GDS is a file target drawn again only when its script is newer, so that
+  the two sign-offs read one drawing. A failing tcltest is then reported only at the end.
 - **Not changed.** Bench ramp stays one whole run: in four runs (build/new-ramp-tt against
   build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from
   0.180126 to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from
@@ -216,27 +227,30 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
 
 ### Estimate
 
-On eight idle cores .ci/run should take about 36 minutes: about 1,800 s of rows, 345 s of
-faults and 50 s before them, against 2,102 s, 401 s and 101 s in CI 4071cd6. The reasoning:
+On eight idle cores .ci/run should take about 35 minutes (2,085 s): about 1,715 s of rows, 345 s
+of faults and 25 s before them, against 2,102 s, 401 s and 101 s in CI 4071cd6. It was not run;
+the margin is within the estimate's own error, which is some minutes.
 
 - The rows were replayed in signoff's order, eight runs at a time, every process sharing the
-  eight cores equally, with the times of the table (the times not measured taken as those of
-  the nearest bench measured). Before the change the replay ends the rows at 4,692 s of this
-  machine's time, held and ramp_slopes starting at 2,315 s and ending last, 540 s after the
-  rest; that is CI 4071cd6's 2,102 s at 0.448 CI seconds for each second here. After it the
-  replay ends at 4,012 s, the short benches ending last, only 28 s after the rows' processor
-  time over eight cores (3,984 s): 1,797 s in CI.
+  eight cores equally, with the times of the table (a time not measured taken from the nearest
+  bench measured, trim samples at 124 s at every corner). Before the change the replay ends the
+  rows at 4,692 s of this machine's time, held and ramp_slopes starting at 2,315 s and ending
+  540 s after the rest. That is CI 4071cd6's 2,102 s, so a second here is 0.448 s of CI.
+- After it the replay ends at 3,806 s, the short benches ending last, 17 s after the rows'
+  processor time over eight cores (3,789 s): 1,705 s in CI, about 10 s more with the tcltests and
+  the comparator's sign-off beside it. The processor time is then the trim samples' (33 %), the
+  model bench's (19 %), bench ramp's (18 %), ramp_slopes' (10 %) and held's (7 %); only less of
+  it shortens the rows further.
 - The faults end with bridge_short, which runs the model bench at tt twice in series: 1,057 s of
-  replay before, which is CI 4071cd6's 401 s at 0.379, and 910 s after, since the ramp's four
-  runs take KLU: 345 s.
-- Before the rows: the tcltests (TCLTEST_SECONDS), the library and the drawing (about 20 s); the
-  comparator's sign-off (COMPARATOR_SECONDS) now runs beside the rows.
+  replay before (CI 4071cd6's 401 s, so 0.379 s of CI a second here) and 910 s after, since the
+  ramp's four runs take KLU: 345 s. With its parameter decks side by side with the ramp (ten
+  processes) the replay gave 1,018 s, which is why they stay one after another.
+- Before the rows only the library and the drawing are left (about 20 s in CI 4071cd6); the
+  tcltests (112 s here) and the comparator's sign-off (33 s here) run beside them.
 
-So the rows are bound by their processor time, most of it in the trim samples (36 %), the model
-bench (19 %), bench ramp (17 %) and ramp_slopes and held (14 %); what is left would shorten the
-run only by taking less of it. Measured but not applied, since each moves analog or search
-figures that rows judge: KLU for bench ramp's three whole runs (about 75 s of CI from the rows)
-and for the trim samples (TRIM_KLU_TEXT).
+Not applied: KLU for bench ramp's three whole runs, which would take about 75 s of CI from the
+rows but moves its window figures (rows lsb_node_range, settle_bias, plate_race) in the fourth
+or fifth digit, as the one-conversion test above shows.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
