@@ -15,39 +15,50 @@ SIGNOFF ?= signoff
 
 all: typ
 
+# Every target that simulates draws the layout first, since $(CONFIG) reads the drawn cells from
+# build/layout, and builds the sequencer's library where its benches co-simulate it.
+
 # The whole ADC on transistors at typical: the 16 ramp codes against their ideal values, then
 # code_err_lsb and conv_time_ns (signoff sim prints all that the bench prints).
-typ: cosim
+typ: layout cosim
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 
 # The same ramp at one corner (CORNER=tt|ss_cold|ff_hot) or at every corner.
-ramp: check-corner cosim
+ramp: check-corner layout cosim
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
 
-corners: cosim
+corners: layout cosim
 	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ramp --corner $$c || exit 1; done
 
 # The comparator's trim bench: 30 fixed-seed mismatch samples at each corner, offset before
 # and after the trim search at that corner.
-mc:
+mc: layout
 	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --corner $$c --samples 30 || exit 1; done
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
-# The README's test command: the tcltests, the drawn comparator's own sign-off, then the whole
-# sign-off, whose runs of the extracted comparator core-report prints. Only SIGNOFF PASS is
-# signed off; SIGNOFF OPEN (all that failed is in signoff/pending) passes this target.
-test: tcltest
-	$(MAKE) core-signoff CORE_JOBS=$(JOBS)
-	$(MAKE) signoff
+# The README's test command: the tcltests and the drawn comparator's sign-off beside the whole
+# sign-off (their logs printed once all three have ended), then the extracted comparator's
+# figures from the whole sign-off's runs (core-report). Only SIGNOFF PASS is signed off; SIGNOFF
+# OPEN (all that failed is in signoff/pending) passes this target.
+test: layout cosim
+	@mkdir -p build
+	@$(MAKE) -s tcltest > build/tcltest.log 2>&1 & tests=$$!; \
+	  $(MAKE) core-signoff > build/core-signoff.log 2>&1 & core=$$!; \
+	  $(MAKE) signoff; status=$$?; \
+	  wait $$tests; tests_status=$$?; wait $$core; core_status=$$?; \
+	  cat build/tcltest.log build/core-signoff.log; \
+	  test $$tests_status -eq 0 || echo "make test: the tcltests failed (build/tcltest.log)" >&2; \
+	  test $$core_status -eq 0 || echo "make test: the drawn comparator's sign-off failed (build/core-signoff.log)" >&2; \
+	  test $$status -eq 0 && test $$tests_status -eq 0 && test $$core_status -eq 0
 	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: cosim
+signoff: layout cosim
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log
 	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
@@ -66,7 +77,6 @@ CORE_OUT ?= build/core
 CORE_RUN ?= $(CORE_OUT)/sim
 SAMPLES ?= 30
 CORE_JOBS ?= 2
-JOBS ?= $(shell nproc)
 
 core: core-signoff
 	@$(MAKE) -s core-sim
@@ -90,11 +100,13 @@ core-report:
 	@tclsh tcl/core_report.tcl $(CORE_RUN) "$(CORNERS)" "$(LAYOUT_CELLS)" || \
 	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN))" >&2; exit 1; }
 
-layout: $(addprefix draw-,$(LAYOUT_CELLS))
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Magic goes on after an error in its script, so the old GDS is removed first and a script that
-# stops early leaves none.
-draw-%:
+# A cell is drawn again when its script is newer than its GDS, so that the sign-offs that make
+# test runs side by side read one drawing; draw-CELL draws it whatever its age. Magic goes on
+# after an error in its script, so the old GDS is removed first and a script that stops early
+# leaves none.
+define draw_cell
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f layout/$*.tcl || { echo "make: layout/$*.tcl is missing, so $* cannot be drawn" >&2; exit 1; }
 	@mkdir -p build/layout
@@ -105,8 +117,16 @@ draw-%:
 	  { echo "make: layout/$*.tcl reported an error (build/layout/$*.log)" >&2; exit 1; }
 	@test -s build/layout/$*.gds || { echo "make: layout/$*.tcl wrote no build/layout/$*.gds (build/layout/$*.log)" >&2; exit 1; }
 	@echo "drew build/layout/$*.gds"
+endef
 
-# The layout pictures kept in doc/, each marked with its cell and commit.
+build/layout/%.gds: layout/%.tcl
+	$(draw_cell)
+
+draw-%:
+	$(draw_cell)
+
+# The layout pictures kept in doc/, each marked with its cell and the commit it shows; refused
+# while the layout scripts differ from that commit.
 plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "make plots: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	@for c in $(LAYOUT_CELLS); do \
@@ -128,11 +148,11 @@ datasheet:
 	  doc/datasheet.md $(CONFIG) signoff/partdsar.limits.toml
 
 # The real-number model at every corner through the bench model: its parameters simulated at the
-# corner beside the transistor ramp (about 20 minutes a corner, two ngspice processes), then the
-# model's SNDR, DNL and INL of each corner printed from its run. signoff sim exits 1 when a row
-# is missed, which passes here: signoff judges the rows.
+# corner one after another beside the transistor ramp's four runs, then the model's SNDR,
+# DNL and INL of each corner printed from its run. signoff sim exits 1 when a row is missed,
+# which passes here: signoff judges the rows.
 MODEL_OUT ?= build/model
-model: cosim
+model: layout cosim
 	@mkdir -p $(MODEL_OUT)
 	@for c in $(CORNERS); do \
 	  echo "$(SIGNOFF) sim $(CONFIG) model --corner $$c -j 1 --out $(MODEL_OUT)/$$c"; \
@@ -151,7 +171,7 @@ model: cosim
 # corner, recorded in doc/linearity.md with the commit it ran on; a corner that fails is listed
 # there, and the target fails after writing the page.
 LIN_OUT ?= build/linearity
-linearity:
+linearity: layout
 	@mkdir -p $(LIN_OUT)
 	@for c in $(CORNERS); do \
 	  echo "$(SIGNOFF) sim $(CONFIG) linearity --corner $$c -j 1 --out $(LIN_OUT)/$$c"; \

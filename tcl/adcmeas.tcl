@@ -1,16 +1,5 @@
-# adcmeas.tcl: measurement code for partdsar's whole-ADC benches.
-#
-# Definitions (specification.md, "How it is checked"):
-#   LSB = 3 V / 1024. For a sampled differential input Vd, x = (Vd + 1.5 V) / LSB.
-#   The ideal code is the integer nearest x (clamped to 0..1023); a code's error is code - x
-#   in LSB (signed here; the rows judge its magnitude), so a perfect quantiser errs by <= 0.5.
-#   conv_time: from the clock's rising edge that starts a period's sample to DONE rising.
-#
-# A run is read from the lines a whole-ADC deck prints, one a conversion:
-#   conv K t_rise_s T1 t_fall_s T2 vd_v V t_done_s T3 code C
-# Fewer conversions than asked for, a missing file, or a conversion line that does not parse
-# is an error with a message: never a padded or zero result.
-
+# LSB = 3 V / 1024; conv_time runs from the clock's rising edge that starts a period's sample to
+# DONE rising
 namespace eval adcmeas {
     variable vref 1.5
     variable lsb [expr {3.0 / 1024.0}]
@@ -31,7 +20,8 @@ proc adcmeas::ideal_code {vd} {
     return $c
 }
 
-# Signed error of a code against its sampled input, in LSB (code - x).
+# Signed error of a code against its sampled input, in LSB (code - x); the rows judge its
+# magnitude, so a perfect quantiser errs by at most 0.5.
 proc adcmeas::code_error {code vd} {
     return [expr {$code - [x_of $vd]}]
 }
@@ -57,9 +47,11 @@ proc adcmeas::sar_ideal {vd} {
     return [expr {1023 - $r}]
 }
 
-# Read the conversion lines of a run log. Returns a list of dicts (k t_rise t_fall vd t_done
-# code), in order. Errors: missing file, a conv line that does not parse, a repeated or
-# missing index, fewer than $need conversions.
+# Read the conversion lines of a run log, one a conversion:
+#   conv K t_rise_s T1 t_fall_s T2 vd_v V t_done_s T3 code C
+# Returns a list of dicts (k t_rise t_fall vd t_done code), in order. A missing file, a line that
+# does not parse, a repeated or missing index or fewer than $need conversions is an error, never
+# a padded or zero result.
 proc adcmeas::read_run {path {need 16}} {
     if {![file exists $path]} {
         error "adcmeas: run file '$path' does not exist"
@@ -155,4 +147,51 @@ proc adcmeas::slopes {convs n} {
         if {abs($d) > abs($worst)} { set worst $d }
     }
     return [dict create slow $slow fast $fast lag_mean_lsb [expr {$sum / $n}] lag_worst_lsb $worst]
+}
+
+# The conversions of runs over parts of one ramp, each given as {CONVS SHIFT}, its conversions
+# and its start in the ramp's time (s): numbered on and shifted onto the ramp's time axis.
+proc adcmeas::join_runs {runs} {
+    set convs {}
+    foreach run $runs {
+        lassign $run part shift
+        foreach c $part {
+            foreach key {t_rise t_fall t_done} {
+                dict set c $key [expr {[dict get $c $key] + $shift}]
+            }
+            dict set c k [expr {[llength $convs] + 1}]
+            lappend convs $c
+        }
+    }
+    return $convs
+}
+
+# The runs that split a ramp of NCONV conversions into PARTS, each {NAME PARAMS SHIFT LEAD}: every
+# run after the first starts one conversion early, so that its first measured conversion follows
+# a conversion of the ramp as in one whole run (not its own warm-up conversion); that lead
+# conversion is left out (LEAD 1).
+proc adcmeas::parts {deck nconv parts} {
+    set each [expr {$nconv / $parts}]
+    if {$each * $parts != $nconv} {
+        error "adcmeas: $nconv conversions do not split into $parts equal runs"
+    }
+    set runs {}
+    for {set p 0} {$p < $parts} {incr p} {
+        set lead [expr {$p > 0}]
+        set start [expr {$each * $p - $lead}]
+        lappend runs [list ${deck}_$p [list nconv [expr {$each + $lead}] tshift ${start}u] \
+            [expr {$start * 1e-6}] $lead]
+    }
+    return $runs
+}
+
+# The conversions of the runs that adcmeas::parts made, read from DIR/NAME.log and joined.
+proc adcmeas::read_parts {dir runs} {
+    set joined {}
+    foreach run $runs {
+        lassign $run name params shift lead
+        set part [read_run [file join $dir $name.log] [dict get $params nconv]]
+        lappend joined [list [lrange $part $lead end] $shift]
+    }
+    join_runs $joined
 }

@@ -28,14 +28,14 @@ proc benchdeck::spiceinit {dir} {
 }
 
 # the deck benches/DECK.sp as NAME.sp in DIR; PARAMS (name value ...) replaces the deck's own
-# ".param name = ..." lines, each of which must exist
-proc benchdeck::make {root dir name leaves {deck ""} {params {}}} {
+# ".param name = ..." lines, each of which must exist; LINES go in after the netlist
+proc benchdeck::make {root dir name leaves {deck ""} {params {}} {lines {}}} {
     global env
     if {$deck eq ""} { set deck $name }
     set f [open [file join $root benches $deck.sp] r]
     set body [split [read $f] "\n"]
     close $f
-    set out [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set out [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$lines]
     set left [dict keys $params]
     foreach line [lrange $body 1 end] {
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> pname] && [dict exists $params $pname]} {
@@ -81,10 +81,10 @@ proc benchdeck::check_log {dir name} {
     return $log
 }
 
-# writes deck NAME (from benches/DECK.sp with PARAMS, as benchdeck::make) and starts ngspice on
-# it in DIR, in the background; returns the pipe
-proc benchdeck::start {root dir name leaves {deck ""} {params {}}} {
-    benchdeck::make $root $dir $name $leaves $deck $params
+# writes deck NAME (from benches/DECK.sp with PARAMS and LINES, as benchdeck::make) and starts
+# ngspice on it in DIR, in the background; returns the pipe
+proc benchdeck::start {root dir name leaves {deck ""} {params {}} {lines {}}} {
+    benchdeck::make $root $dir $name $leaves $deck $params $lines
     return [open "|ngspice -b [file join $dir $name.sp] >& [file join $dir $name.log]" w]
 }
 
@@ -94,6 +94,67 @@ proc benchdeck::finish {dir name pipe} {
         error "$name: ngspice failed ($msg); see [file join $dir $name.log]"
     }
     return [benchdeck::check_log $dir $name]
+}
+
+# runs RUNS, each {NAME DECK PARAMS ?LINES?} as benchdeck::make takes them, as ngspice processes
+# side by side in DIR, at most $NGSPICE_PROCESSES at once where that is set (all at once
+# elsewhere); returns each run's log by name, or raises the first failure once every run has ended
+proc benchdeck::side_by_side {root dir leaves runs} {
+    global env
+    set most [llength $runs]
+    if {[info exists env(NGSPICE_PROCESSES)]} {
+        if {![string is integer -strict $env(NGSPICE_PROCESSES)] || $env(NGSPICE_PROCESSES) < 1} {
+            error "NGSPICE_PROCESSES is '$env(NGSPICE_PROCESSES)', not a count of processes"
+        }
+        set most [expr {min($most, $env(NGSPICE_PROCESSES))}]
+    }
+    # every deck first, so that the runs started later read the same files
+    foreach run $runs {
+        lassign $run name deck params lines
+        benchdeck::make $root $dir $name $leaves $deck $params $lines
+    }
+    variable ended
+    set waiting [lmap run $runs {lindex $run 0}]
+    set running {}
+    set failures {}
+    set logs [dict create]
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $most && ![llength $failures]} {
+            set waiting [lassign $waiting name]
+            set pipe [open "|ngspice -b [file join $dir $name.sp] < /dev/null 2>@1" r]
+            set log [open [file join $dir $name.log] w]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list benchdeck::copy_out $pipe $log $name]
+            dict set running $name $pipe
+        }
+        if {![dict size $running]} { break }
+        vwait [namespace current]::ended
+        lassign $ended name outcome
+        dict unset running $name
+        if {$outcome ne ""} {
+            lappend failures "$name: ngspice failed ($outcome); see [file join $dir $name.log]"
+        } elseif {[catch {benchdeck::check_log $dir $name} log]} {
+            lappend failures $log
+        } else {
+            dict set logs $name $log
+        }
+    }
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
+    return $logs
+}
+
+# copies a run's output into its log; at the end, closes both and records the run's outcome
+# (empty when ngspice exited 0)
+proc benchdeck::copy_out {pipe log name} {
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} { return }
+    close $log
+    fconfigure $pipe -blocking 1
+    set outcome ""
+    if {[catch {close $pipe} msg]} { set outcome $msg }
+    set [namespace current]::ended [list $name $outcome]
 }
 
 # writes deck NAME and runs ngspice on it in DIR; returns its log

@@ -33,12 +33,14 @@ set t_start [clock milliseconds]
 
 # ---- the transistor ramp first, in the background: the longest run
 # (benches/ramp_adc.sp in four runs of 4 conversions side by side, each from its own warm-up
-# period, so that the bench ends in about a third of one whole ramp's time)
+# period, so that the bench ends in about a third of one whole ramp's time). KLU, the faster
+# solver, since the agreement reads only the ramp's codes; the parameters keep the default
+# solver, since their figures are analog and KLU breaks .noise.
 set parts {0 1 2 3}
 if {$with_ramp} {
     foreach p $parts {
         if {[catch {benchdeck::start $root $dir ramp_adc_$p $leaves ramp_adc \
-                        [list nconv 4 tshift [expr {4 * $p}]u]} pipe]} {
+                        [list nconv 4 tshift [expr {4 * $p}]u] {{.options klu}}} pipe]} {
             fail $pipe
         }
         set ramp_pipe($p) $pipe
@@ -245,14 +247,9 @@ if {$with_ramp} {
         if {[catch {adcmeas::read_run ramp_adc_$p.log 4} convs]} {
             fail "ramp_adc_$p: $convs"
         }
-        foreach c $convs {
-            foreach key {t_rise t_fall t_done} {
-                dict set c $key [expr {[dict get $c $key] + 4e-6 * $p}]
-            }
-            dict set c k [expr {[llength $ramp] + 1}]
-            lappend ramp $c
-        }
+        lappend ramp [list $convs [expr {4e-6 * $p}]]
     }
+    set ramp [adcmeas::join_runs $ramp]
     puts "ramp_adc: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     set first [lindex $ramp 0]
     set last [lindex $ramp end]

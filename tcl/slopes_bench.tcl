@@ -1,8 +1,3 @@
-# slopes_bench.tcl: signoff's command for bench ramp_slopes (DR6). Runs the specification's ramp
-# (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice its slope
-# (benches/ramp_fast.sp) as two ngspice processes side by side at the corner, then prints both
-# ramps' codes, the worst error of both (code_err_lsb) and the tracking lag, the fast ramp's
-# signed error less the slow one's, code by code. Any failed run or unread line exits 1.
 set root [file normalize [pwd]]
 source [file join $root tcl benchdeck.tcl]
 source [file join $root tcl adcmeas.tcl]
@@ -17,16 +12,29 @@ if {[catch {benchdeck::begin} dir]} {
 }
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
+# The specification's ramp (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice
+# its slope (benches/ramp_fast.sp), each in four runs (adcmeas::parts), all eight side by side;
+# KLU, the faster solver, since the bench is judged by its codes.
+set runs [dict create]
+foreach deck {ramp_adc ramp_fast} {
+    dict set runs $deck [adcmeas::parts $deck 16 4]
+}
 if {[catch {
-    set slow_pipe [benchdeck::start $root $dir ramp_adc $leaves]
-    benchdeck::run $root $dir ramp_fast $leaves
-    benchdeck::finish $dir ramp_adc $slow_pipe
-    set convs [concat [adcmeas::read_run [file join $dir ramp_adc.log] 16] \
-                      [adcmeas::read_run [file join $dir ramp_fast.log] 16]]
+    benchdeck::side_by_side $root $dir $leaves [concat {*}[lmap deck {ramp_adc ramp_fast} {
+        lmap run [dict get $runs $deck] {
+            lassign $run name params
+            list $name $deck $params {{.options klu}}
+        }
+    }]]
+    set convs [concat [adcmeas::read_parts $dir [dict get $runs ramp_adc]] \
+                      [adcmeas::read_parts $dir [dict get $runs ramp_fast]]]
     set r [adcmeas::slopes $convs 16]
 } msg]} {
     fail $msg
 }
+
+# both ramps' codes, the worst error of both and the tracking lag, the fast ramp's signed error
+# less the slow one's, code by code
 puts "specification's slope:"
 puts [adcmeas::report [dict get $r slow] slow_]
 puts "twice the slope:"

@@ -105,6 +105,153 @@ that were not kept); the design's current figures are those of the run named in 
   the CI time depends on the machine's speed for the whole-ADC decks, about 220 us of simulated
   time in all, and is within the 45 minutes by 1 min 36 s only.
 
+## CI time
+
+`bash .ci/run` is `make test`: the tcltests and the drawn comparator's sign-off
+(signoff/comparator.toml) beside the whole sign-off (signoff/partdsar.toml), then core-report. The whole sign-off starts its bench runs in the order of its rows, the locked rows
+first, eight runs at a time on eight cores, and plants the four faults once every row has its
+value. A command bench may run several ngspice processes, so more processes than cores share the
+machine for most of the run. Once no single long run is left to finish alone, the rows take
+about as long as their processor time divided by eight, and only less processor time shortens
+them.
+
+### Time of each bench
+
+The runs below were made with `signoff sim ... -j 1` (-j 2 for the trim samples) on this
+machine's eight cores while two other workers simulated the comparator (load average 3.1 to
+9.0, median 7.7, sampled each minute from 02:45 to 05:00; 3 to 7 earlier), with at most three
+ngspice processes of these runs at once (NGSPICE_PROCESSES=1 to 3 for the command benches).
+Under that load a run takes 2.2 to 2.6 times as long as in CI (the scale of the estimate below).
+Each time is one ngspice process, from its log's first to its last write (tcl/run_times.tcl on
+the run folder).
+
+| Bench, runs | Corner | ngspice processes | Seconds each | Run folder |
+|---|---|---|---|---|
+| ramp: whole ramp (ramp_adc), DAC time constant (dac_tau) | tt | 2 | 1677, 175 | build/base-ramp-tt |
+| ramp in four runs of 4 (tried, not kept) | tt | 5 | 473-556, 297 | build/new-ramp-tt |
+| held, whole (before) | tt | 1 | 1690 | build/base-held-tt |
+| held, four runs with KLU, each after the first one conversion early | tt | 4 | 424-530 | build/hist-held-tt |
+| held, four runs of 4 with KLU (tried) | tt | 4 | 353-381 | build/new-held-tt |
+| ramp_slopes, both ramps whole (before) | ss_cold | 2 | 1622, 1606 | build/old/build/base-slopes-ss |
+| ramp_slopes, eight runs with KLU, each after the first one conversion early | ss_cold | 8 | 421-524 slow, 407-484 fast | build/hist/build/hist-slopes-ss |
+| ramp_slopes, eight runs of 4 with KLU (tried) | ss_cold | 8 | 330-387 slow, 370-426 fast | build/new-slopes-ss |
+| ramp_slopes, eight runs of 4 without KLU (tried) | ss_cold | 8 | 586-605 slow, 677-698 fast | build/noklu/build/noklu-slopes-ss |
+| model: ramp in four runs with KLU, parameter decks | tt | 10 | 365-494 ramp; trim 124, model_decide 85, noise 1, model_dac 47, track_res 134, settle 14 | build/new-model-tt |
+| model: ramp in four runs without KLU (before) | tt | 10 | 531-698 ramp; trim 123, model_decide 85 | build/noklu/build/noklu-model-tt |
+| model's Icarus runs (4 sine records, the code sweep, the agreement) | tt | none | about 40 in all | build/new-model-tt |
+| trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 123-124 | build/new-model-tt |
+| trim, the same deck with KLU and without it, side by side | tt | 2 | 86.7, 100.2 | build/klu-trim |
+| trim, two samples and the nominal comparator, without KLU and with it | ss_cold, ff_hot | 1-2 | 51-100; 38-179 under other load | build/old/build/base-trim, build/klu-trim-run |
+| decide | ss_cold | 1 | 28, 65 | build/base-short2, build/base-short |
+| energy | tt | 1 | 103 | build/base-short |
+| vcm | tt, ss_cold, ff_hot | 1 | 24, 38, 28 | build/base-short |
+| dac_levels | tt, ss_cold, ff_hot | 1 | 177, 260, 181 | build/base-short |
+| dac_bridge | tt | 1 | 485 | build/base-short |
+| track_res | tt, ss_cold | 1 | 100, 82 | build/base-short2 |
+| boot_stress | tt, ff_hot | 1 | 225, 253 | build/base-short2 |
+| edge_order | ss_cold | 1 | 30 | build/base-short2 |
+| logic | tt | none (Icarus) | 2 | build/base-short |
+| the tcltests (tests/all.tcl; seq.test runs three ngspice processes) | tt | 3 | 112 in all | tests/all.tcl by hand |
+| the comparator's sign-off (make core-signoff, -j 2) | all | 1-2 | 33 in all | build/core/signoff |
+
+Not measured: dac_bridge at ss_cold and ff_hot, edge_order at tt and ff_hot, decide at tt and
+ff_hot, settle, cin, noise and dac_settle at their corners, trim samples at ss_cold and ff_hot,
+the ramp at ss_cold and ff_hot (its deck at ss_cold is the slow ramp of ramp_slopes, 1622 s),
+and the planted faults. The model bench at ss_cold and ff_hot was not run.
+
+### What was changed
+
+- **held and ramp_slopes ended the rows.** Both are project rows, so they start only after the
+  locked rows' hundred or so runs, about half-way through the rows, and each ran one whole-ADC
+  process of 1,600-1,700 s here. Fix: each runs its 16 conversions in four runs side by side,
+  as the model bench's ramp already did, each from its own warm-up period (benches/held.sp and
+  benches/ramp_fast.sp take tshift as benches/ramp_adc.sp does; tcl/gen_ramp_slopes.tcl writes
+  the fast ramp's sources with the deck's vshift and vwarm), through benchdeck::side_by_side
+  (tcl/held_bench.tcl, tcl/slopes_bench.tcl). Every run after the first starts one conversion
+  early and leaves that conversion out (adcmeas::parts): without it, the first conversion of
+  the second run at ss_cold, whose input lies 0.06 LSB from the transition it decides, read 280
+  in place of the whole run's 279, with KLU and without it (build/new-slopes-ss,
+  build/noklu/build/noklu-slopes-ss, whose last two fast runs were stopped at the bench's 40
+  minutes, since NGSPICE_PROCESSES=2 ran the eight runs two at a time). held now prints its
+  codes, code_err_lsb and conv_time_ns only: the deck's figures over a window (lsb_min_v to
+  t_settle_ns), which no row reads from held, would take in each run's start from power-up.
+- **KLU for the runs judged by their codes.** ngspice uses Sparse 1.3 unless told otherwise. With
+  `.options klu` one conversion of the whole ADC at tt took 211 s against 294 s, its code equal,
+  its DONE 0.33 ns earlier and its window figures moved in the fourth or fifth digit
+  (t_plate_race_ns from 15.7157 to 15.7081, lsb_min_v from 0.190183 to 0.190192; build/klu, the
+  two runs one after the other). held, both ramps of ramp_slopes and the model bench's ramp runs
+  take it (their runs took 0.6 to 0.9 times as long as without it, under changing load). Bench
+  ramp, bench power and every analog deck keep the default, since their figures are analog and
+  KLU breaks .noise.
+- **held at tt** (build/base-held-tt, its post script, tcl/ramp_post.tcl of commit 3a4fcbe, run
+  by hand on its run.log, since the script had left the tree while the run went on; against
+  build/hist-held-tt): every code, sampled input and
+  error equal, code_err_lsb 0.5620 in both; the longest conversion 806.40 ns against 806.25 ns,
+  single conversions moved by up to 0.6 ns. 1,690 s against four runs of 424-530 s. Four runs
+  of 4 without the early start (build/new-held-tt) also kept every code.
+- **ramp_slopes at ss_cold** (build/old/build/base-slopes-ss, a clean export of commit 3a4fcbe,
+  against build/hist/build/hist-slopes-ss, an export of this change with the bench's minutes
+  raised to 90 for NGSPICE_PROCESSES=2): the slow ramp's 16 codes and errors equal,
+  slow_code_err_lsb 0.4554 in both. Two codes of the fast ramp moved by one LSB, each of a
+  conversion whose input lies within 0.07 LSB of the transition it decides: the fifth (x =
+  279.437) from 280 to 279 and the twelfth (x = 744.56) from 745 to 744. So code_err_lsb (row
+  ramp_two_slopes, at most 2 LSB) went from 0.5627 to 0.5613, lag_mean_lsb from 0.0633 to
+  -0.0628 and lag_worst_lsb from 1.0007 to -1.0000. Without KLU and without the early start
+  the fifth also read 279 (build/noklu/build/noklu-slopes-ss), so the split moves it; whether
+  KLU or the split moves the twelfth was not run. The longest conversions went from 842.58 and
+  842.59 ns to 842.74 and 842.84 ns. 1,622 s and 1,606 s against eight runs of 407-524 s.
+- **The model bench's ramp takes KLU.** At tt (build/noklu/build/noklu-model-tt, the same decks
+  without KLU, which are the bench's decks before, against build/new-model-tt) the 16 codes and
+  sampled inputs of the ramp runs are equal, and so are the figures of the trim and
+  model_decide decks, which are the same decks in both. The run without KLU stopped at the
+  bench's 45 minutes, since NGSPICE_PROCESSES=1 ran its runs one after another, before its
+  last parameter decks and the model; the run with KLU gave sndr_db 60.269, dnl_lsb 0.3125,
+  inl_lsb 0.375, agree_lsb 1. Its ramp runs took 365-494 s against 531-698 s. (That run ran the
+  parameter decks side by side with the ramp, a structure not kept: in the replay below, ten
+  processes on eight idle cores slow the ramp that sets the planted fault's time.)
+- **The trim bench takes KLU.** Its 93 runs are a third of the rows' processor time. The nominal
+  comparator's search at tt took 86.7 s with KLU against 100.2 s without it, side by side, with
+  all 16 offsets and every figure equal (build/klu-trim); two mismatch samples and the nominal
+  comparator at ss_cold and ff_hot gave every figure equal too (build/old/build/base-trim
+  against build/klu-trim-run). The other 84 samples were not compared.
+- **make test** ran the tcltests and the comparator's sign-off before the whole sign-off. Both
+  now run beside it, with their logs printed after (build/tcltest.log, build/core-signoff.log),
+  and each drawn cell's GDS is a file target drawn again only when its script is newer, so that
+  the two sign-offs read one drawing. A failing tcltest is then reported only at the end.
+- **Not changed.** Bench ramp stays one whole run: in four runs (build/new-ramp-tt against
+  build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from
+  0.180126 to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from
+  power-up; it starts first anyway. `.save` keeps every vector, since each one is read by
+  benches/adc.inc's .control (by reading). Step limits and tolerances were not tried: any
+  change to them moves the figures as KLU does.
+
+### Estimate
+
+On eight idle cores .ci/run should take about 35 minutes (2,085 s): about 1,715 s of rows, 345 s
+of faults and 25 s before them, against 2,102 s, 401 s and 101 s in CI 4071cd6. It was not run;
+the margin is within the estimate's own error, which is some minutes.
+
+- The rows were replayed in signoff's order, eight runs at a time, every process sharing the
+  eight cores equally, with the times of the table (a time not measured taken from the nearest
+  bench measured, trim samples at 124 s at every corner). Before the change the replay ends the
+  rows at 4,692 s of this machine's time, held and ramp_slopes starting at 2,315 s and ending
+  540 s after the rest. That is CI 4071cd6's 2,102 s, so a second here is 0.448 s of CI.
+- After it the replay ends at 3,806 s, the short benches ending last, 17 s after the rows'
+  processor time over eight cores (3,789 s): 1,705 s in CI, about 10 s more with the tcltests and
+  the comparator's sign-off beside it. The processor time is then the trim samples' (33 %), the
+  model bench's (19 %), bench ramp's (18 %), ramp_slopes' (10 %) and held's (7 %); only less of
+  it shortens the rows further.
+- The faults end with bridge_short, which runs the model bench at tt twice in series: 1,057 s of
+  replay before (CI 4071cd6's 401 s, so 0.379 s of CI a second here) and 910 s after, since the
+  ramp's four runs take KLU: 345 s. With its parameter decks side by side with the ramp (ten
+  processes) the replay gave 1,018 s, which is why they stay one after another.
+- Before the rows only the library and the drawing are left (about 20 s in CI 4071cd6); the
+  tcltests (112 s here) and the comparator's sign-off (33 s here) run beside them.
+
+Not applied: KLU for bench ramp's three whole runs, which would take about 75 s of CI from the
+rows but moves its window figures (rows lsb_node_range, settle_bias, plate_race) in the fourth
+or fifth digit, as the one-conversion test above shows.
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
