@@ -8,62 +8,50 @@ XMF IBIAS VDD VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 * 15 x 15 um, 0.46 pF: the kick through the tail stays a few mV
 XCB VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-*** clock: CLKCB, and PG rising ~0.7 ns after CLKC falls
-* PG falls at once when CLKC rises. Its late rise lets the tail and S settle while the
-* precharge still holds the line nodes: the input devices' channel charge could otherwise lift
-* a line node above VDD, where the trim units would conduct backwards.
-* minimum
-XMCKN CLKCB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2x the nfet: about equal edges
-XMCKP CLKCB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* long-L pfet: X1 rises slowly after CLKC falls; l = 2 sets the delay with the drawn X1 wiring
-XK1P X1 CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
-XK1N X1 CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sharp fall; weak long pfet for the reset edge, limiting crowbar on the X1 ramp
-XK2N X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK2P X2 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PG = NOR(CLKC, X2), pfet stack 2x
-XK3A PG CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK3B PG X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK3C K3 X2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK3D PG CLKC K3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NPG = NOT PG for the injection dummies, pfet 2x
-XK4N NPG PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK4P NPG PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+*** precharge gates: PGP = PGN = NOT CLKC, one minimum inverter beside each precharge device
+* No hold: the precharge releases as the tail turns on. The dummies on CLKC and the keeper XMK
+* keep the input pair's channel charge from lifting the line nodes above VDD, where the trim
+* units would conduct backwards.
+XPGNP PGP CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPGPP PGP CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPGNN PGN CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPGPN PGN CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-*** tail gate: TG = NOR(CLKC, BOTH), BOTH = NOR(CP, CN)
-* The tail stops once both lines have fired, so neither line node nor S is pulled down for the
-* rest of the race. At full scale the loser never fires and the tail runs until CLKC rises.
-* minimum, the pfet stacks too: each node swings once a race
-XBT1N BOTH CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBT2N BOTH CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBT1P BQ1 CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBT2P BOTH CN BQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTG1N TG CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTG2N TG BOTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTG1P TQ1 CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTG2P TG BOTH TQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*** tail gate: TG = NOT (CLKC OR (BP AND BN)), one complex gate
+* The tail stops once both first inverters have switched, so neither line node nor S is pulled
+* down for the rest of the race. At full scale the loser never fires and the tail runs until
+* CLKC rises.
+* minimum: TG drives the tail switch alone
+XTGN1 TG CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGN2 TG BP TX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGN3 TX BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGP1 TY CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGP2 TG BP TY VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGP3 TG BN TY VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** input pair and switched tail
 * 20x the diode, 6 uA in a race; 10 um2, so its channel charge kicks VBN little
 XMT M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ~20 mV drop at 6 uA
 XMS S TG M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper, ~17 nA at tt. Through a long reset the pair's leakage would lift S to ~0.7 V, and its
+* fall at the race start would lift the line nodes ~0.1 V above VDD; the keeper holds S near 0.4 V.
+XMK S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 um2 each (pair sigma 1.7 mV); W/L 8/1 runs nearer weak inversion than 4/2 for less channel noise
 XM1 AP INP S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 AN INN S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* precharge: resets a ~12 fF line node well under 1 ns at ss_cold
-XMPP AP PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPN AN PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* injection dummies, half the precharge: cancel its turn-off charge (~50 mV on the line node)
-XMDP AP NPG AP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN AN NPG AN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge, minimum: resets a line node in under 1 ns at ss_cold
+XMPP AP PGP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPN AN PGN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* injection dummies, l = 0.45: the channel that forms as CLKC falls draws about the charge that
+* the pair's channel takes from the line node as S falls
+XMDP AP CLKC AP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN AN CLKC AN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** line P: AP falls, BP rises, CP falls, OUTP rises
-* L = 0.5: a few uA of crowbar on the slow ramp, trip sigma ~7 mV, 3.5 fF on AP
-XI1PN BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1PP BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 0.3: trip sigma ~9 mV; the gates are part of the line node's charge
+XI1PN BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1PP BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, pfet as wide as the nfet: half the load of a 2:1 inverter
 XI2PN CP BP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2PP CP BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,8 +59,8 @@ XI3PN OUTP CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XI3PP OUTP CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** line N
-XI1NN BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1NP BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1NN BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1NP BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2NN CN BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2NP CN BN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3NN OUTN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
