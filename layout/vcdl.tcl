@@ -3,7 +3,13 @@ load vcdl
 
 proc u {v} {expr {round($v * 200)}}
 
+# every shape is painted oy um higher: the decode region keeps its own coordinates
+set oy 0.0
+
 proc rect {layer x1 y1 x2 y2} {
+    global oy
+    set y1 [expr {$y1 + $oy}]
+    set y2 [expr {$y2 + $oy}]
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
         [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
@@ -11,9 +17,11 @@ proc rect {layer x1 y1 x2 y2} {
 
 # device placement: rotated devices have their strips horizontal and gate pads at the sides
 
-proc place {name type w l x y rotated extra} {
+proc place {name type w l x y rotated extra {nf 1}} {
+    global oy
+    set y [expr {$y + $oy}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 {*}$extra
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf {*}$extra
     select cell $name
     if {$rotated} {rotate 90}
     set b [box values]
@@ -23,7 +31,8 @@ proc place {name type w l x y rotated extra} {
 }
 
 # rotated device whose ring's far edge sits on yfar; side up means the far edge is on top.
-# opts: bare (no contact to the far band), nonear (no tap contacts on the near band)
+# opts: bare (no contact to the far band), nonear (no tap contacts on the near band), nofar (no
+# tap contacts on the far band)
 proc mos {name type w l x yfar side {opts {}}} {
     global dev
     set p [expr {$type eq "pfet"}]
@@ -34,6 +43,7 @@ proc mos {name type w l x yfar side {opts {}}} {
     # no tap contacts where rings abut: contacts of two subcells may not overlap
     set extra {gtc 0 gbc 0}
     if {"nonear" in $opts} {lappend extra [expr {$s > 0 ? "grc" : "glc"}] 0}
+    if {"nofar" in $opts} {lappend extra [expr {$s > 0 ? "glc" : "grc"}] 0}
     place $name $type $w $l $x $y 1 $extra
     set sc [expr {$l / 2.0 + 0.145}]
     set pc [expr {$w / 2.0 + ($p ? 0.32 : 0.275)}]
@@ -180,6 +190,8 @@ proc fill {a b} {
 proc rail {y x1 x2} {rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]}
 
 proc lab {name layer x y} {
+    global oy
+    set y [expr {$y + $oy}]
     box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
     label $name c $layer
 }
@@ -196,114 +208,277 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# rows: ring far edges (y) in um; yQ is the quad's middle
-set yQ 9.2
-set yR3 -12.9
-set yR2 -9.3
-set yR1 -4.1
-set yT 20.5
-set yU 32.35
-set yV 36.26
+# a multi-finger device turned so that its strips run across a column; strips at y0 + k * pitch
+proc column {name type w l nf x y extra} {
+    global dev
+    set p [expr {$type eq "pfet"}]
+    place $name $type $w $l $x $y 1 $extra $nf
+    set pitch [expr {$l + 0.29}]
+    set dev($name) [list $x $y [expr {$w / 2.0 + ($p ? 0.915 : 0.87)}] \
+        [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.51}] $p]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set dev($name,s$k) [list $x [expr {$y + ($k - $nf / 2.0) * $pitch}] h]
+    }
+}
 
-# input quad: rotated fingers, XM1 on one diagonal and XM2 on the other, dummies above and below
-mos XM1A nfet 4 1 -2.87 [expr {$yQ + 2.6}] up {bare nonear}
-mos XM2A nfet 4 1 2.87 [expr {$yQ + 2.6}] up {bare nonear}
-mos XM2B nfet 4 1 -2.87 [expr {$yQ - 2.6}] dn bare
-mos XM1B nfet 4 1 2.87 [expr {$yQ - 2.6}] dn bare
+# tie a column's end strips to its ring; tap contacts on its top and, with two fingers, bottom band
+proc tie_column {name nf} {
+    global dev
+    lassign $dev($name) x y hx hy
+    foreach k [expr {$nf == 1 ? {1} : {0 2}}] {
+        set ys [lindex $dev($name,s$k) 1]
+        set edge [expr {$ys > $y ? $y + $hy : $y - $hy}]
+        rect locali [expr {$x - 0.11}] $ys [expr {$x + 0.11}] $edge
+    }
+    rect mcon [expr {$x - $hx + 0.2}] [expr {$y + $hy - 0.17}] [expr {$x + $hx - 0.2}] [expr {$y + $hy}]
+    if {$nf == 2} {
+        rect mcon [expr {$x - $hx + 0.2}] [expr {$y - $hy}] [expr {$x + $hx - 0.2}] [expr {$y - $hy + 0.17}]
+    }
+}
+
+# rows, in um, with the quad's middle at 0: the logic band below the tail, its channel tracks
+set yL1 -10.5
+set yL0 -15.495
+set yTG -12.2
+set yBP -12.6
+set yCP -13.0
+set yOUT -13.4
+set yCK -13.8
+set yTY -10.0
+set yTX -15.95
+set ybot -16.3
+
+# input quad: turned fingers, XM1 on one diagonal and XM2 on the other, dummies above and below
+mos XM1A nfet 4 1 -2.87 2.6 up {bare nonear}
+mos XM2A nfet 4 1 2.87 2.6 up {bare nonear}
+mos XM2B nfet 4 1 -2.87 -2.6 dn bare
+mos XM1B nfet 4 1 2.87 -2.6 dn bare
 foreach {name x} {XDUM1 -2.87 XDUM2 2.87} {
-    mos $name nfet 4 1 $x [expr {$yQ + 5.2}] up nonear
+    mos $name nfet 4 1 $x 5.2 up nonear
     dummy $name
 }
 foreach {name x} {XDUM3 -2.87 XDUM4 2.87} {
-    mos $name nfet 4 1 $x [expr {$yQ - 5.2}] dn nonear
+    mos $name nfet 4 1 $x -5.2 dn nonear
     dummy $name
 }
 
-# tail switch and source on the axis below the quad
-mos XMS nfet 1 0.15 0 $yR2 dn
-mos XMT nfet 10 1 0 $yR3 dn
+# tail switch and source on the axis below the quad; the keeper above it, its drain on the axis
+mos XMS nfet 1 0.15 0 -5.2 up {bare nonear nofar}
+mos XMT nfet 10 1 0 -9.55 dn
 tie XMT f
+place XMK nfet 0.42 15 7.645 6.68 0 {glc 0 grc 0}
+rect mcon [expr {7.645 - 8.1}] 7.59 [expr {7.645 + 8.1}] 7.76
+set dev(XMK,l) [list 0 6.68 v]
+set dev(XMK,r) [list 15.29 6.68 v]
+set dev(XMK) [list 7.645 6.68 8.3 1.08 1 0 0]
+tie XMK r
 
-# lines: near edges meet at yQ, so each row's drain strips sit on one metal1 line
+# quad: drains cross in the middle, sources above and below
+foreach {x1 y1 x2 y2 y} {-1.2 0.655 2.2 -0.655 0.2 1.2 0.655 -2.2 -0.655 -0.2} {
+    via $x1 $y1 h
+    via $x1 $y h
+    v2 $x1 $y $y1
+    via $x2 $y2 h
+    via $x2 $y h
+    v2 $x2 $y2 $y
+}
+h1 0.2 -1.2 2.2
+h1 -0.2 -2.2 1.2
+foreach y {-1.945 1.945} {
+    via -1.5 $y h
+    via 1.5 $y h
+    h2 $y -1.5 1.5
+}
+
+# S on the axis: the quad's sources, the tail switch below, the keeper above
+pinvia XMS.f
+pinvia XMK.l
+v2 0 [lindex $dev(XMS,f) 1] 6.68
+
+# tail node M, and the switch's gate down to the logic band
+rect metal1 0.15 [lindex $dev(XMT,n) 1] 0.45 [lindex $dev(XMS,n) 1]
+pinvia XMS.o
+
+# quad inputs, each gate pair joined around the quad by a track above it
+pinvia XM1A.o
+pinvia XM2A.o
+v2 -5.145 1.3 8.15
+v2 5.145 1.3 8.55
+via -5.145 8.15 h
+via 5.145 8.55 h
+h1 8.15 -5.145 5.85
+h1 8.55 -5.85 5.145
+foreach {x y} {5.85 8.15 -5.85 8.55} {
+    set s [expr {$x < 0 ? -1 : 1}]
+    via $x $y h
+    v2 $x -1.3 $y
+    via $x -1.3 h
+    h1 -1.3 [expr {$s * 5.145}] $x
+}
+
+# lines P and N, mirror images: precharge and its inverter above the line node, the injection
+# dummy and the first inverter below it, the trim units in a row of columns beyond
 foreach {side s} {P -1 N 1} {
-    set yu [expr {$yQ + 5.6}]
-    foreach {unit x} {2A 7.725 1A 9.975 1B 12.225 2B 14.475} {
-        mos XU$side$unit pfet 0.42 4 [expr {$s * $x}] $yu up nonear
-        tie XU$side$unit f
-    }
-    mos XMD$side pfet 0.42 0.15 [expr {$s * 7.725}] [expr {$yQ - 1.75}] dn
-    mos XMP$side pfet 0.84 0.15 [expr {$s * 10.185}] [expr {$yQ - 1.75}] dn
+    set xa [expr {$s * 7.4}]
+    set xb [expr {$s * 10.2}]
+    mos XMP$side pfet 0.42 0.15 $xa 2.05 up
+    mos XPGP$side pfet 0.42 0.15 $xa 2.05 dn {bare nofar}
+    mos XPGN$side nfet 0.42 0.15 $xb 2.05 dn
+    mos XMD$side pfet 0.42 0.45 $xa -2.35 dn
+    mos XI1${side}P pfet 0.42 0.3 $xa -2.35 up {bare nofar}
+    mos XI1${side}N nfet 0.42 0.3 $xb -4.25 dn
     tie XMP$side f
-    foreach {unit x} {2C 12.645 0A 14.895 2D 17.145} {
-        mos XU$side$unit pfet 0.42 4 [expr {$s * $x}] [expr {$yQ - 5.6}] dn
-        tie XU$side$unit f
+    tie XPGP$side f
+    tie XPGN$side f
+    tie XI1${side}P f
+    tie XI1${side}N f
+    rect nwell [expr {$xa - 1.305}] -4.43 [expr {$xa + 1.305}] 3.98
+
+    # line node: out of the top finger's drain strip, one metal1 line, a stub to each drain
+    rect metal1 [expr {$s * 4.5}] 0.505 [expr {$s * 6.42}] 0.655
+    rect metal1 [expr {$s * 6.28}] 0 [expr {$s * 6.42}] 0.655
+    h1 0 [expr {$s * 6.28}] [expr {$s * 11.75}]
+    foreach name [list XMP$side XMD$side] {
+        lassign $dev($name,n) x y
+        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 0
     }
-    # first inverter at the line's end, the next two below it
-    set p1 [expr {$side eq "P" ? "XI1PP" : "XI1NP"}]
-    set n1 [expr {$side eq "P" ? "XI1PN" : "XI1NN"}]
-    mos $p1 pfet 0.42 0.5 [expr {$s * 19.395}] [expr {$yQ - 2.1}] dn
-    mos $n1 nfet 0.42 0.5 [expr {$s * 22.2}] [expr {$yQ - 2.1}] dn
-    tie $p1 n
-    tie $n1 n
-    foreach {k x} {2 20.595 3 22.845} {
-        set pk [expr {$side eq "P" ? "XI${k}PP" : "XI${k}NP"}]
-        set nk [expr {$side eq "P" ? "XI${k}PN" : "XI${k}NN"}]
-        mos $pk pfet 0.42 0.15 [expr {$s * $x}] 3.6 up
-        mos $nk nfet 0.42 0.15 [expr {$s * $x}] -1.1 dn
-        tie $pk f
-        tie $nk f
+    # injection dummy: its far strip joins the near one
+    pinvia XMD$side.n
+    pinvia XMD$side.f
+    v2 $xa [lindex $dev(XMD$side,f) 1] [lindex $dev(XMD$side,n) 1]
+
+    # first inverter: gates joined between the columns and up to the line node, drains below
+    set gp [expr {$xa + $s * 0.53}]
+    set gn [expr {$xb - $s * 0.485}]
+    h1 -3.3 $gp $gn
+    via [expr {$s * 8.8}] -3.3 h
+    via [expr {$s * 8.8}] 0 h
+    v2 [expr {$s * 8.8}] -3.3 0
+    link -4.65 XI1${side}P.n XI1${side}N.n
+    v2 $xb $yBP -4.65
+    via $xb $yBP h
+
+    # precharge gate PG = NOT CLKC beside each precharge device
+    link 4.2 XPGP$side.n XPGN$side.n XMP$side.o
+    h1 2.925 $gp $gn
+    set gi [expr {$xa - $s * 0.53}]
+    via $gi 2.925 v
+    via $gi -1.325 v
+    v2 $gi -1.325 2.925
+    set xc [expr {$s * 11.2}]
+    h1 2.925 [expr {$xb + $s * 0.485}] $xc
+    via $xc 2.925 h
+    v2 $xc $yCK 2.925
+
+    # supplies: VDD down the inner side of the pfet column, VSS of the two nfets
+    set xv [expr {$s * 6.4}]
+    foreach y {-2.35 2.05 4.86} {via $xv $y h}
+    v2 $xv -2.35 4.86
+    set xs [expr {$s * 10.75}]
+    via $xs 2.135 h
+    via $xs 7.675 h
+    v2 $xs 2.135 7.675
+    rect metal1 [expr {$xs - 0.115}] -5.115 [expr {$xs + 0.115}] -4.165
+
+    # trim units: bit 2 at both ends of the row, each column's drains on the line node
+    set xs0 [expr {$s * 13.0}]
+    set cols {}
+    foreach {k x nf} [list 2 13.0 2 1 15.25 2 0 17.5 1 2 19.75 2] {
+        set x [expr {$s * $x}]
+        set name XU$side$k[llength $cols]
+        column $name pfet 0.42 4 $nf $x [expr {$nf == 1 ? 2.145 : 0}] {gtc 0 gbc 0}
+        lappend cols $name $k $nf
+        # sources to the ring, tap contacts on the top and bottom bands
+        tie_column $name $nf
+        set d [expr {$nf == 1 ? "s0" : "s1"}]
+        pinvia $name.$d
+        # the gate's pads joined across the line node on the outer side, a riser from the top
+        set xg [expr {$x + $s * 0.53}]
+        if {$nf == 2} {rect metal1 [expr {$xg - 0.115}] -0.2 [expr {$xg + 0.115}] 0.2}
+        via $xg 3.9 v
+        set dev($name,g) $xg
     }
-    fill [expr {$side eq "P" ? "XI2PN" : "XI2NN"}] [expr {$side eq "P" ? "XI3PN" : "XI3NN"}]
+    via [expr {$s * 11.75}] 0 h
+    h2 0 [expr {$s * 11.75}] [expr {$s * 19.75}]
+    rect nwell [expr {$s * 11.695}] -5.125 [expr {$s * 21.055}] 5.125
+    set gtrack(0,$side) {}
+    set gtrack(1,$side) {}
+    set gtrack(2,$side) {}
+    foreach {name k nf} $cols {
+        lappend gtrack($k,$side) $dev($name,g)
+    }
 }
 
-# delay chain under line P: CLKC -> X1 -> X2 -> PG, pfets above, nfets below
-mos XK3A nfet 0.42 0.15 -5.935 -1.2 dn
-mos XK3D pfet 0.84 0.15 -5.935 3.3 up
-mos XK3B nfet 0.42 0.15 -8.605 -1.2 dn
-mos XK3C pfet 0.84 0.15 -8.605 3.3 up
-mos XK2N nfet 0.42 0.15 -11.24 -1.2 dn
-mosu XK2P pfet 0.42 1 -11.24 2.175
-mos XK1N nfet 0.42 0.15 -14.84 -1.2 dn
-mosu XK1P pfet 0.42 2 -14.34 2.175
-foreach name {XK3A XK3B XK2N XK1N} {tie $name f}
-tie XK3C n
-tie XK2P l
-tie XK1P l
-set dev(XK2P,g) [list -11.725 [lindex $dev(XK2P,b) 1] h]
-set dev(XK1P,g) [list -15.325 [lindex $dev(XK1P,b) 1] h]
-rect metal1 -4.6 3.1 -17.14 3.8
-rect nwell -4.42 1.0 -17.32 3.5
-rect nwell 4.42 1.0 12.0 3.5
-rect nwell 9.5 3.0 12.0 4.0
-foreach s {-1 1} {rect nwell [expr {$s * 17.0}] 1.0 [expr {$s * 19.8}] 4.0}
-
-# under line N: NPG = NOT PG, and the spare clock inverter
-foreach {name x} {XK4 5.935 XMCK 8.605} {
-    mos ${name}N nfet 0.42 0.15 $x -1.2 dn
-    mos ${name}P pfet 0.84 0.15 $x 3.3 up
-    tie ${name}N f
-    tie ${name}P f
+# trim unit gates: each bit's track above the core, met by the selectors' risers
+foreach {side s} {P -1 N 1} {
+    foreach {k y xsel} {0 8.15 12.375 1 8.55 23.625 2 8.95 34.875} {
+        set pins [list @[expr {$s * $xsel}],13.75]
+        foreach xg $gtrack($k,$side) {
+            v2 $xg 3.9 $y
+            lappend pins @$xg
+        }
+        link $y {*}$pins
+    }
 }
-rect metal1 4.6 3.1 9.94 3.8
 
-# tail gate beside the tail switch: nfets in R2, pfets in R1
-foreach {name x tn tp} {XTG2 -2.495 f {} XTG1 2.495 f n} {
-    mos ${name}N nfet 0.42 0.15 $x $yR2 dn
-    mos ${name}P pfet 0.42 0.15 $x $yR1 up
-    tie ${name}N $tn
-    if {$tp ne ""} {tie ${name}P $tp}
+# logic band: the tail gate and the inverters two and three of each line, below the tail
+foreach {name x} {XTGN2 -1.4 XTGN1 -3.65 XI2PN -5.9 XI3PN -8.15 XTGN3 1.4 XI2NN 5.9 XI3NN 8.15} {
+    mos $name nfet 0.42 0.15 $x $yL0 dn
 }
-fill XMS XTG2N
-fill XMS XTG1N
-
-# both lines' NOR beside the tail gate, so that BOTH and its stack node stay short
-foreach {k x} {1 -4.655 2 4.655} {
-    mos XBT${k}N nfet 0.42 0.15 $x $yR2 dn
-    mos XBT${k}P pfet 0.42 0.15 [expr {$x < 0 ? -4.745 : 4.745}] $yR1 up
-    tie XBT${k}N f
+foreach {name x} {XTGP2 -1.4 XTGP1 -3.65 XI2PP -5.9 XI3PP -8.15 XTGP3 1.4 XI2NP 5.9 XI3NP 8.15} {
+    mos $name pfet 0.42 0.15 $x $yL1 up
 }
-tie XBT1P n
+foreach name {XTGN1 XI2PN XI3PN XTGN3 XI2NN XI3NN XTGP1 XI2PP XI3PP XI2NP XI3NP} {tie $name f}
+fill XI3PN XI2PN
+fill XI2PN XTGN1
+fill XTGN1 XTGN2
+fill XI2NN XI3NN
+rect nwell -9.455 [expr {$yL1 - 1.93}] 9.455 [expr {$yL1 + 0.18}]
 
+link $yTG XTGN2.n XTGP2.n XTGN1.n XTGP3.n @0.775,[lindex $dev(XMS,o) 1]
+link $yTY XTGP1.n XTGP2.f XTGP3.f
+link $yTX XTGN2.f XTGN3.n
+link $yBP XI2PN.o XI2PP.o XTGN2.o XTGP2.o @-10.2
+link $yBP XI2NN.o XI2NP.o XTGN3.o XTGP3.o @10.2
+link $yCP XI2PN.n XI2PP.n XI3PN.i XI3PP.i
+link $yCP XI2NN.n XI2NP.n XI3NN.i XI3NP.i
+link $yOUT XI3PN.n XI3PP.n @-1.0
+link $yOUT XI3NN.n XI3NP.n @1.0
+link $yCK XTGN1.o XTGP1.o @-11.2 @11.2
+v2 -1.0 $ybot $yOUT
+v2 1.0 $ybot $yOUT
+
+# rails out to the spines: VSS at +-41, VDD at +-42
+foreach y [list 7.675 -9.465 [expr {$yL0 + 0.085}]] {
+    rail $y -41 41
+    via -41 $y h
+    via 41 $y h
+}
+rail [expr {$yL1 - 0.085}] -42 42
+via -42 [expr {$yL1 - 0.085}] h
+via 42 [expr {$yL1 - 0.085}] h
+foreach s {-1 1} {
+    rail 4.86 [expr {$s * 6.3}] [expr {$s * 42}]
+    via [expr {$s * 42}] 4.86 h
+    rail -4.86 [expr {$s * 11.8}] [expr {$s * 42}]
+    via [expr {$s * 42}] -4.86 h
+}
+rail 5.115 -5.6 5.6
+rect metal1 -2.115 5.115 -1.885 7.675
+rail -5.115 -11.0 11.0
+
+# VBN: the tail source, the keeper, and the bias region through a spine at x = 40
+via 5.275 [lindex $dev(XMT,o) 1] v
+h1 [lindex $dev(XMT,o) 1] 5.275 40
+via 40 [lindex $dev(XMT,o) 1] h
+rect metal1 15.0 7.05 40.0 7.28
+via 40 7.165 h
+
+# decode, gate selectors, trim bias and IBIAS diode above the core, drawn in their own rows
+set yT 20.5
+set yU 32.35
+set yV 36.26
+set oy -10.15
 # decode and gate selectors: nfets in T, pfets in U; per bit columns a b c d e
 foreach {side s} {P -1 N 1} {
     for {set k 0} {$k < 3} {incr k} {
@@ -347,174 +522,18 @@ mosu XMD nfet 0.5 1 17.6 [expr {$yV - 1.12}]
 tie XMTB r
 tie XMD r
 
-# rails out to the spines: VSS at +-41, VDD at +-42
-set vss [list -1.015 [expr {$yR3 + 0.085}] [expr {$yR2 + 0.085}] [expr {$yT + 0.085}] [expr {$yV - 0.085}]]
-set vdd [list [expr {$yR1 - 0.085}] [expr {$yU - 0.085}]]
-foreach y $vss {
+foreach y [list [expr {$yT + 0.085}] [expr {$yV - 0.085}]] {
     rail $y -41 41
     via -41 $y h
     via 41 $y h
 }
-foreach y $vdd {
-    rail $y -42 42
-    via -42 $y h
-    via 42 $y h
-}
-foreach s {-1 1} {
-    # line rows: the rails stop short of the quad
-    foreach y [list 3.685 [expr {$yQ + 5.515}]] {
-        rail $y [expr {$s * 6.6}] [expr {$s * 42}]
-        via [expr {$s * 42}] $y h
-    }
-    # the short devices' far bands step down to the trims' rail
-    rect metal1 [expr {$s * 6.6}] [expr {$yQ - 1.75 + 0.2}] [expr {$s * 11.47}] [expr {$yQ - 1.75 - 0.03}]
-    rect metal1 [expr {$s * 11.33}] 3.57 [expr {$s * 11.47}] [expr {$yQ - 1.75 + 0.2}]
-    rect metal1 [expr {$s * 11.4}] 3.4 [expr {$s * 23.97}] 3.8
-    # first inverter's nfet: its band to the VSS rail
-    set yb [expr {$yQ - 2.1 + 0.085}]
-    rail $yb [expr {$s * 23.0}] [expr {$s * 23.76}]
-    via [expr {$s * 23.6}] $yb h
-    v2 [expr {$s * 23.6}] -1.015 $yb
-    via [expr {$s * 23.6}] -1.015 h
-    # dummies' bands: above to T's rail, below to the VSS rail
-    via [expr {$s * 1.87}] [expr {$yQ + 5.115}] h
-    via [expr {$s * 1.87}] [expr {$yT + 0.085}] h
-    v2 [expr {$s * 1.87}] [expr {$yQ + 5.115}] [expr {$yT + 0.085}]
-    via [expr {$s * 3.3}] [expr {$yQ - 5.115}] h
-    via [expr {$s * 3.3}] -1.015 h
-    v2 [expr {$s * 3.3}] -1.015 [expr {$yQ - 5.115}]
-}
-rail [expr {$yQ + 5.115}] -5.6 5.6
-rail [expr {$yQ - 5.115}] -5.6 5.6
-foreach x {-41 41 -42 42} {rect metal2 [expr {$x - 0.3}] [expr {$yR3 - 0.2}] [expr {$x + 0.3}] 40.2}
+rail [expr {$yU - 0.085}] -42 42
+via -42 [expr {$yU - 0.085}] h
+via 42 [expr {$yU - 0.085}] h
 
-# quad: drains cross in the middle, sources above and below
-set ya [expr {$yQ + 0.2}]
-set yn [expr {$yQ - 0.2}]
-set yt [expr {$yQ + 0.655}]
-set yb [expr {$yQ - 0.655}]
-foreach {x1 y1 x2 y2 y} [list -1.2 $yt 2.2 $yb $ya 1.2 $yt -2.2 $yb $yn] {
-    via $x1 $y1 h
-    via $x1 $y h
-    v2 $x1 $y $y1
-    via $x2 $y2 h
-    via $x2 $y h
-    v2 $x2 $y2 $y
-}
-h1 $ya -1.2 2.2
-h1 $yn -2.2 1.2
-foreach s {-1 1} {
-    set ys [expr {$yQ + $s * 1.945}]
-    via -1.5 $ys h
-    via 1.5 $ys h
-    h2 $ys -1.5 1.5
-}
-pinvia XMS.n
-v2 0 [lindex $dev(XMS,n) 1] [expr {$yQ + 1.945}]
-
-# line P and line N: one metal1 line along the rows' shared band, a stub to each drain
-foreach {side s ye} [list P -1 $ya N 1 $yn] {
-    # the top finger's own drain strip carries the line node out to the line
-    rect metal1 [expr {$s * 4.5}] [expr {$yt - 0.15}] [expr {$s * 6.42}] $yt
-    rect metal1 [expr {$s * 6.28}] $yQ [expr {$s * 6.42}] $yt
-    h1 $yQ [expr {$s * 6.28}] [expr {$s * 18.98}]
-    foreach name [list XMP$side XMD$side XU${side}2A XU${side}1A XU${side}1B XU${side}2B \
-            XU${side}2C XU${side}0A XU${side}2D] {
-        lassign $dev($name,n) x y
-        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yQ
-    }
-    # injection dummy: its far strip joins the near one
-    pinvia XMD$side.n
-    pinvia XMD$side.f
-    v2 [expr {$s * 7.725}] [lindex $dev(XMD$side,f) 1] [lindex $dev(XMD$side,n) 1]
-    # the first inverter's gates: pfet pad under the line's end, nfet pad by metal2
-    set p1 [expr {$side eq "P" ? "XI1PP" : "XI1NP"}]
-    set n1 [expr {$side eq "P" ? "XI1PN" : "XI1NN"}]
-    rect metal1 [expr {$s * 18.75}] [expr {$yQ - 0.9}] [expr {$s * 18.98}] $yQ
-    pinvia $p1.i
-    pinvia $n1.i
-    h2 [lindex $dev($p1,i) 1] [lindex $dev($p1,i) 0] [lindex $dev($n1,i) 0]
-}
-link 4.35 XI1PP.f XI1PN.f XI2PN.i XI2PP.i
-link 4.35 XI1NP.f XI1NN.f XI2NN.i XI2NP.i
-link 1.45 XI2PN.n XI2PP.n XI3PN.i XI3PP.i @-19.0
-link 1.45 XI2NN.n XI2NP.n XI3NN.i XI3NP.i @19.0
-
-# delay chain
-link 0.35 XK1N.n XK1P.r XK2N.l XK2P.g
-link 0.35 XK3A.n XK3D.n XK3B.n @-5.195
-link 0.75 XK2N.n XK2P.r XK3B.o XK3C.o
-link 1.15 XK1N.o XK1P.g XK3A.o XK3D.o @-10.0,-6.7
-
-# PG and NPG cross below the quad
-v2 -5.195 -0.5 0.35
-rect metal2 -5.265 -0.63 -4.69 -0.37
-link -0.5 @-4.85 @4.7
-link 0.35 @4.7,-0.5 XK4N.i XK4P.i
-link -2.6 @-3.9 @3.9
-link 0.75 @3.9,-2.6 XK4N.n XK4P.n
-
-# up to the precharge and dummy gates on metal2, PG under NPG over the quad's dummies
-foreach s {-1 1} {
-    set side [expr {$s < 0 ? "P" : "N"}]
-    v2 [expr {$s * 5.195}] 0.35 4.0
-    h2 4.0 [expr {$s * 5.125}] [expr {$s * 9.515}]
-    pinvia XMP$side.i
-    v2 [expr {$s * 9.445}] 4.0 [lindex $dev(XMP$side,i) 1]
-    v2 [expr {$s * 3.9}] -2.6 5.6
-    h2 5.6 [expr {$s * 3.83}] [expr {$s * 7.265}]
-    pinvia XMD$side.i
-    v2 [expr {$s * 7.195}] 5.6 [lindex $dev(XMD$side,i) 1]
-}
-link 0.75 XMCKN.n XMCKP.n
-link 1.15 XMCKN.o XMCKP.o @10.6,-6.7
-
-pinvia XK3D.f
-pinvia XK3C.f
-v2 -5.935 [lindex $dev(XK3D,f) 1] 3.12
-v2 -8.605 [lindex $dev(XK3C,f) 1] 3.12
-h2 3.05 -8.675 -5.865
-link 1.05 XI3PN.n XI3PP.n
-link 1.05 XI3NN.n XI3NP.n
-
-# quad inputs: each gate pair joined around the quad
-pinvia XM1A.o
-pinvia XM2A.o
-v2 -5.145 [expr {$yQ + 1.3}] 18.9
-v2 5.145 [expr {$yQ + 1.3}] 19.3
-via -5.145 18.9 h
-via 5.145 19.3 h
-h1 18.9 -5.145 5.85
-h1 19.3 -5.85 5.145
-foreach {x y} {5.85 18.9 -5.85 19.3} {
-    set s [expr {$x < 0 ? -1 : 1}]
-    via $x $y h
-    v2 $x [expr {$yQ - 1.3}] $y
-    via $x [expr {$yQ - 1.3}] h
-    h1 [expr {$yQ - 1.3}] [expr {$s * 5.145}] $x
-}
-
-# channel B: each line's CP or CN in to the NOR, the two pfet stacks
-link -2.0 @-19.0,1.45 XBT1N.o XBT1P.o
-link -2.0 @19.0,1.45 XBT2N.o XBT2P.o
-link -3.2 XTG1P.f XTG2P.f
-link -3.6 XBT1P.f XBT2P.f
-
-# channel A: the NOR's output, clock, tail gate
-link -6.3 XTG2N.i XTG2P.i XBT1N.n XBT2N.n XBT2P.n
-link -6.7 XTG1N.i XTG1P.i @-10.0 @10.6
-link -7.1 XTG2N.n XTG2P.n XTG1N.n XMS.l
-
-# tail node M and the bias of the tail source
-link -10.2 XMS.f XMT.n
-link -9.85 XMT.o @40
-
-# channel D: trim gates, trim bias, decode stacks
+# decode stacks and the selectors' VBP
 set d4 {}
-foreach {side s} {P -1 N 1} {
-    link 15.3 @[expr {$s * 12.375}],23.9 XU${side}0A.o
-    link 15.7 @[expr {$s * 23.625}],23.9 XU${side}1A.o XU${side}1B.o
-    link 16.1 @[expr {$s * 34.875}],23.9 XU${side}2A.o XU${side}2B.o XU${side}2C.o XU${side}2D.o
+foreach side {P N} {
     for {set k 0} {$k < 3} {incr k} {
         link 20.1 XD$side${k}A.f XD$side${k}B.f
         lappend d4 XG$side${k}N.f
@@ -555,12 +574,11 @@ lassign $dev(XMF,b) x y
 via $x $y h
 via $x [expr {$yU - 0.085}] h
 v2 $x [expr {$yU - 0.085}] $y
-rect metal2 39.85 -9.85 40.15 39.85
 
 # VBN decoupling over the right decode, VBP decoupling over the left
-box values [u 24.6] [u 20.9] [u 24.6] [u 20.9]
+box values [u 24.6] [u [expr {20.9 + $oy}]] [u 24.6] [u [expr {20.9 + $oy}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 15 l 15
-box values [u -39.9] [u 20.9] [u -39.9] [u 20.9]
+box values [u -39.9] [u [expr {20.9 + $oy}]] [u -39.9] [u [expr {20.9 + $oy}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCBP w 10 l 10
 via2 41.0 21.5
 rect metal3 -42.4 21.5 -39.8 22.1
@@ -573,23 +591,30 @@ rect metal4 -37.0 30.5 -36.0 35.1
 via3 -36.5 34.85
 via2 -36.5 34.85
 
-# ports and the inner nets that benches read
-lab VDD metal2 42 0
-lab VSS metal2 41 0
 lab IBIAS metal1 15.6 33.65
-lab CLKC metal1 6.0 -6.7
-lab INP metal1 0.5 18.9
-lab INN metal1 0.5 19.3
 lab TRIM3 metal1 0.5 24.7
 lab TRIM2 metal1 0.5 25.9
 lab TRIM1 metal1 0.5 25.5
 lab TRIM0 metal1 0.5 25.1
 lab VBN metal1 10.0 33.25
-lab OUTP metal1 [lindex $dev(XI3PN,n) 0] 1.05
-lab OUTN metal1 [lindex $dev(XI3NN,n) 0] 1.05
-lab AP metal1 -8.0 $yQ
-lab AN metal1 8.0 $yQ
-lab S metal2 0.5 [expr {$yQ + 1.945}]
+set top [expr {40.2 + $oy}]
+set oy 0.0
+
+# spines: VSS at +-41, VDD at +-42, VBN at 40
+foreach x {-41 41 -42 42} {rect metal2 [expr {$x - 0.3}] $ybot [expr {$x + 0.3}] $top}
+rect metal2 39.85 [expr {[lindex $dev(XMT,o) 1] - 0.15}] 40.15 [expr {39.85 - 10.15}]
+
+# ports and the inner nets that benches read
+lab VDD metal2 42 0
+lab VSS metal2 41 0
+lab CLKC metal1 0 $yCK
+lab INP metal1 0.5 8.15
+lab INN metal1 0.5 8.55
+lab OUTP metal2 -1.0 [expr {$ybot + 0.05}]
+lab OUTN metal2 1.0 [expr {$ybot + 0.05}]
+lab AP metal1 -9.0 0
+lab AN metal1 9.0 0
+lab S metal2 0.5 1.945
 
 file mkdir build/layout
 gds write build/layout/vcdl.gds
