@@ -421,19 +421,17 @@ foreach {side s} {P -1 N 1} {
     }
 }
 
-# logic band: the tail gate and the inverters two and three of each line, below the tail
-foreach {name x} {XTGN2 -1.4 XTGN1 -3.65 XI2PN -5.9 XI3PN -8.15 XTGN3 1.4 XI2NN 5.9 XI3NN 8.15} {
+# logic band: the tail gate on the axis, each line's inverters two and three beside it, below the
+# tail; the gate's CLKC devices in the middle keep BP and BN loaded alike
+foreach {name x} {XI3PN -6.75 XI2PN -4.5 XTGN2 -2.25 XTGN1 0 XTGN3 2.25 XI2NN 4.5 XI3NN 6.75} {
     mos $name nfet 0.42 0.15 $x $yL0 dn
 }
-foreach {name x} {XTGP2 -1.4 XTGP1 -3.65 XI2PP -5.9 XI3PP -8.15 XTGP3 1.4 XI2NP 5.9 XI3NP 8.15} {
+foreach {name x} {XI3PP -6.75 XI2PP -4.5 XTGP2 -2.25 XTGP1 0 XTGP3 2.25 XI2NP 4.5 XI3NP 6.75} {
     mos $name pfet 0.42 0.15 $x $yL1 up
 }
 foreach name {XTGN1 XI2PN XI3PN XTGN3 XI2NN XI3NN XTGP1 XI2PP XI3PP XI2NP XI3NP} {tie $name f}
-fill XI3PN XI2PN
-fill XI2PN XTGN1
-fill XTGN1 XTGN2
-fill XI2NN XI3NN
-rect nwell -9.455 [expr {$yL1 - 1.93}] 9.455 [expr {$yL1 + 0.18}]
+foreach {a b} {XI3PN XI2PN XI2PN XTGN2 XTGN2 XTGN1 XTGN1 XTGN3 XTGN3 XI2NN XI2NN XI3NN} {fill $a $b}
+rect nwell -8.055 [expr {$yL1 - 1.93}] 8.055 [expr {$yL1 + 0.18}]
 
 link $yTG XTGN2.n XTGP2.n XTGN1.n XTGP3.n @0.775,[lindex $dev(XMS,o) 1]
 link $yTY XTGP1.n XTGP2.f XTGP3.f
@@ -444,7 +442,7 @@ link $yCP XI2PN.n XI2PP.n XI3PN.i XI3PP.i
 link $yCP XI2NN.n XI2NP.n XI3NN.i XI3NP.i
 link $yOUT XI3PN.n XI3PP.n @-1.0
 link $yOUT XI3NN.n XI3NP.n @1.0
-link $yCK XTGN1.o XTGP1.o @-11.2 @11.2
+link $yCK XTGN1.i XTGP1.i @-11.2 @11.2
 v2 -1.0 $ybot $yOUT
 v2 1.0 $ybot $yOUT
 
@@ -516,7 +514,7 @@ mos XMPB1 pfet 0.42 4 -1.125 $yU up
 mos XMPB2 pfet 0.42 4 1.125 $yU up
 tie XMPB1 n
 tie XMPB2 n
-mosu XMTB nfet 0.42 17.5 0 [expr {$yV - 1.08}]
+mosu XMTB nfet 0.42 10 0 [expr {$yV - 1.08}]
 mosu XMF nfet 0.42 1 15.0 [expr {$yV - 1.08}]
 mosu XMD nfet 0.5 1 17.6 [expr {$yV - 1.12}]
 tie XMTB r
@@ -567,8 +565,8 @@ for {set k 0} {$k < 3} {incr k} {
 link 32.85 @0,19.7 @-36.5,34.85 XMPB1.f XMPB2.f XMPB1.o XMPB2.o XMTB.l \
     XGP0A.f XGP1A.f XGP2A.f XGN0A.f XGN1A.f XGN2A.f
 set yg [lindex $dev(XMTB,b) 1]
-via 6.0 $yg h
-link 33.25 @6.0,$yg XMF.r XMD.b @40
+via 4.0 $yg h
+link 33.25 @4.0,$yg XMF.r XMD.b @40
 link 33.65 XMF.l XMD.l
 lassign $dev(XMF,b) x y
 via $x $y h

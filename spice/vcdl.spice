@@ -34,8 +34,9 @@ XTGP3 TG BN TY VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMT M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ~20 mV drop at 6 uA
 XMS S TG M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* keeper, ~17 nA at tt. Through a long reset the pair's leakage would lift S to ~0.7 V, and its
-* fall at the race start would lift the line nodes ~0.1 V above VDD; the keeper holds S near 0.4 V.
+* keeper, 42-53 nA over the corners. Through a long reset the pair's leakage would lift S to ~0.7 V,
+* and its fall at the race start would lift the line nodes ~0.1 V above VDD; the keeper holds S
+* at 0.3-0.5 V.
 XMK S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 um2 each (pair sigma 1.7 mV); W/L 8/1 runs nearer weak inversion than 4/2 for less channel noise
 XM1 AP INP S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -67,9 +68,10 @@ XI3NN OUTN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XI3NP OUTN CN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** trim bias
-* W/L 0.024 against the diode's 0.5: ~37-48 nA over the corners at 0.3 uA
-XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two units matched to the trim units, no m=: a unit carries half the bias (~20 nA at tt)
+* W/L 0.042 against the diode's 0.5: 63-69 nA over the corners at 0.3 uA, for trim steps that
+* cover the raw offset at ss_cold
+XMTB VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two units matched to the trim units, no m=: a unit carries half the bias (~33 nA at tt)
 XMPB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 10 x 10 um, 0.23 pF. VBP is a ~1 MOhm node: undecoupled, the race kicks it through the on
