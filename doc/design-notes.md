@@ -147,6 +147,36 @@ that were not kept); the design's current figures are those of the run named in 
   rise in the two measured periods, or it gives no energy (the old toggle then gives none,
   build/g in a copy). The figure at tt rises from 693.06 to 729.28 fJ extracted (build/en1) and
   from 370.02 to 404.48 fJ on the schematic (build/en1s).
+- **A slow precharge-gate inverter cost more than the delay chain it was to replace.** PG as one
+  inverter of CLKC with a long pull-up (0.42/1 to 0.42/3, gate on CLKC) drew 55-67 fJ a decision
+  at tt on the schematic, against 47 fJ for the X1, X2, NOR and NPG chain (energy deck with a
+  meter on each group's pfet sources, in a scratch copy outside the repository). Cause: the long
+  device's channel is formed from VDD each time CLKC falls and lost when it rises, and PG held
+  near 0 V for the first nanosecond while that channel formed, then rose fast. Fix: no hold at
+  all (next entry); PG is a minimum inverter of CLKC, 8 fJ for both lines' inverters.
+- **Line nodes lifted 70-100 mV above VDD without the hold; trim not monotonic at ss_cold.** With
+  the precharge released as the tail turns on and the dummies on CLKC, a race that starts from a
+  long reset, as every race of the trim bench does, found S at 0.55-0.70 V (the pair's leakage
+  level) and lifted the line nodes by 88 mV at tt, 98 mV at ss_cold and 68 mV at ff_hot; the
+  trim bench on the schematic found 3 of 5 samples not monotonic at ss_cold (scratch copy, trim
+  --samples 5). Fix: the keeper XMK (0.42/15 on VBN, 42-53 nA over the corners) holds S near 0.4 V in
+  reset: 25, 37 and 18 mV, every sample monotonic at the three corners in the same check, for
+  about 8 fJ of static energy a decision. In a conversion the races after the first start from
+  S at about 0.38 V whether or not the keeper is there. A 0.42/30 keeper would leave no model
+  bin.
+- **Wiring on the redrawn vcdl: 55.5 fF against the 25 fF target.** The first redraw of the new
+  circuit (commit 0a37d60) carries 57.0 fF over its fifteen swinging nodes, the symmetric band of
+  commit 18d13ff 55.5 fF (doc/attempts/cmp_energy-extracted-4.md and -5.md). Pieces measured by
+  deleting them from a scratch copy of layout/vcdl.tcl and extracting it as signoff does: the quad
+  alone puts 2.7 fF on each line node and its four source strips 2.2 fF on S; the metal2 that joins
+  the quad's source straps through the quad's middle adds 2.5 fF for 3.9 um; the line's run through
+  its four trim columns adds 1.5 fF; M, which is little more than XMT's 10 um drain strip and its
+  joint to XMS, carries 2.6 fF. In the band of inverters under the tail a node's four pins cost
+  about 2.6 fF through their vias and metal2 drops to one short track (CP: 0.19 fF for the bare
+  drain strip, 2.79 fF joined), and the tracks' own spacing moved nothing (0.4 against 0.6 um
+  pitch). So AP, AN, S and M alone exceed 20 fF in this quad, and the logic's nodes cost 2-6 fF
+  each. Open: a quad whose sources meet without crossing its middle, and logic drawn without a track
+  channel.
 
 ## DAC and sampling switches (boot_sw, cdac)
 
@@ -242,6 +272,12 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   that had become BOTH. Fixes: PG and NPG on metal2 over the dummies with the precharge and dummy
   swapped so that they never cross, NPG on its own riser, the label moved. N-well bridges at
   least 0.84 um wide where rows moved apart.
+- **Offset at trim 0000 from the band under the tail.** The redrawn vcdl of commit 0a37d60 put the
+  tail gate's CLKC pair on line P's side of that band; TG and CLKC then loaded BP with 0.33 fF more
+  than BN, and the nominal extracted comparator read 0.61 mV at tt and 0.73 mV at ss_cold at trim
+  0000 against 0.6 (build/trim30; 0.27 and 0.08 mV on the schematic, a scratch check). Fix: the CLKC
+  pair on the axis with the tail gate's BP and BN devices on either side, so the band is symmetric
+  (BP 5.76 fF, BN 5.71 fF; 0.36 mV at ss_cold with the trim bias at l = 12, build/trim-ss8).
 
 ## VCM, settling and the first race
 
