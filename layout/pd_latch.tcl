@@ -11,180 +11,200 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 with its met1 and met2 pads, longer across the tracks than along them
-proc via {x y} {
-    rect met1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect met2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+# via1 with its metal1 and metal2 pads, 0.32 um along the axis named and 0.26 um across it
+proc via {x y {long y}} {
+    set hx [expr {$long eq "x" ? 0.16 : 0.13}]
+    set hy [expr {$long eq "x" ? 0.13 : 0.16}]
+    foreach layer {met1 met2} {
+        rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc stub {x y1 y2} {
-    rect met2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
+# a metal2 path through the points given, 0.14 um wide
+proc route2 {args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} { break }
+        rect met2 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {max($x1, $x2) + 0.07}] [expr {max($y1, $y2) + 0.07}]
+    }
 }
 
-# tiers A (latch) and B (delay, VALID) about the shared VSS rail, a channel of met1 tracks in each;
-# a pfet and the nfet under it share three met2 terminal columns, which never carry two signals
-set vss_y 0.0
-set vdd_a 5.5
-set vdd_b -5.1
-set track {
-    A/F 2.15 A/INP 2.55 A/INN 2.55 A/Q 2.95 A/QB 3.35
-    B/F -2.15 B/FD -2.55 B/VALID -2.55 B/D1 -2.95
-}
-# nets on one column only: no track, the stubs meet in the channel
-set bare {A/DEC 2.75 A/DECB 2.75}
-# nets between neighbours in one row: a met1 bridge over the shared ring side
-set bridged {A/QN1 A/BN1 A/FP1 B/VP1}
-set track_x {}
-
-# one device with its diffusion centred at x y, its channel toward +1 (up) or -1 (down), its rail
-# on the other side; strips padded out to the columns x - d and x + d, and a gate pad only toward
-# the channel (a second pad would add 0.14 fF to the gate)
-proc device {name type l x y toward tier d left gate right} {
-    global vss_y vdd_a vdd_b track bare bridged track_x
+# one minimum device with its diffusion centred at x y, only the gate pads named (top, bottom)
+# and only the source and drain contacts to metal1 that a wire needs: where two devices share
+# diffusion, overlapping mcons break mcon's maximum size, and an internal node (QN1, HP1) needs
+# no metal at all
+proc device {name type x y pads {bare {}}} {
+    set top [expr {"top" in $pads}]
+    set bottom [expr {"bottom" in $pads}]
+    # the generator's one-finger device has its drain on the left
+    set left [expr {"left" in $bare ? 0 : 100}]
+    set right [expr {"right" in $bare ? 0 : 100}]
     box values [u $x] [u $y] [u $x] [u $y]
-    set drop [expr {$toward > 0 ? "botc" : "topc"}]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w 0.42 l $l nf 1 $drop 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w 0.42 l 0.15 nf 1 guard 0 \
+        topc $top botc $bottom viadrn $left viasrc $right
 
-    # the generator moves the diffusion off the ring's centre, away from the pad it keeps
-    set shift [expr {$type eq "nfet" ? 0.155 : 0.18}]
+    # a generated cell with one pad is centred off its diffusion, toward the pad
+    set shift [expr {($top - $bottom) * ($type eq "nfet" ? 0.155 : 0.095)}]
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {[u $x] - ($x1 + $x2) / 2}]
-    set dy [expr {[u [expr {$y + $toward * $shift}]] - ($y1 + $y2) / 2}]
+    set dy [expr {[u [expr {$y + $shift}]] - ($y1 + $y2) / 2}]
     if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
     if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
     select clear
+}
 
-    if {$type eq "nfet"} {
-        set pad_in 0.37
-        set rail VSS
-        set rail_y $vss_y
-    } else {
-        set pad_in 0.415
-        set rail VDD
-        set rail_y [expr {$tier eq "A" ? $vdd_a : $vdd_b}]
-    }
-    set away [expr {-$toward}]
+# the gate of a pfet and of the nfet in its column joined by poly between the rows
+proc poly_link {x y1 y2} {
+    rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2
+}
 
-    # gate pad grown to met1's minimum area
-    rect met1 [expr {$x - 0.145}] [expr {$y + $toward * $pad_in}] [expr {$x + 0.145}] [expr {$y + $toward * ($pad_in + 0.32)}]
-    set gate_y [expr {$y + $toward * ($pad_in + 0.16)}]
+# a diffusion strip's metal1 (a terminal 0.22 um from its gate) carried to y, 0.14 um or wider
+proc drop {x1 x2 y_strip y} {
+    rect met1 $x1 $y_strip $x2 $y
+}
 
-    set inner [expr {min($l / 2.0 + 0.03, $d - 0.13)}]
-    rect met1 [expr {$x - $d - 0.13}] [expr {$y - 0.16}] [expr {$x - $inner}] [expr {$y + 0.16}]
-    rect met1 [expr {$x + $inner}] [expr {$y - 0.16}] [expr {$x + $d + 0.13}] [expr {$y + 0.16}]
-
-    # ring tapped to its rail; its inner edge lies 0.6 um from the diffusion's centre on this side
-    rect mcon [expr {$x - 0.085}] [expr {$y + $away * 0.6}] [expr {$x + 0.085}] [expr {$y + $away * 0.77}]
-    rect met1 [expr {$x - 0.145}] [expr {$y + $away * 0.57}] [expr {$x + 0.145}] $rail_y
-
-    foreach {tx ty net} [list [expr {$x - $d}] $y $left $x $gate_y $gate [expr {$x + $d}] $y $right] {
-        if {"$tier/$net" in $bridged} {
-            dict lappend track_x $tier/$net $tx
-            continue
-        }
-        via $tx $ty
-        if {$net eq $rail} {
-            via $tx $rail_y
-            stub $tx $ty $rail_y
-        } elseif {[dict exists $bare $tier/$net]} {
-            stub $tx $ty [dict get $bare $tier/$net]
-            dict lappend track_x $tier/$net $tx
-        } else {
-            set to [dict get $track $tier/$net]
-            via $tx $to
-            stub $tx $ty $to
-            dict lappend track_x $tier/$net $tx
-        }
+# a rail on metal1 over a tap strip (psc in the substrate, nsc in the n-well), the tap's
+# diffusion and li1 carried past its contacts
+proc rail {tap y x1 x2 spans} {
+    rect met1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+    set diff [expr {$tap eq "psc" ? "psd" : "nsd"}]
+    foreach {tap_x1 tap_x2} $spans {
+        rect $diff [expr {$tap_x1 - 0.12}] [expr {$y - 0.085}] [expr {$tap_x2 + 0.12}] [expr {$y + 0.085}]
+        rect locali [expr {$tap_x1 - 0.08}] [expr {$y - 0.165}] [expr {$tap_x2 + 0.08}] [expr {$y + 0.165}]
+        rect $tap $tap_x1 [expr {$y - 0.085}] $tap_x2 [expr {$y + 0.085}]
+        rect mcon $tap_x1 [expr {$y - 0.085}] $tap_x2 [expr {$y + 0.085}]
     }
 }
 
-set ya_p 4.4
-set ya_n 1.15
-set yb_n -1.15
-set yb_p -4.0
+# rows: tier A (the latch) under vcdl, whose bottom edge is y = 0 where INP and INN meet OUTP
+# and OUTN at x = -1 and +1, and tier B (HOLD, VALID) below it; both tiers' pfets face the VDD
+# rail between them
+set vss_a -0.44
+set yan -1.45
+set yap -2.85
+set vdd_y -3.44
+set ybp -4.10
+set ybn -5.37
+set vss_b -6.37
 
-# tier A, the Q half outermost first: buffer DEC, the nand's INP and QB devices
-device XODP pfet 0.15 -5.53 $ya_p -1 A 0.55 DEC Q VDD ;# minimum: DEC drives ~5 fF
-device XODN nfet 0.15 -5.53 $ya_n 1 A 0.55 DEC Q VSS ;# minimum: DEC drives ~5 fF
-device XQPA pfet 0.15 -3.95 $ya_p -1 A 0.55 Q INP VDD ;# minimum: least load on the lines
-device XQNA nfet 0.15 -3.95 $ya_n 1 A 0.55 Q INP QN1 ;# minimum: least load on the lines
-device XQPB pfet 0.15 -2.37 $ya_p -1 A 0.55 VDD QB Q ;# minimum: least load on Q and QB
-device XQNB nfet 0.15 -2.37 $ya_n 1 A 0.55 QN1 QB VSS ;# minimum: least load on Q and QB
+# pad rows between the rows of a tier, each pad's centre 0.485 um (nfet) or 0.53 um (pfet) from
+# its diffusion's
+set row_q [expr {$yan - 0.485}]
+set row_qb [expr {$yap + 0.53}]
+set row_inp [expr {$yan + 0.485}]
+set y_jog -3.475
+set row_hold [expr {$ybp - 0.53}]
+set row_decb [expr {$ybn - 0.485}]
 
-# first-line detector F = NOR(INP, INN) on the axis
-device XFPA pfet 0.15 -0.79 $ya_p -1 A 0.55 VDD INP FP1 ;# minimum: pulls F up only in reset
-device XFNA nfet 0.15 -0.79 $ya_n 1 A 0.55 F INP VSS ;# minimum: halves the load on INP and F
-device XFPB pfet 0.15 0.79 $ya_p -1 A 0.55 FP1 INN F ;# minimum: pulls F up only in reset
-device XFNB nfet 0.15 0.79 $ya_n 1 A 0.55 VSS INN F ;# minimum: halves the load on INN and F
-
-# the QB half, the Q half's mirror image
-device XBPB pfet 0.15 2.37 $ya_p -1 A 0.55 QB Q VDD ;# minimum: least load on Q and QB
-device XBNB nfet 0.15 2.37 $ya_n 1 A 0.55 VSS Q BN1 ;# minimum: least load on Q and QB
-device XBPA pfet 0.15 3.95 $ya_p -1 A 0.55 VDD INN QB ;# minimum: least load on the lines
-device XBNA nfet 0.15 3.95 $ya_n 1 A 0.55 BN1 INN QB ;# minimum: least load on the lines
-device XOBP pfet 0.15 5.53 $ya_p -1 A 0.55 VDD QB DECB ;# minimum: QB sees the load Q sees
-device XOBN nfet 0.15 5.53 $ya_n 1 A 0.55 VSS QB DECB ;# minimum: QB sees the load Q sees
-
-# tier B: resolution delay
-device XD2P pfet 1 -1.49 $yb_p 1 B 0.9 VDD D1 FD ;# l 1: weak, limits the crowbar while D1 ramps
-device XD2N nfet 0.15 -1.49 $yb_n -1 B 0.9 VSS D1 FD ;# minimum: a sharp FD fall
-device XD1P pfet 1.8 1.34 $yb_p 1 B 1.0 D1 F VDD ;# l 1.8: its slow pull-up sets the delay
-device XD1N nfet 0.15 1.34 $yb_n -1 B 1.0 D1 F VSS ;# minimum: resets D1 at once
-
-# VALID = NOR(F, FD), each pfet over the nfet that shares its gate
-device XVPA pfet 0.15 3.745 $yb_p 1 B 0.55 VDD FD VP1 ;# minimum: ~0.2 ns rising edge into ~5 fF
-device XVNB nfet 0.15 3.745 $yb_n -1 B 0.55 VSS FD VALID ;# minimum: half the load on F and FD
-device XVPB pfet 0.15 5.325 $yb_p 1 B 0.55 VP1 F VALID ;# minimum: ~0.2 ns rising edge into ~5 fF
-device XVNA nfet 0.15 5.325 $yb_n -1 B 0.55 VSS F VALID ;# minimum: half the load on F and FD
-
-# F goes down from its column in tier A, past the VSS rail, to XD1's gate column in tier B
-stub 1.34 [dict get $track A/F] [dict get $track B/F]
-
-# one nwell over each pfet row: the generators' own wells lie closer than nwell spacing
-rect nwell -6.59 [expr {$ya_p - 1.305}] 6.59 [expr {$ya_p + 1.305}]
-rect nwell -2.97 [expr {$yb_p - 1.305}] 6.38 [expr {$yb_p + 1.305}]
-
-set bridge_y [list A/QN1 $ya_n A/BN1 $ya_n A/FP1 $ya_p B/VP1 $yb_p]
-dict for {key xs} $track_x {
-    if {[dict exists $bare $key]} { continue }
-    set xs [lsort -real $xs]
-    if {[dict exists $bridge_y $key]} {
-        set by [dict get $bridge_y $key]
-        rect met1 [lindex $xs 0] [expr {$by - 0.16}] [lindex $xs end] [expr {$by + 0.16}]
-        continue
-    }
-    set ty [dict get $track $key]
-    rect met1 [expr {[lindex $xs 0] - 0.16}] [expr {$ty - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$ty + 0.07}]
+# tier A, the Q half left of the axis (DEC buffer, the QB gate, the INP gate, each pfet over its
+# nfet) and the QB half its mirror image; each row shares diffusion between neighbours
+device XODP pfet -0.5 $yap {} ;# minimum: DEC drives ~21 fF in ~0.3 ns
+device XODN nfet -0.5 $yan {bottom} ;# minimum, as XODP
+device XQPB pfet -1.08 $yap {top} {left right} ;# minimum: the least load on QB
+device XQNB nfet -1.08 $yan {} {left right} ;# minimum, as XQPB
+device XQPA pfet -1.66 $yap {} ;# minimum: the least load on the line
+device XQNA nfet -1.66 $yan {top} {right} ;# minimum, as XQPA
+device XOBP pfet 0.5 $yap {top} ;# minimum: QB sees the load Q sees
+device XOBN nfet 0.5 $yan {} ;# minimum, as XOBP
+device XBPB pfet 1.08 $yap {} {left right} ;# minimum: the least load on Q
+device XBNB nfet 1.08 $yan {bottom} {left right} ;# minimum, as XBPB
+device XBPA pfet 1.66 $yap {} ;# minimum: the least load on the line
+device XBNA nfet 1.66 $yan {top} {left} ;# minimum, as XBPA
+foreach x {-1.66 -1.08 -0.5 0.5 1.08 1.66} {
+    poly_link $x [expr {$yap + 0.25}] [expr {$yan - 0.25}]
 }
 
-# rails, the two VDD rails joined at the left edge
-foreach ry [list $vss_y $vdd_a $vdd_b] {
-    rect met1 -6.9 [expr {$ry - 0.3}] 6.9 [expr {$ry + 0.3}]
-}
-via -6.72 $vdd_a
-via -6.72 $vdd_b
-stub -6.72 $vdd_a $vdd_b
+# tier B: the HOLD stack (INP, DEC, INN) and the VALID stack in one pfet row, HOLD's pull-downs
+# sharing HOLD's diffusion in the nfet row
+device XHPA pfet -0.64 $ybp {} {right} ;# minimum: one gate on the line
+device XHPC pfet -0.06 $ybp {bottom} {left right} ;# minimum: the least load on DEC
+device XHPB pfet 0.52 $ybp {} {left} ;# minimum: one gate on the line
+device XHNA nfet -0.06 $ybn {} {right} ;# minimum: the least load on DEC
+device XHNB nfet 0.52 $ybn {bottom} ;# minimum: the least load on DECB
+device XVPA pfet 1.52 $ybp {bottom} {right} ;# minimum, two in series: VALID's edge trails DEC's
+device XVPB pfet 2.10 $ybp {bottom} {left} ;# minimum, as XVPA
+device XVN nfet 2.10 $ybn {} ;# minimum: VALID falls within ~1.5 ns of CLKC at reset
+poly_link -0.06 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
+poly_link 2.10 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
 
-# port labels on metal, and DECB for the decide bench's probe; a track runs on past its outer via
-# to hold its label clear of the via
+# one n-well over both pfet rows and the VDD tap, over the generators' own wells too so that no
+# notch between them breaks nwell spacing
+rect nwell -2.6 -4.81 2.75 -2.14
+
+# rails and taps; the two VSS rails joined on metal2 at the left edge
+rail psc $vss_a -2.95 2.95 {-2.5 2.5}
+rail nsc $vdd_y -2.95 2.95 {-2.28 -2.01 -0.29 0.17 2.01 2.3}
+rail psc $vss_b -2.95 2.95 {-2.5 2.5}
+via -2.75 $vss_a
+via -2.75 $vss_b
+route2 -2.75 $vss_a -2.75 $vss_b
+
+# supplies to the diffusion strips
+foreach side {-1 1} {
+    drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yan $vss_a ;# XODN, XQNB
+    drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yap $vdd_y ;# XODP, XQPB
+    drop [expr {$side * 1.98}] [expr {$side * 1.78}] $yap $vdd_y ;# XQPA
+}
+drop -0.95 -0.77 $ybp $vdd_y ;# XHPA
+drop 1.2 1.4 $ybp $vdd_y ;# XVPA
+rect met1 0.625 [expr {$ybn - 0.21}] 0.95 [expr {$ybn + 0.21}]
+drop 0.81 0.95 $ybn $vss_b ;# XHNB
+drop -0.38 -0.18 $ybn $vss_b ;# XHNA
+drop 1.78 1.98 $ybn $vss_b ;# XVN
+
+# Q: a track, thinner than the pads, on the row of nfet pads from XQNA's drain to XBNB's gate,
+# taking XODN's gate and the pfets' drain on the way; QB on the row of pfet pads, the mirror
+# image of its route
+rect met1 -1.995 [expr {$row_q - 0.025}] 1.225 [expr {$row_q + 0.115}]
+drop -1.995 -1.765 $yan $row_q
+drop -1.555 -1.365 $yap $row_q
+rect met1 -1.225 [expr {$row_qb - 0.115}] 1.995 [expr {$row_qb + 0.025}]
+drop 1.995 1.765 $yan $row_qb
+drop 1.555 1.365 $yap $row_qb
+
+# DEC and DECB down to tier B on metal2, from both buffer drains
+foreach x {-0.28 0.28} {
+    via $x $yan
+    via $x $yap
+}
+route2 -0.28 $yan -0.28 $row_hold
+via -0.28 $row_hold x ;# onto XHPC's pad, XHNA's by the poly strip
+route2 0.28 $yan 0.28 $row_decb
+via 0.28 $row_decb x ;# onto XHNB's pad
+
+# INP and INN on metal2 from the top edge to the latch's pads; each line's poly runs on from the
+# latch's pfet under the VDD rail, where the n-tap is left out, to tier B's pfet
+foreach {x_top x_a x_b} {-1.0 -1.66 -0.64 1.0 1.66 0.52} {
+    route2 $x_top -0.07 $x_top $row_inp $x_a $row_inp
+    via $x_a $row_inp x
+    poly_link $x_a [expr {$yap - 0.25}] [expr {$y_jog + 0.075}]
+    rect poly [expr {min($x_a, $x_b) - 0.075}] [expr {$y_jog - 0.075}] [expr {max($x_a, $x_b) + 0.075}] [expr {$y_jog + 0.075}]
+    poly_link $x_b [expr {$y_jog - 0.075}] [expr {$ybp + 0.25}]
+}
+
+# HOLD: a track on tier B's row of pfet pads from the pull-downs' drain to XVPB's gate
+rect met1 0.23 [expr {$row_hold - 0.07}] 2.245 [expr {$row_hold + 0.07}]
+drop 0.23 0.415 $ybn $row_hold
+drop 0.625 0.855 $ybp $row_hold
+
+# VALID: both drains carried out past XVPB's pad to one strip
+rect met1 2.205 [expr {$ybp - 0.21}] 2.6 [expr {$ybp + 0.21}]
+rect met1 2.205 [expr {$ybn - 0.21}] 2.6 [expr {$ybn + 0.21}]
+drop 2.46 2.6 $ybn $ybp
+
+# port labels on metal, and DECB for the decide bench's probe
 proc port_label {name layer x y} {
     box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
     label $name c $layer
 }
-port_label VSS met1 6.6 $vss_y
-port_label VDD met1 6.6 $vdd_a
-foreach {key side} {A/INP -1 A/INN 1 B/VALID 1} {
-    set xs [lsort -real [dict get $track_x $key]]
-    set x [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
-    set ty [dict get $track $key]
-    rect met1 $x [expr {$ty - 0.07}] [expr {$x + $side * 0.7}] [expr {$ty + 0.07}]
-    port_label [lindex [split $key /] 1] met1 [expr {$x + $side * 0.45}] $ty
-}
-foreach key {A/DEC A/DECB} {
-    port_label [lindex [split $key /] 1] met2 [lindex [dict get $track_x $key] 0] [dict get $bare $key]
-}
+port_label INP met2 -1.0 -0.1
+port_label INN met2 1.0 -0.1
+port_label VSS met1 2.6 $vss_a
+port_label VDD met1 2.6 $vdd_y
+port_label DEC met2 -0.28 $vdd_y
+port_label DECB met2 0.28 $vdd_y
+port_label VALID met1 2.53 [expr {($ybp + $ybn) / 2}]
 
 gds write build/layout/pd_latch.gds
 quit -noprompt
