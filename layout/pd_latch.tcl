@@ -124,7 +124,7 @@ device XHNA nfet -0.06 $ybn {} {right} ;# minimum: the least load on DEC
 device XHNB nfet 0.52 $ybn {bottom} ;# minimum: the least load on DECB
 device XVPA pfet 1.52 $ybp {bottom} {right} ;# minimum, two in series: VALID's edge trails DEC's
 device XVPB pfet 2.10 $ybp {bottom} {left} ;# minimum, as XVPA
-device XVN nfet 2.10 $ybn {} ;# minimum: VALID falls within ~1.5 ns of CLKC at reset
+device XVN nfet 2.10 $ybn {} ;# minimum: VALID falls 2.2 ns after CLKC at ss_cold, inside 3 ns
 poly_link -0.06 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
 poly_link 2.10 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
 

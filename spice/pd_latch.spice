@@ -38,6 +38,6 @@ XHNB HOLD DECB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ahead at ff_hot
 XVPA VP1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XVPB VALID HOLD VP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: VALID falls within ~1.5 ns of CLKC at reset
+* minimum: VALID falls 2.2 ns after CLKC rises at ss_cold, inside the 3 ns reset
 XVN VALID HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pd_latch
