@@ -37,12 +37,14 @@ check-corner:
 	  *) echo "make: unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
 # The README's test command: the tcltests, the drawn comparator's own sign-off, then the whole
-# sign-off, whose runs of the extracted comparator core-report prints. Only SIGNOFF PASS is
-# signed off; SIGNOFF OPEN (all that failed is in signoff/pending) passes this target.
+# sign-off, whose runs of the extracted comparator core-report prints (the energy at tt only,
+# the one corner that the sign-off runs it at). Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# (all that failed is in signoff/pending) passes this target.
 test: tcltest
 	$(MAKE) core-signoff CORE_JOBS=$(JOBS)
 	$(MAKE) signoff
-	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
+	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar CORE_ENERGY_RUN=build/signoff/partdsar \
+	  CORE_ENERGY_CORNERS=tt
 
 tcltest:
 	tclsh tests/all.tcl
@@ -56,14 +58,17 @@ signoff: cosim
 # The drawn comparator: each cell drawn by its Magic script into build/layout and signed off by
 # comparator.toml (DRC, LVS, extraction, core-signoff), then the comparator's rows simulated on
 # the extracted netlists through the cells' layout keys in $(CONFIG) (core-sim): with no
-# mismatch the offset at trim 0000, the decision and the energy, and the trim bench over SAMPLES
-# mismatch samples. core-report prints every figure, or why it is missing, and fails on a
-# missing one; signoff judges the rows.
+# mismatch the offset at trim 0000 and the decision, the trim bench over SAMPLES mismatch
+# samples, and in a second run the energy at every corner. core-report prints every figure, the
+# wiring on each cell's swinging nodes (layout/swinging_nodes.txt) among them, or why it is
+# missing, and fails on a missing one; signoff judges the rows.
 LAYOUT_CELLS := vcdl pd_latch
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/comparator.toml
 CORE_OUT ?= build/core
 CORE_RUN ?= $(CORE_OUT)/sim
+CORE_ENERGY_RUN ?= $(CORE_OUT)/energy
+CORE_ENERGY_CORNERS ?= $(CORNERS)
 SAMPLES ?= 30
 CORE_JOBS ?= 2
 JOBS ?= $(shell nproc)
@@ -79,16 +84,25 @@ core-signoff: layout cosim
 	  { echo "make core: signoff's verdict on $(CORE_CONFIG) is not PASS or OPEN" >&2; exit 1; }
 
 # signoff sim exits 1 when a row is missed, which passes here; any other failure stops core
+comma := ,
+empty :=
+space := $(empty) $(empty)
+ENERGY_CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 core-sim:
-	@echo "$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
-	@$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
+	@echo "$(SIGNOFF) sim $(CONFIG) trim decide --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
+	@$(SIGNOFF) sim $(CONFIG) trim decide --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
 	  > $(CORE_OUT)/sim.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/sim.log || \
 	  { grep -v '^row .*, met' $(CORE_OUT)/sim.log | tail -n 20; \
 	    echo "make core: signoff sim failed (see $(CORE_OUT)/sim.log)" >&2; exit 1; }
+	@echo "$(SIGNOFF) sim $(CONFIG) energy --corner $(ENERGY_CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/energy"
+	@$(SIGNOFF) sim $(CONFIG) energy --corner $(ENERGY_CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/energy \
+	  > $(CORE_OUT)/energy.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/energy.log || \
+	  { grep -v '^row .*, met' $(CORE_OUT)/energy.log | tail -n 20; \
+	    echo "make core: signoff sim failed (see $(CORE_OUT)/energy.log)" >&2; exit 1; }
 
 core-report:
-	@tclsh tcl/core_report.tcl $(CORE_RUN) "$(CORNERS)" "$(LAYOUT_CELLS)" || \
-	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN))" >&2; exit 1; }
+	@tclsh tcl/core_report.tcl $(CORE_RUN) $(CORE_ENERGY_RUN) "$(CORNERS)" "$(CORE_ENERGY_CORNERS)" "$(LAYOUT_CELLS)" || \
+	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN), $(CORE_ENERGY_RUN))" >&2; exit 1; }
 
 layout: $(addprefix draw-,$(LAYOUT_CELLS))
 

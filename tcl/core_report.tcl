@@ -1,4 +1,5 @@
-source [file join [file dirname [file normalize [info script]]] coremeas.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl coremeas.tcl]
 
 proc read_text {path} {
     set f [open $path r]
@@ -11,12 +12,13 @@ proc fmt {x} { format %.3g $x }
 
 proc worst {range} { tcl::mathfunc::max {*}[lmap v $range {expr {abs($v)}}] }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tcl/core_report.tcl RUN_DIR CORNERS DRAWN_CELLS"
-    puts stderr "(RUN_DIR: a signoff run's or sim's output folder, with netlists/ and spec/values.csv)"
+if {[llength $argv] != 5} {
+    puts stderr "usage: tclsh tcl/core_report.tcl RUN_DIR ENERGY_RUN_DIR CORNERS ENERGY_CORNERS DRAWN_CELLS"
+    puts stderr "(each RUN_DIR: a signoff run's or sim's output folder, with netlists/ and spec/; the energy"
+    puts stderr "run holds the bench energy at each of ENERGY_CORNERS)"
     exit 2
 }
-lassign $argv run corners drawn
+lassign $argv run energy_run corners energy_corners drawn
 
 # each line is printed, or the reason it can't be, and any missing line fails the script
 set missing 0
@@ -32,11 +34,32 @@ proc say {what script} {
 
 # the figures below must come from the drawn cells' extractions; the kit cells that stand for
 # the comparator's driver and loads are simulated from their schematics
+foreach folder [lsort -unique [list $run $energy_run]] {
+    set netlists [file join $folder netlists]
+    foreach cell $drawn {
+        say "$cell netlist" {
+            coremeas::check_extracted $netlists $cell
+            format "simulated from [file join $netlists $cell.spice]"
+        }
+    }
+}
 set netlists [file join $run netlists]
-foreach cell $drawn {
-    say "$cell netlist" {
-        coremeas::check_extracted $netlists $cell
-        format "simulated from [file join $netlists $cell.spice]"
+
+# the wiring on the nodes that swing in a race, against each cell's target
+set lists [file join $root layout swinging_nodes.txt]
+if {[catch {coremeas::read_swinging [read_text $lists]} swinging]} {
+    puts "extracted wiring: MISSING: $swinging"
+    set missing 1
+    set swinging {}
+}
+dict for {cell entry} $swinging {
+    say "$cell wiring" {
+        set caps [coremeas::net_caps [read_text [file join $netlists $cell.spice]] [dict get $entry nodes]]
+        set sum [tcl::mathop::+ {*}[dict values $caps]]
+        set target [dict get $entry target]
+        set verdict [expr {$sum <= $target ? "within it" : [format "over by %.2f fF" [expr {$sum - $target}]]}]
+        set nodes [join [lmap {node c} $caps {format "%s %.3f" $node $c}] ", "]
+        format "%.2f fF over its swinging nodes (target %s fF, %s): %s fF" $sum $target $verdict $nodes
     }
 }
 
@@ -74,8 +97,17 @@ say "comparator at ss_cold" {
     lassign [coremeas::row_values $rows cmp_decision ss_cold] t_valid
     format "decision time %s ns (decide.t_valid_ns, row cmp_decision: 20 ns)" [fmt $t_valid]
 }
-say "comparator at tt" {
-    lassign [coremeas::row_values $rows cmp_energy tt] energy
-    format "energy %s fJ a decision (energy.e_decision_fj, row cmp_energy: 500 fJ)" [fmt $energy]
+
+# energy from the bench's own log at each corner; only tt is a row
+foreach corner $energy_corners {
+    say "comparator at $corner" {
+        set log [file join $energy_run spec energy $corner run.log]
+        if {![file exists $log]} {
+            error "the energy run has no log at $corner ($log)"
+        }
+        set energy [coremeas::printed [read_text $log] e_decision_fj]
+        set row [expr {$corner eq "tt" ? "row cmp_energy: 500 fJ" : "no row at this corner"}]
+        format "energy %s fJ a decision (energy.e_decision_fj, %s)" [fmt $energy] $row
+    }
 }
 exit $missing

@@ -14,21 +14,27 @@ proc coremeas::spice_value {text} {
 }
 
 # wiring capacitance of each named net in an extracted netlist, in fF: every capacitor with the
-# net on either side counts; a garbled capacitor line, or a net with none, is an error
+# net on either side counts; a garbled capacitor line, a net the netlist does not hold, or a net
+# with no capacitor is an error
 proc coremeas::net_caps {text nets} {
     set total {}
     foreach net $nets { dict set total [string tolower $net] 0.0 }
     set found {}
+    set held {}
     set n 0
     foreach line [split $text "\n"] {
         incr n
+        if {[regexp {^\s*\*} $line]} { continue }
+        foreach word [regexp -all -inline {\S+} $line] { dict set held [string tolower $word] 1 }
         if {![regexp -nocase {^\s*c\S*\s} $line]} { continue }
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 4} {
             error "line $n: capacitor with no value: '$line'"
         }
         lassign $fields name a b value
-        set farad [spice_value $value]
+        if {[catch {spice_value $value} farad]} {
+            error "line $n: $farad"
+        }
         foreach node [list [string tolower $a] [string tolower $b]] {
             if {[dict exists $total $node]} {
                 dict set total $node [expr {[dict get $total $node] + $farad * 1e15}]
@@ -39,12 +45,53 @@ proc coremeas::net_caps {text nets} {
     set out {}
     foreach net $nets {
         set key [string tolower $net]
+        if {![dict exists $held $key]} {
+            error "node $net is not in the netlist"
+        }
         if {![dict exists $found $key]} {
             error "no capacitor on net $net"
         }
         dict set out $net [dict get $total $key]
     }
     return $out
+}
+
+# layout/swinging_nodes.txt: for each drawn cell, the most wiring allowed (fF) and the nodes
+# that swing in a race, as a dict cell -> {target fF nodes {...}}; a line of another shape, or a
+# cell listed twice, is an error
+proc coremeas::read_swinging {text} {
+    set out {}
+    set n 0
+    foreach line [split $text "\n"] {
+        incr n
+        if {[regexp {^\s*(#|$)} $line]} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields cell target
+        set nodes [lrange $fields 2 end]
+        if {![llength $nodes] || ![is_number $target]} {
+            error "swinging nodes line $n: not a cell, a target in fF and its nodes: '$line'"
+        }
+        if {[dict exists $out $cell]} {
+            error "swinging nodes line $n: $cell is listed twice"
+        }
+        dict set out $cell [dict create target $target nodes $nodes]
+    }
+    return $out
+}
+
+# a figure a bench printed as "name = value" in its log (the last, where it printed more than
+# one); a figure missing, or one that is not a number, is an error
+proc coremeas::printed {text name} {
+    set pattern [format {^\s*%s\s*=\s*(\S+)\s*$} [string map {. \\.} $name]]
+    set lines [regexp -all -inline -line $pattern $text]
+    if {![llength $lines]} {
+        error "no $name in the log"
+    }
+    set value [lindex $lines end]
+    if {![is_number $value]} {
+        error "$name is '$value', not a number"
+    }
+    return $value
 }
 
 proc coremeas::is_number {text} {
