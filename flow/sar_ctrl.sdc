@@ -14,18 +14,18 @@ set_timing_derate -late 1.05
 set_input_transition 0.2 [all_inputs]
 
 # dec against the valid edge that stores it
-# pd_latch makes DEC final 1.276 ns before VALID crosses VDD/2 at the least, at ff_hot (decide
-# bench, signoff sim signoff/partdsar.toml decide --corner ff_hot|tt|ss_cold, in
-# build/flow/decide_ff_hot, build/flow/decide_tt and build/flow/decide: t_dec_margin_ns 1.276,
-# 1.752 and 2.416). The same edge stores it, so dec arrives one period less that margin after
-# the previous edge.
-set dec_margin 1.276
+# pd_latch makes DEC final 0.477 ns before VALID crosses VDD/2 at the least, at ff_hot (decide
+# bench on the extracted cells, signoff sim signoff/partdsar.toml decide --corner
+# tt,ss_cold,ff_hot, in build/dc3: t_dec_margin_ns 0.694 at tt, 1.068 at ss_cold, 0.477 at
+# ff_hot). The same edge stores it, so dec arrives one period less that margin after the
+# previous edge.
+set dec_margin 0.477
 set_input_delay -max [expr {20.0 - $dec_margin}] -clock valid [get_ports dec]
-# DEC first changes after a decision when CLKC resets the comparator: it falls 0.810 ns after
-# CLKC rises at ff_hot (the decide deck of build/flow/decide_ff_hot with DEC's fall measured,
-# build/flow/dec_reset_ff_hot). CLKC rises through busy, settle_dly and clkc after VALID, which
-# only adds to this, so 0.810 ns is a lower bound.
-set_input_delay -min 0.810 -clock valid [get_ports dec]
+# DEC first changes after a decision when CLKC resets the comparator: it falls 0.738 ns after
+# CLKC rises at ff_hot (a copy of the decide deck that also measures DEC's first fall against
+# CLKC's first rise, on the same extracted cells). CLKC rises through busy, settle_dly and clkc
+# after VALID, which only adds to this, so 0.738 ns is a lower bound.
+set_input_delay -min 0.738 -clock valid [get_ports dec]
 
 # asynchronous inputs
 # settled only reaches clkc, an analog path that settle_dly times; clk is the pointer's

@@ -69,11 +69,11 @@ pd_latch's VALID delay must be lengthened.
 
 | input delay | value | source |
 |---|---|---|
-| maximum | 20 - 1.276 = 18.724 ns | the least decide.t_dec_margin_ns: 1.276 ns at ff_hot, 1.752 ns at tt, 2.416 ns at ss_cold (build/flow/decide_ff_hot, build/flow/decide_tt, build/flow/decide) |
-| minimum | 0.810 ns | DEC falls 0.810 ns after CLKC rises at ff_hot (the decide deck of build/flow/decide_ff_hot with that fall measured, build/flow/dec_reset_ff_hot) |
+| maximum | 20 - 0.477 = 19.523 ns | the least decide.t_dec_margin_ns on the extracted cells: 0.477 ns at ff_hot, 0.694 ns at tt, 1.068 ns at ss_cold (build/dc3) |
+| minimum | 0.738 ns | DEC falls 0.738 ns after CLKC rises at ff_hot (a copy of the decide deck that also measures that fall, on the same extracted cells) |
 
 In reset both lines of pd_latch are low, so DEC falls when CLKC resets the comparator. CLKC
-rises only after VALID has passed through busy, settle_dly and clkc, so 0.810 ns is a lower
+rises only after VALID has passed through busy, settle_dly and clkc, so 0.738 ns is a lower
 bound on DEC's earliest change.
 
 ### Asynchronous inputs
