@@ -21,7 +21,7 @@ XOBP DECB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 *** HOLD: high holds VALID low
 * The pull-up stack opens when the first line fires, so VALID never waits for the other line;
-* HOLD then floats high until DEC or DECB rises, past the latch's resolution, and pulls it down.
+* HOLD then floats high until the latch has resolved and DEC or DECB, rising, pulls it down.
 * In reset the stack closes only once DEC has fallen, so it never fights the pull-down.
 * minimum: one gate on each line
 XHPA HP1 INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

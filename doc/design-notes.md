@@ -242,6 +242,25 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   that had become BOTH. Fixes: PG and NPG on metal2 over the dummies with the precharge and dummy
   swapped so that they never cross, NPG on its own riser, the label moved. N-well bridges at
   least 0.84 um wide where rows moved apart.
+- **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
+  and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
+  past the latch's resolution: both long gates switch in every race, and F and the delay drew
+  45 fJ a decision on the schematic at tt against 12 fJ for the latch (group meters in a scratch
+  copy of the energy bench). Fix: HOLD, released by the first line and pulled down by DEC or DECB, so the latch's
+  own output edge is the delay, and VALID from it through two pfets in series; DEC is final
+  0.477 ns before VALID at ff_hot on the extracted cells (build/dc3). F and the delay's 45 fJ
+  became 11.4 fJ for HOLD.
+- **HOLD fought its pull-down at reset.** With only INP and INN in HOLD's pull-up, the stack
+  closed as soon as the lines fell, while DEC, slow into its load, still held XHNA on: HOLD's
+  group drew 16.1 fJ a decision. Fix: DEC's pfet in the stack, 11.4 fJ (the same scratch meters).
+- **Shared diffusion between generated devices.** The two devices' mcons at a shared source or
+  drain overlap and break mcon's maximum size (ct.1_b); the generator's viasrc and viadrn leave
+  one out, and both out on internal nodes such as QN1. The generated pfets' own n-wells reach
+  over their gate pads and left notches under nwell spacing in the drawn n-well, which now
+  covers them.
+- **INP and INN on metal2 down to the HOLD stack cost 0.87 fF each.** Fix: each line's poly runs
+  on from the latch's pfet under the VDD rail, with the n-tap left out there, to the HOLD stack's
+  pfet; pd_latch's swinging nodes went from 12.0 to 10.5 fF of wiring (build/cmp1).
 
 ## VCM, settling and the first race
 
