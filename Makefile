@@ -43,7 +43,7 @@ check-corner:
 test: tcltest
 	$(MAKE) core-signoff CORE_JOBS=$(JOBS)
 	$(MAKE) signoff
-	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar CORE_ENERGY_RUN=build/signoff/partdsar \
+	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar CORE_NOMINAL_RUN=build/signoff/partdsar \
 	  CORE_ENERGY_CORNERS=tt
 
 tcltest:
@@ -58,16 +58,17 @@ signoff: cosim
 # The drawn comparator: each cell drawn by its Magic script into build/layout and signed off by
 # comparator.toml (DRC, LVS, extraction, core-signoff), then the comparator's rows simulated on
 # the extracted netlists through the cells' layout keys in $(CONFIG) (core-sim): with no
-# mismatch the offset at trim 0000 and the decision, the trim bench over SAMPLES mismatch
-# samples, and in a second run the energy at every corner. core-report prints every figure, the
-# wiring on each cell's swinging nodes (layout/swinging_nodes.txt) among them, or why it is
-# missing, and fails on a missing one; signoff judges the rows.
+# mismatch the offset at trim 0000, and the trim bench over SAMPLES mismatch samples, then in a
+# second run with no mismatch the decision and the energy at every corner (decide's +/-1.5 mV
+# races cannot read DEC right in a sample whose offset is larger). core-report prints every
+# figure, the wiring on each cell's swinging nodes (layout/swinging_nodes.txt) among them, or
+# why it is missing, and fails on a missing one; signoff judges the rows.
 LAYOUT_CELLS := vcdl pd_latch
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/comparator.toml
 CORE_OUT ?= build/core
 CORE_RUN ?= $(CORE_OUT)/sim
-CORE_ENERGY_RUN ?= $(CORE_OUT)/energy
+CORE_NOMINAL_RUN ?= $(CORE_OUT)/nominal
 CORE_ENERGY_CORNERS ?= $(CORNERS)
 SAMPLES ?= 30
 CORE_JOBS ?= 2
@@ -87,22 +88,22 @@ core-signoff: layout cosim
 comma := ,
 empty :=
 space := $(empty) $(empty)
-ENERGY_CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 core-sim:
-	@echo "$(SIGNOFF) sim $(CONFIG) trim decide --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
-	@$(SIGNOFF) sim $(CONFIG) trim decide --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
+	@echo "$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
+	@$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
 	  > $(CORE_OUT)/sim.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/sim.log || \
 	  { grep -v '^row .*, met' $(CORE_OUT)/sim.log | tail -n 20; \
 	    echo "make core: signoff sim failed (see $(CORE_OUT)/sim.log)" >&2; exit 1; }
-	@echo "$(SIGNOFF) sim $(CONFIG) energy --corner $(ENERGY_CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/energy"
-	@$(SIGNOFF) sim $(CONFIG) energy --corner $(ENERGY_CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/energy \
-	  > $(CORE_OUT)/energy.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/energy.log || \
-	  { grep -v '^row .*, met' $(CORE_OUT)/energy.log | tail -n 20; \
-	    echo "make core: signoff sim failed (see $(CORE_OUT)/energy.log)" >&2; exit 1; }
+	@echo "$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal"
+	@$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal \
+	  > $(CORE_OUT)/nominal.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/nominal.log || \
+	  { grep -v '^row .*, met' $(CORE_OUT)/nominal.log | tail -n 20; \
+	    echo "make core: signoff sim failed (see $(CORE_OUT)/nominal.log)" >&2; exit 1; }
 
 core-report:
-	@tclsh tcl/core_report.tcl $(CORE_RUN) $(CORE_ENERGY_RUN) "$(CORNERS)" "$(CORE_ENERGY_CORNERS)" "$(LAYOUT_CELLS)" || \
-	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN), $(CORE_ENERGY_RUN))" >&2; exit 1; }
+	@tclsh tcl/core_report.tcl $(CORE_RUN) $(CORE_NOMINAL_RUN) "$(CORNERS)" "$(CORE_ENERGY_CORNERS)" "$(LAYOUT_CELLS)" || \
+	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN), $(CORE_NOMINAL_RUN))" >&2; exit 1; }
 
 layout: $(addprefix draw-,$(LAYOUT_CELLS))
 

@@ -13,12 +13,12 @@ proc fmt {x} { format %.3g $x }
 proc worst {range} { tcl::mathfunc::max {*}[lmap v $range {expr {abs($v)}}] }
 
 if {[llength $argv] != 5} {
-    puts stderr "usage: tclsh tcl/core_report.tcl RUN_DIR ENERGY_RUN_DIR CORNERS ENERGY_CORNERS DRAWN_CELLS"
-    puts stderr "(each RUN_DIR: a signoff run's or sim's output folder, with netlists/ and spec/; the energy"
-    puts stderr "run holds the bench energy at each of ENERGY_CORNERS)"
+    puts stderr "usage: tclsh tcl/core_report.tcl TRIM_RUN NOMINAL_RUN CORNERS ENERGY_CORNERS DRAWN_CELLS"
+    puts stderr "(each run: a signoff run's or sim's output folder, with netlists/ and spec/; TRIM_RUN holds"
+    puts stderr "the trim bench's samples, NOMINAL_RUN the decide bench and the energy bench at ENERGY_CORNERS)"
     exit 2
 }
-lassign $argv run energy_run corners energy_corners drawn
+lassign $argv run nominal_run corners energy_corners drawn
 
 # each line is printed, or the reason it can't be, and any missing line fails the script
 set missing 0
@@ -34,7 +34,7 @@ proc say {what script} {
 
 # the figures below must come from the drawn cells' extractions; the kit cells that stand for
 # the comparator's driver and loads are simulated from their schematics
-foreach folder [lsort -unique [list $run $energy_run]] {
+foreach folder [lsort -unique [list $run $nominal_run]] {
     set netlists [file join $folder netlists]
     foreach cell $drawn {
         say "$cell netlist" {
@@ -70,10 +70,12 @@ say vcdl {
     format "wiring on AP %.3f fF, on AN %.3f fF, difference %.3f fF (target 0.1 fF)" $ap $an [expr {abs($ap - $an)}]
 }
 
-if {[catch {coremeas::read_values [read_text [file join $run spec values.csv]]} rows]} {
-    puts "extracted comparator: MISSING: $rows"
-    set missing 1
-    set rows {}
+foreach {name folder} [list rows $run nominal_rows $nominal_run] {
+    if {[catch {coremeas::read_values [read_text [file join $folder spec values.csv]]} $name]} {
+        puts "extracted comparator: MISSING: [set $name]"
+        set missing 1
+        set $name {}
+    }
 }
 
 foreach corner $corners {
@@ -94,16 +96,16 @@ foreach corner $corners {
     }
 }
 say "comparator at ss_cold" {
-    lassign [coremeas::row_values $rows cmp_decision ss_cold] t_valid
+    lassign [coremeas::row_values $nominal_rows cmp_decision ss_cold] t_valid
     format "decision time %s ns (decide.t_valid_ns, row cmp_decision: 20 ns)" [fmt $t_valid]
 }
 
 # energy from the bench's own log at each corner; only tt is a row
 foreach corner $energy_corners {
     say "comparator at $corner" {
-        set log [file join $energy_run spec energy $corner run.log]
+        set log [file join $nominal_run spec energy $corner run.log]
         if {![file exists $log]} {
-            error "the energy run has no log at $corner ($log)"
+            error "no log of the energy bench at $corner ($log)"
         }
         set energy [coremeas::printed [read_text $log] e_decision_fj]
         set row [expr {$corner eq "tt" ? "row cmp_energy: 500 fJ" : "no row at this corner"}]

@@ -184,6 +184,6 @@ test report-garbled {a garbled capacitor fails the report} -body {
 
 test report-energy-missing {a corner's energy missing fails the report} -body {
     report [fake_run run_energy "no energy ss_cold"]
-} -match glob -result {1 {{extracted comparator at ss_cold: MISSING: the energy run has no log at ss_cold *}}}
+} -match glob -result {1 {{extracted comparator at ss_cold: MISSING: no log of the energy bench at ss_cold *}}}
 
 cleanupTests
