@@ -261,6 +261,13 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
 - **INP and INN on metal2 down to the HOLD stack cost 0.87 fF each.** Fix: each line's poly runs
   on from the latch's pfet under the VDD rail, with the n-tap left out there, to the HOLD stack's
   pfet; pd_latch's swinging nodes went from 12.0 to 10.5 fF of wiring (build/cmp1).
+- **make core's decide runs over the mismatch samples failed unseen.** core-sim ran trim, decide
+  and energy over 30 samples in one signoff sim; 13 of the 30 decide runs at tt failed (a sample
+  whose offset is over 1.5 mV reads DEC the other way in the -1.5 mV race, so DECB never rises
+  and the margin's measure finds nothing), and core-sim passed only because the energy row was
+  missed in the same run (build/core/sim.log of make core on a clone of commit 9cc264a). Fix:
+  decide runs with no mismatch beside the energy bench at every corner; only trim takes the
+  samples.
 
 ## VCM, settling and the first race
 
