@@ -84,20 +84,24 @@ core-signoff: layout cosim
 	@tail -n 1 $(CORE_OUT)/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make core: signoff's verdict on $(CORE_CONFIG) is not PASS or OPEN" >&2; exit 1; }
 
-# signoff sim exits 1 when a row is missed, which passes here; any other failure stops core
+# signoff sim exits 1 when a row is missed, which passes here unless a run also failed or a row
+# went unmeasured; any other failure stops core
 comma := ,
 empty :=
 space := $(empty) $(empty)
 CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+SIM_FAILED := , not measured|runs? failed|gave no value
 core-sim:
 	@echo "$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
 	@$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
-	  > $(CORE_OUT)/sim.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/sim.log || \
+	  > $(CORE_OUT)/sim.log 2>&1 || { grep -q '^row .*, missed' $(CORE_OUT)/sim.log && \
+	  ! grep -qE '$(SIM_FAILED)' $(CORE_OUT)/sim.log; } || \
 	  { grep -v '^row .*, met' $(CORE_OUT)/sim.log | tail -n 20; \
 	    echo "make core: signoff sim failed (see $(CORE_OUT)/sim.log)" >&2; exit 1; }
 	@echo "$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal"
 	@$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal \
-	  > $(CORE_OUT)/nominal.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/nominal.log || \
+	  > $(CORE_OUT)/nominal.log 2>&1 || { grep -q '^row .*, missed' $(CORE_OUT)/nominal.log && \
+	  ! grep -qE '$(SIM_FAILED)' $(CORE_OUT)/nominal.log; } || \
 	  { grep -v '^row .*, met' $(CORE_OUT)/nominal.log | tail -n 20; \
 	    echo "make core: signoff sim failed (see $(CORE_OUT)/nominal.log)" >&2; exit 1; }
 
