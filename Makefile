@@ -53,7 +53,8 @@ test: layout cosim
 	  test $$tests_status -eq 0 || echo "make test: the tcltests failed (build/tcltest.log)" >&2; \
 	  test $$core_status -eq 0 || echo "make test: the drawn comparator's sign-off failed (build/core-signoff.log)" >&2; \
 	  test $$status -eq 0 && test $$tests_status -eq 0 && test $$core_status -eq 0
-	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar
+	$(MAKE) -s core-report CORE_RUN=build/signoff/partdsar CORE_NOMINAL_RUN=build/signoff/partdsar \
+	  CORE_ENERGY_CORNERS=tt
 
 tcltest:
 	tclsh tests/all.tcl
@@ -67,14 +68,18 @@ signoff: layout cosim
 # The drawn comparator: each cell drawn by its Magic script into build/layout and signed off by
 # comparator.toml (DRC, LVS, extraction, core-signoff), then the comparator's rows simulated on
 # the extracted netlists through the cells' layout keys in $(CONFIG) (core-sim): with no
-# mismatch the offset at trim 0000, the decision and the energy, and the trim bench over SAMPLES
-# mismatch samples. core-report prints every figure, or why it is missing, and fails on a
-# missing one; signoff judges the rows.
+# mismatch the offset at trim 0000, and the trim bench over SAMPLES mismatch samples, then in a
+# second run with no mismatch the decision and the energy at every corner (decide's +/-1.5 mV
+# races cannot read DEC right in a sample whose offset is larger). core-report prints every
+# figure, the wiring on each cell's swinging nodes (layout/swinging_nodes.txt) among them, or
+# why it is missing, and fails on a missing one; signoff judges the rows.
 LAYOUT_CELLS := vcdl pd_latch
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/comparator.toml
 CORE_OUT ?= build/core
 CORE_RUN ?= $(CORE_OUT)/sim
+CORE_NOMINAL_RUN ?= $(CORE_OUT)/nominal
+CORE_ENERGY_CORNERS ?= $(CORNERS)
 SAMPLES ?= 30
 CORE_JOBS ?= 2
 
@@ -88,17 +93,30 @@ core-signoff: layout cosim
 	@tail -n 1 $(CORE_OUT)/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make core: signoff's verdict on $(CORE_CONFIG) is not PASS or OPEN" >&2; exit 1; }
 
-# signoff sim exits 1 when a row is missed, which passes here; any other failure stops core
+# signoff sim exits 1 when a row is missed, which passes here unless a run also failed or a row
+# went unmeasured; any other failure stops core
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+SIM_FAILED := , not measured|runs? failed|gave no value
 core-sim:
-	@echo "$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
-	@$(SIGNOFF) sim $(CONFIG) trim decide energy --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
-	  > $(CORE_OUT)/sim.log 2>&1 || grep -q '^row .*, missed' $(CORE_OUT)/sim.log || \
+	@echo "$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim"
+	@$(SIGNOFF) sim $(CONFIG) trim --samples $(SAMPLES) -j $(CORE_JOBS) --out $(CORE_OUT)/sim \
+	  > $(CORE_OUT)/sim.log 2>&1 || { grep -q '^row .*, missed' $(CORE_OUT)/sim.log && \
+	  ! grep -qE '$(SIM_FAILED)' $(CORE_OUT)/sim.log; } || \
 	  { grep -v '^row .*, met' $(CORE_OUT)/sim.log | tail -n 20; \
 	    echo "make core: signoff sim failed (see $(CORE_OUT)/sim.log)" >&2; exit 1; }
+	@echo "$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal"
+	@$(SIGNOFF) sim $(CONFIG) decide energy --corner $(CORNER_LIST) -j $(CORE_JOBS) --out $(CORE_OUT)/nominal \
+	  > $(CORE_OUT)/nominal.log 2>&1 || { grep -q '^row .*, missed' $(CORE_OUT)/nominal.log && \
+	  ! grep -qE '$(SIM_FAILED)' $(CORE_OUT)/nominal.log; } || \
+	  { grep -v '^row .*, met' $(CORE_OUT)/nominal.log | tail -n 20; \
+	    echo "make core: signoff sim failed (see $(CORE_OUT)/nominal.log)" >&2; exit 1; }
 
 core-report:
-	@tclsh tcl/core_report.tcl $(CORE_RUN) "$(CORNERS)" "$(LAYOUT_CELLS)" || \
-	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN))" >&2; exit 1; }
+	@tclsh tcl/core_report.tcl $(CORE_RUN) $(CORE_NOMINAL_RUN) "$(CORNERS)" "$(CORE_ENERGY_CORNERS)" "$(LAYOUT_CELLS)" || \
+	  { echo "make core: a figure of the extracted comparator is missing ($(CORE_RUN), $(CORE_NOMINAL_RUN))" >&2; exit 1; }
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

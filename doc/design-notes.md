@@ -426,6 +426,33 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   pair on the axis with the tail gate's BP and BN devices on either side, so the band is symmetric
   (BP 5.76 fF, BN 5.71 fF; 0.36 mV at ss_cold with the trim bias at l = 12, build/trim-ss8).
 
+- **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
+  and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
+  past the latch's resolution: both long gates switch in every race, and F and the delay drew
+  45 fJ a decision on the schematic at tt against 12 fJ for the latch (group meters in a scratch
+  copy of the energy bench). Fix: HOLD, released by the first line and pulled down by DEC or DECB, so the latch's
+  own output edge is the delay, and VALID from it through two pfets in series; DEC is final
+  0.477 ns before VALID at ff_hot on the extracted cells (build/dc3). F and the delay's 45 fJ
+  became 11.4 fJ for HOLD.
+- **HOLD fought its pull-down at reset.** With only INP and INN in HOLD's pull-up, the stack
+  closed as soon as the lines fell, while DEC, slow into its load, still held XHNA on: HOLD's
+  group drew 16.1 fJ a decision. Fix: DEC's pfet in the stack, 11.4 fJ (the same scratch meters).
+- **Shared diffusion between generated devices.** The two devices' mcons at a shared source or
+  drain overlap and break mcon's maximum size (ct.1_b); the generator's viasrc and viadrn leave
+  one out, and both out on internal nodes such as QN1. The generated pfets' own n-wells reach
+  over their gate pads and left notches under nwell spacing in the drawn n-well, which now
+  covers them.
+- **INP and INN on metal2 down to the HOLD stack cost 0.87 fF each.** Fix: each line's poly runs
+  on from the latch's pfet under the VDD rail, with the n-tap left out there, to the HOLD stack's
+  pfet; pd_latch's swinging nodes went from 12.0 to 10.5 fF of wiring (build/cmp1).
+- **make core's decide runs over the mismatch samples failed unseen.** core-sim ran trim, decide
+  and energy over 30 samples in one signoff sim; 13 of the 30 decide runs at tt failed (a sample
+  whose offset is over 1.5 mV reads DEC the other way in the -1.5 mV race, so DECB never rises
+  and the margin's measure finds nothing), and core-sim passed only because the energy row was
+  missed in the same run (build/core/sim.log of make core on a clone of commit 9cc264a). Fix:
+  decide runs with no mismatch beside the energy bench at every corner; only trim takes the
+  samples.
+
 ## VCM, settling and the first race
 
 - **No linear point in the VCM loop.** The start-up boost was off at VDD/2, so the loop had no
