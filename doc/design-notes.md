@@ -425,7 +425,6 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   0000 against 0.6 (build/trim30; 0.27 and 0.08 mV on the schematic, a scratch check). Fix: the CLKC
   pair on the axis with the tail gate's BP and BN devices on either side, so the band is symmetric
   (BP 5.76 fF, BN 5.71 fF; 0.36 mV at ss_cold with the trim bias at l = 12, build/trim-ss8).
-
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
