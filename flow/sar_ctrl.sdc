@@ -52,7 +52,7 @@ set_load 0.0259 [get_ports {b[2] b[1] b[0]}]
 set_load 0.0383 [get_ports smp]
 # busy: settle_dly's input, 1.26 um (1.8 fF), and 100 um of met2 (15 fF)
 set_load 0.0168 [get_ports busy]
-# clkc: vcdl's 3.78 um at l = 0.15 and 0.42 um at l = 2 (13.1 fF), and 120 um of met2 (18 fF)
-set_load 0.0311 [get_ports clkc]
+# clkc: vcdl's 2.52 um at l = 0.15 and 0.84 um at l = 0.45 (7.1 fF), and 120 um of met2 (18 fF)
+set_load 0.0251 [get_ports clkc]
 # d, done, ovr leave the macro: 150 um of met2 (23 fF) and one kit inv_1 (2.3 fF)
 set_load 0.0253 [get_ports {d[*] done ovr}]
