@@ -23,7 +23,7 @@ signoff/partdsar.toml runs the same command with no corners, since the flow time
 corners, and its figures feed the rows logic_setup, logic_hold and logic_route. The stock flow
 runs from its own work folder OUT/orfs, so its results are in
 OUT/orfs/results/sky130hd/sar_ctrl/base (6_final.odb, 6_final.v, 6_final.spef, 6_final.gds). A
-run takes 1.5 to 2 minutes on two cores (115 s in build/flow/sim-flow, 97 s in an earlier run of
+run takes 1.5 to 2 minutes on two cores (96 s in build/flow, 115 s in an earlier run of
 the same settings).
 
 The script fails, with the tail of the log that failed, when a tool is missing, the flow stops,
@@ -100,7 +100,7 @@ of gate width, 1.40 fF a um at l = 0.15 um, pro rata for longer gates).
 | b[2:0] | 2.10 um each | 2.9 fF | 23 fF | 25.9 fF |
 | smp | cdac, 2.52 um at l = 0.15 and 1.26 um at l = 1 | 15.3 fF | 23 fF | 38.3 fF |
 | busy | settle_dly's input, 1.26 um | 1.8 fF | 15 fF | 16.8 fF |
-| clkc | vcdl, 3.78 um at l = 0.15 and 0.42 um at l = 2 | 13.1 fF | 18 fF | 31.1 fF |
+| clkc | vcdl, 2.52 um at l = 0.15 and 0.84 um at l = 0.45 | 7.1 fF | 18 fF | 25.1 fF |
 | d[9:0], done, ovr | the macro's pins, one inv_1 assumed | 2.3 fF | 23 fF | 25.3 fF |
 
 ## Results
@@ -131,15 +131,15 @@ routing checks.
 
 | figure | value | run |
 |---|---|---|
-| setup_slack_ns | 0.930 ns (dec to r[4], slow) | build/flow/sim-flow |
-| hold_slack_ns | 0.253 ns (ptr[4] to ptr[3], fast) | build/flow/sim-flow |
-| route_violations | 0 | build/flow/sim-flow |
-| valid_to_b_ns | 3.307 ns (b[9]) | build/flow/sim-flow |
-| clk_to_smp_ns | 0.529 ns | build/flow/sim-flow |
+| setup_slack_ns | 0.092 ns (dec to r[9], slow) | build/flow (make flow at commit 7e1fe07) |
+| hold_slack_ns | 0.251 ns (ptr[3] to ptr[2], fast) | build/flow |
+| route_violations | 0 | build/flow |
+| valid_to_b_ns | 3.427 ns (b[0]) | build/flow |
+| clk_to_smp_ns | 0.526 ns | build/flow |
 
 Every output is driven by its port buffer, sky130_fd_sc_hd__buf_2. At the slow corner, settled
-moves clkc in 0.90 ns (rising) and 1.51 ns (falling), and valid moves busy in 0.95 ns (rising)
-and 1.70 ns (falling). The delays include the late derate.
+moves clkc in 0.88 ns (rising) and 1.51 ns (falling), and valid moves busy in 0.96 ns (rising)
+and 1.72 ns (falling). The delays include the late derate.
 
 ## Logic power (bench power)
 
