@@ -26,7 +26,7 @@ Vclk clk_s 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0
 .include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
-.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(inp) v(inn)
+.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(inp) v(inn) v(xdut.xvcdl.ap) v(xdut.xvcdl.an)
 .control
 set num_threads=1
 tran 5p 290n 0 20p
@@ -123,6 +123,14 @@ let t_reset_ns = t_reset * 1e9
 let t_dec_margin_ns = mg * 1e9
 let tvp = tva * 1e9
 let tvn = tvb * 1e9
+* the line nodes, each on an nfet's gate, over every race and reset: a node lifted past VDD by
+* channel charge must stay within the devices' 1.98 V
+meas tran apmax max v(xdut.xvcdl.ap)
+meas tran anmax max v(xdut.xvcdl.an)
+let line_max_v = apmax
+if anmax > line_max_v
+  let line_max_v = anmax
+end
 echo "race at +1.5 mV: $&tvp ns, at -1.5 mV: $&tvn ns"
 echo "t_valid_ns = $&t_valid_ns"
 echo "dec_ok = $&dec_ok"
@@ -132,5 +140,6 @@ echo "t_valid_fs_ns = $&t_valid_fs_ns"
 echo "t_reset_ns = $&t_reset_ns"
 echo "kick_race_mv = $&kick_race_mv"
 echo "kick_left_mv = $&kick_left_mv"
+echo "line_max_v = $&line_max_v"
 .endc
 .end
