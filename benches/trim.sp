@@ -16,15 +16,15 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vinp vinp_s 0 {vcm}
 Vinn vinn_s 0 {vcm}
-* one race from reset: top nodes float from 0.5 ns, CLKC falls at 1 ns, DEC read at 25 ns
-* (the extracted comparator decides by 12.4 ns at ss_cold)
+* one race from reset: top nodes float from 0.5 ns, CLKC falls at 1 ns; DEC is read when VALID
+* crosses VDD/2, where the sequencer stores it, or at 25 ns if VALID never rises
 Vsmp smp_c 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Vclk clk_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 .include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
 Vcmr cmr 0 {vcm}
-.save v(half) v(cmr) v(dec)
+.save v(half) v(cmr) v(dec) v(valid)
 .control
 set num_threads=1
 op
@@ -37,6 +37,8 @@ setplot const
 destroy all
 let vh = $vhs
 let vhi = 2 * vh
+* each transient stops as VALID rises, which halves the bench's time
+stop when v(valid) > $vhs
 let vcm = $vcs
 * offsets of the 16 codes, in V
 let off = vector(16) * 0

@@ -214,6 +214,14 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   all 16 offsets and every figure equal (build/klu-trim); two mismatch samples and the nominal
   comparator at ss_cold and ff_hot gave every figure equal too (build/old/build/base-trim
   against build/klu-trim-run). The other 84 samples were not compared.
+- **The trim bench's transients stop at VALID.** Each of a sample's 116 races ran to 25 ns,
+  although the comparator decides in about 10 ns. Each now stops where VALID crosses VDD/2
+  (ngspice's `stop when`), which is where the sequencer stores DEC, and runs on to 25 ns only if
+  VALID never rises. The nominal comparator's search at tt gave all 16 offsets and every figure
+  equal in 30.1 s against 56.8 s (two copies of one deck side by side, /tmp/ts); at ss_cold
+  and ff_hot, the nominal comparator and three mismatch samples each gave every figure equal
+  (build/t1 against build/t2 in a copy of the tree), their nominal runs 32 and 26 s against 62
+  and 60 s.
 - **make test** ran the tcltests and the comparator's sign-off before the whole sign-off. Both
   now run beside it, with their logs printed after (build/tcltest.log, build/core-signoff.log),
   and each drawn cell's GDS is a file target drawn again only when its script is newer, so that
