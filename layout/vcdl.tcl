@@ -100,17 +100,6 @@ proc tie {name pin} {
     }
 }
 
-# a dummy: strips and gate tied to its ring
-proc dummy {name} {
-    global dev
-    tie $name n
-    tie $name f
-    lassign $dev($name) x y hx
-    foreach d {-1 1} {
-        rect locali [expr {$x + $d * ($hx - 0.67)}] [expr {$y - 0.3}] [expr {$x + $d * $hx}] [expr {$y + 0.3}]
-    }
-}
-
 # via1 on a pin or track: h for a horizontal metal shape, v for a vertical one
 proc via {x y kind} {
     if {$kind eq "h"} {
@@ -123,15 +112,8 @@ proc via {x y kind} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc pinvia {spec} {
-    global dev
-    lassign $dev([string map {. ,} $spec]) x y kind
-    via $x $y $kind
-}
-
 proc v2 {x y1 y2} {rect metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2}
 proc h1 {y x1 x2} {rect metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]}
-proc h2 {y x1 x2} {rect metal2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]}
 
 # one net on one track: each pin drops on metal2 to the track at y, which runs on metal1.
 # A pin is DEV.PIN, @X (a via on the track) or @X,Y (a metal2 riser from Y to the track).
@@ -208,269 +190,383 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# a multi-finger device turned so that its strips run across a column; strips at y0 + k * pitch
-proc column {name type w l nf x y extra} {
-    global dev
-    set p [expr {$type eq "pfet"}]
-    place $name $type $w $l $x $y 1 $extra $nf
-    set pitch [expr {$l + 0.29}]
-    set dev($name) [list $x $y [expr {$w / 2.0 + ($p ? 0.915 : 0.87)}] \
-        [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.51}] $p]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set dev($name,s$k) [list $x [expr {$y + ($k - $nf / 2.0) * $pitch}] h]
+
+# a generated device with bare li1 strips and no gate pads, its diffusion centred on x y (turned:
+# strips along x); each contact and wire is painted where its net needs it
+proc gen {name type w l nf x y {turned 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0
+    select cell $name
+    if {$turned} {rotate 90}
+    set b [box values]
+    move to [expr {[u $x] - ([lindex $b 2] - [lindex $b 0]) / 2}] \
+        [expr {[u $y] - ([lindex $b 3] - [lindex $b 1]) / 2}]
+    select clear
+}
+
+# poly contact, its li1 0.33 um along x (h) or y (v)
+proc pcon {x y {dir v} {across 0.33}} {
+    set h [expr {$across / 2}]
+    if {$dir eq "v"} {
+        rect poly [expr {$x - $h}] [expr {$y - 0.165}] [expr {$x + $h}] [expr {$y + 0.165}]
+    } else {
+        rect poly [expr {$x - 0.165}] [expr {$y - $h}] [expr {$x + 0.165}] [expr {$y + $h}]
+    }
+    rect pcontact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "h"} {
+        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     }
 }
 
-# tie a column's end strips to its ring; tap contacts on its top and, with two fingers, bottom band
-proc tie_column {name nf} {
-    global dev
-    lassign $dev($name) x y hx hy
-    foreach k [expr {$nf == 1 ? {1} : {0 2}}] {
-        set ys [lindex $dev($name,s$k) 1]
-        set edge [expr {$ys > $y ? $y + $hy : $y - $hy}]
-        rect locali [expr {$x - 0.11}] $ys [expr {$x + 0.11}] $edge
+# mcon with a 0.29 um metal1 pad
+proc mc {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# wires by centre line: li1 0.17 um, metal1 0.14 um unless given
+proc hw {layer y x1 x2 {w 0}} {
+    if {$w == 0} {set w [expr {$layer eq "locali" ? 0.17 : 0.14}]}
+    rect $layer [expr {min($x1, $x2) - ($layer eq "locali" ? 0.085 : 0.07)}] [expr {$y - $w / 2}] \
+        [expr {max($x1, $x2) + ($layer eq "locali" ? 0.085 : 0.07)}] [expr {$y + $w / 2}]
+}
+proc vw {layer x y1 y2 {w 0}} {
+    if {$w == 0} {set w [expr {$layer eq "locali" ? 0.17 : 0.14}]}
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - ($layer eq "locali" ? 0.085 : 0.07)}] \
+        [expr {$x + $w / 2}] [expr {max($y1, $y2) + ($layer eq "locali" ? 0.085 : 0.07)}]
+}
+
+# tap along x, contacts from xa to xb (p: psd, n: nsd in an n-well)
+proc htap {kind y xa xb} {
+    set x1 [expr {min($xa, $xb)}]
+    set x2 [expr {max($xa, $xb)}]
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+    rect $cont $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect locali [expr {$x1 - 0.08}] [expr {$y - 0.165}] [expr {$x2 + 0.08}] [expr {$y + 0.165}]
+}
+
+# metal1 supply rail, 0.48 um, with mcons over its taps
+proc supply {y x1 x2 {taps {}}} {
+    rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+    foreach {t1 t2} $taps {
+        rect mcon $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
     }
-    rect mcon [expr {$x - $hx + 0.2}] [expr {$y + $hy - 0.17}] [expr {$x + $hx - 0.2}] [expr {$y + $hy}]
-    if {$nf == 2} {
-        rect mcon [expr {$x - $hx + 0.2}] [expr {$y - $hy}] [expr {$x + $hx - 0.2}] [expr {$y - $hy + 0.17}]
+}
+
+# input quad: each row two fingers sharing S, top AN | INN | S | INP | AP, bottom AP | INP | S |
+# INN | AN, so XM1 and XM2 each lie on a diagonal; S runs down the axis
+set yq 2.6
+gen XQT nfet 4 1 2 0 $yq
+gen XQB nfet 4 1 2 0 [expr {-$yq}]
+
+# end dummies, tied to VSS by a bar over their pads
+foreach {name x y} {XDUM1 -2.615 2.6 XDUM2 2.615 2.6 XDUM3 -2.615 -2.6 XDUM4 2.615 -2.6} {
+    gen $name nfet 4 1 1 $x $y
+    set t [expr {$y > 0 ? 1 : -1}]
+    set yp [expr {$t * 4.875}]
+    rect poly [expr {$x - 0.5}] [expr {$t * 4.6}] [expr {$x + 0.5}] [expr {$t * 5.04}]
+    pcon $x $yp h
+    rect locali [expr {$x - 0.73}] [expr {$yp - 0.085}] [expr {$x + 0.73}] [expr {$yp + 0.085}]
+    foreach d {-0.645 0.645} {
+        vw locali [expr {$x + $d}] [expr {$t * 4.6}] $yp
     }
 }
 
-# rows, in um, with the quad's middle at 0: the logic band below the tail, its channel tracks
-set yL1 -10.5
-set yL0 -15.495
-set yTG -12.2
-set yBP -12.6
-set yCP -13.0
-set yOUT -13.4
-set yCK -13.8
-set yTY -10.0
-set yTX -15.95
-set ybot -16.3
-
-# input quad: turned fingers, XM1 on one diagonal and XM2 on the other, dummies above and below
-mos XM1A nfet 4 1 -2.87 2.6 up {bare nonear}
-mos XM2A nfet 4 1 2.87 2.6 up {bare nonear}
-mos XM2B nfet 4 1 -2.87 -2.6 dn bare
-mos XM1B nfet 4 1 2.87 -2.6 dn bare
-foreach {name x} {XDUM1 -2.87 XDUM2 2.87} {
-    mos $name nfet 4 1 $x 5.2 up nonear
-    dummy $name
+# gate pads outside the rows
+foreach {gx t} {-0.645 1 0.645 1 -0.645 -1 0.645 -1} {
+    rect poly [expr {$gx - 0.5}] [expr {$t * 4.6}] [expr {$gx + 0.5}] [expr {$t * 5.04}]
+    pcon $gx [expr {$t * 4.875}] h
+    rect mcon [expr {$gx - 0.085}] [expr {$t * 4.875 - 0.085}] [expr {$gx + 0.085}] [expr {$t * 4.875 + 0.085}]
+    via $gx [expr {$t * 4.875}] h
 }
-foreach {name x} {XDUM3 -2.87 XDUM4 2.87} {
-    mos $name nfet 4 1 $x -5.2 dn nonear
-    dummy $name
+# INP on metal2 and INN on metal3, each top pad to its bottom pad through the gap: they cross
+# once, over the axis
+vw metal2 0.645 4.875 0
+hw metal2 0 0.645 -0.645
+vw metal2 -0.645 0 -4.875
+foreach y {4.875 -4.875} {
+    set x [expr {$y > 0 ? -0.645 : 0.645}]
+    via2 $x $y
 }
+rect metal3 -0.795 -0.15 -0.495 4.875
+rect metal3 -0.795 -0.15 0.795 0.15
+rect metal3 0.495 -4.875 0.795 0.15
 
-# tail switch and source on the axis below the quad; the keeper above it, its drain on the axis
-mos XMS nfet 1 0.15 0 -5.2 up {bare nonear nofar}
-mos XMT nfet 10 1 0 -9.55 dn
-tie XMT f
-place XMK nfet 0.42 15 7.645 6.68 0 {glc 0 grc 0}
-rect mcon [expr {7.645 - 8.1}] 7.59 [expr {7.645 + 8.1}] 7.76
-set dev(XMK,l) [list 0 6.68 v]
-set dev(XMK,r) [list 15.29 6.68 v]
-set dev(XMK) [list 7.645 6.68 8.3 1.08 1 0 0]
-tie XMK r
-
-# quad: drains cross in the middle, sources above and below
-foreach {x1 y1 x2 y2 y} {-1.2 0.655 2.2 -0.655 0.2 1.2 0.655 -2.2 -0.655 -0.2} {
-    via $x1 $y1 h
-    via $x1 $y h
-    v2 $x1 $y $y1
-    via $x2 $y2 h
-    via $x2 $y h
-    v2 $x2 $y2 $y
+# AP and AN cross in the gap: li1 stubs from the drain strips, metal1 at y = +0.3 (AP) and -0.3
+# (AN), each crossing the other's stub once
+foreach {x0 x1 t ym} {1.29 1.63 1 0.3 -1.29 -0.95 -1 0.3 -1.29 -1.63 1 -0.3 1.29 0.95 -1 -0.3} {
+    set yj [expr {$t * 0.495}]
+    rect locali [expr {min($x0, $x1) - 0.085}] [expr {$yj - 0.085}] [expr {max($x0, $x1) + 0.085}] [expr {$yj + 0.085}]
+    vw locali $x1 $yj $ym
+    rect mcon [expr {$x1 - 0.085}] [expr {$ym - 0.085}] [expr {$x1 + 0.085}] [expr {$ym + 0.085}]
 }
-h1 0.2 -1.2 2.2
-h1 -0.2 -2.2 1.2
-foreach y {-1.945 1.945} {
-    via -1.5 $y h
-    via 1.5 $y h
-    h2 $y -1.5 1.5
-}
+# out to the lines at y = 0
+rect metal1 -2.315 0.185 1.775 0.415
+rect metal1 -1.775 -0.415 2.315 -0.185
+rect metal1 -2.315 -0.115 -2.085 0.415
+rect metal1 2.085 -0.415 2.315 0.115
+# S between the rows
+vw locali 0 -0.6 0.6
 
-# S on the axis: the quad's sources, the tail switch below, the keeper above
-pinvia XMS.f
-pinvia XMK.l
-v2 0 [lindex $dev(XMS,f) 1] 6.68
+# tail on the axis under the quad: XMS (S over M), XMT (M over VSS); keeper over the quad
+set ys -5.75
+set yt -7.175
+set yk 5.6
+gen XMS nfet 1 0.15 1 0 $ys 1
+gen XMT nfet 10 1 1 0 $yt 1
+gen XMK nfet 0.42 15 1 7.645 $yk
+vw locali 0 -4.6 [expr {$ys + 0.22}]
+vw locali 0 [expr {$ys - 0.22}] [expr {$yt + 0.645}]
+vw locali 0 4.6 $yk
+# TG pad
+rect poly 0.5 [expr {$ys - 0.075}] 0.985 [expr {$ys + 0.075}]
+pcon 0.82 $ys v
+mc 0.82 $ys
+# VBN pad
+rect poly 5.0 [expr {$yt - 0.165}] 5.565 [expr {$yt + 0.165}]
+pcon 5.4 $yt v
+mc 5.4 $yt
+# keeper's VBN on metal2 over its own VSS riser
+rect poly 11.835 [expr {$yk + 0.34}] 12.165 [expr {$yk + 0.65}]
+pcon 12.0 [expr {$yk + 0.485}] h
+mc 12.0 [expr {$yk + 0.485}]
+via 12.0 [expr {$yk + 0.485}] h
+hw metal2 [expr {$yk + 0.485}] 12.0 40
+mc 15.29 $yk
+vw metal1 15.29 $yk 7.675 0.29
 
-# tail node M, and the switch's gate down to the logic band
-rect metal1 0.15 [lindex $dev(XMT,n) 1] 0.45 [lindex $dev(XMS,n) 1]
-pinvia XMS.o
+# quad taps: a row over the keeper and a patch beside XMS, the dummies' bars tied to them
+set ytap 6.35
+htap p $ytap -3.4 3.4
+supply $ytap -3.6 3.6 {-3.4 3.4}
+vw locali -3.26 4.875 $ytap
+mc 3.26 4.875
+rect metal1 -3.445 $ytap -3.155 7.675
+rect metal1 3.115 4.875 3.405 7.675
+htap p $ys 1.4 3.4
+vw locali 3.26 -4.875 $ys
+mc 3.0 $ys
+mc 3.0 [expr {$yt - 0.645}]
+vw metal1 3.0 $ys [expr {$yt - 0.645}] 0.29
+# XMT's source strip to the VSS rails
+rect locali -5.3 [expr {$yt - 0.73}] 5.3 [expr {$yt - 0.56}]
+foreach x {-5.1 5.1} {mc $x [expr {$yt - 0.645}]}
+rect metal1 -41 [expr {$yt - 0.885}] -4.955 [expr {$yt - 0.405}]
+rect metal1 4.955 [expr {$yt - 0.885}] 41 [expr {$yt - 0.405}]
+foreach x {-41 41} {via $x [expr {$yt - 0.645}] h}
+# VBN to its spine at x = 40
+hw metal1 $yt 5.4 40 0.29
+via 40 $yt h
 
-# quad inputs, each gate pair joined around the quad by a track above it
-pinvia XM1A.o
-pinvia XM2A.o
-v2 -5.145 1.3 8.15
-v2 5.145 1.3 8.55
-via -5.145 8.15 h
-via 5.145 8.55 h
-h1 8.15 -5.145 5.85
-h1 8.55 -5.85 5.145
-foreach {x y} {5.85 8.15 -5.85 8.55} {
-    set s [expr {$x < 0 ? -1 : 1}]
-    via $x $y h
-    v2 $x -1.3 $y
-    via $x -1.3 h
-    h1 -1.3 [expr {$s * 5.145}] $x
-}
-
-# lines P and N, mirror images: precharge and its inverter above the line node, the injection
-# dummy and the first inverter below it, the trim units in a row of columns beyond
+# lines P and N, mirror images, each line node on metal1 at y = 0: a column beside the quad (PG
+# inverter, precharge and injection dummy turned and sharing the node's strip, first inverter),
+# then the trim columns, their node strips on the same level
 foreach {side s} {P -1 N 1} {
-    set xa [expr {$s * 7.4}]
-    set xb [expr {$s * 10.2}]
-    mos XMP$side pfet 0.42 0.15 $xa 2.05 up
-    mos XPGP$side pfet 0.42 0.15 $xa 2.05 dn {bare nofar}
-    mos XPGN$side nfet 0.42 0.15 $xb 2.05 dn
-    mos XMD$side pfet 0.42 0.45 $xa -2.35 dn
-    mos XI1${side}P pfet 0.42 0.3 $xa -2.35 up {bare nofar}
-    mos XI1${side}N nfet 0.42 0.3 $xb -4.25 dn
-    tie XMP$side f
-    tie XPGP$side f
-    tie XPGN$side f
-    tie XI1${side}P f
-    tie XI1${side}N f
-    rect nwell [expr {$xa - 1.305}] -4.43 [expr {$xa + 1.305}] 3.98
+    set cx [expr {$s * 4.9}]
+    proc X {d} "expr {$cx + $s * \$d}"
 
-    # line node: out of the top finger's drain strip, one metal1 line, a stub to each drain
-    rect metal1 [expr {$s * 4.5}] 0.505 [expr {$s * 6.42}] 0.655
-    rect metal1 [expr {$s * 6.28}] 0 [expr {$s * 6.42}] 0.655
-    h1 0 [expr {$s * 6.28}] [expr {$s * 11.75}]
-    foreach name [list XMP$side XMD$side] {
-        lassign $dev($name,n) x y
-        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 0
+    gen XMP$side pfet 0.42 0.15 1 $cx 0.22 1
+    gen XMD$side pfet 0.42 0.45 1 $cx -0.37 1
+    gen XPGP$side pfet 0.42 0.15 1 $cx 1.35
+    gen XPGN$side nfet 0.42 0.15 1 $cx 2.45
+    gen XI1${side}P pfet 0.42 0.3 1 $cx -1.75
+    gen XI1${side}N nfet 0.42 0.3 1 $cx -2.9
+
+    # n-wells over the generators' own
+    rect nwell [X -1.15] -2.27 [X 0.98] 1.87
+    rect nwell [X 0.98] -4.615 [X 7.15] 4.615
+
+    # precharge (PG) and dummy (CLKC) pads
+    rect poly [X 0.2] 0.145 [X 0.695] 0.295
+    pcon [X 0.53] 0.27 v
+    rect poly [X 0.2] -0.595 [X 0.695] -0.255
+    pcon [X 0.53] -0.42 v
+
+    # dummy's far strip to the line node
+    rect locali [X -0.23] -0.825 [X -0.4] 0.085
+    # first inverter, its pad on the dummy's far strip
+    rect poly [expr {$cx - 0.15}] -2.7 [expr {$cx + 0.15}] -1.055
+    pcon $cx -1.22 v
+    vw locali $cx -1.22 -0.74
+    # BP
+    vw locali [X -0.295] -2.9 -1.75
+    mc [X -0.295] -2.9
+    # first inverter's VDD and VSS
+    mc [X 0.295] -1.75
+    vw metal1 [X 0.295] -1.75 -4.29
+    vw locali [X 0.295] -2.9 -3.55
+    hw locali -3.55 [X 0.295] [expr {$s * 3.26}]
+    htap p -3.55 [X -0.8] [X -0.4]
+    mc [X -0.75] -3.55
+    vw metal1 [X -0.75] -3.55 [expr {$yt - 0.645}]
+    mc [X -0.75] [expr {$yt - 0.645}]
+
+    # PG inverter, its pad beyond its nfet
+    rect poly [expr {$cx - 0.075}] 1.56 [expr {$cx + 0.075}] 3.265
+    rect poly [X 0.465] 2.935 [expr {$cx + 0.075 * $s}] 3.265
+    pcon [X 0.3] 3.1 v
+    # PG to the precharge's pad
+    vw locali [X 0.22] 1.35 2.45
+    hw locali 1.12 [X 0.22] [X 0.53]
+    vw locali [X 0.53] 0.27 1.12
+    # VDD through a tap to the upper trim rail; VSS by the upper dummy
+    vw locali [X -0.22] 0.44 1.35
+    rect locali [X -0.22] 0.685 [X -0.88] 1.015
+    htap n 0.85 [X -0.68] [X -0.85]
+    rect nsd [X -0.56] 0.75 [X -0.97] 0.95
+    mc [X -0.65] 0.85
+    vw metal1 [X -0.65] 0.85 4.29
+    hw locali 2.45 [X -0.22] [expr {$s * 3.26}]
+    # CLKC
+    hw locali 3.1 [X 0.3] [X 0.9]
+    vw locali [X 0.9] 3.1 -0.42
+    hw locali -0.42 [X 0.53] [X 0.9]
+
+    # trim columns, bit 2 at both ends: turned unit pairs (bit 0 a single unit) sharing the node's
+    # strip, gates joined to one pad, a li1 riser up to the bit's track
+    set xr {}
+    foreach {k nf} {2 2 1 2 0 1 2 2} {
+        set n [expr {[llength $xr] / 2}]
+        set xk [X [expr {1.5 + 1.35 * $n}]]
+        if {$nf == 2} {
+            gen XU$side$n pfet 0.42 4 2 $xk 0 1
+            rect poly [expr {$xk + $s * 0.34}] -0.5 [expr {$xk + $s * 0.49}] 0.615
+            mc $xk -4.29
+        } else {
+            gen XU$side$n pfet 0.42 4 1 $xk 2.145 1
+            rect poly [expr {$xk + $s * 0.34}] 0.285 [expr {$xk + $s * 0.49}] 0.615
+        }
+        mc $xk 4.29
+        rect mcon [expr {$xk - 0.085}] -0.085 [expr {$xk + 0.085}] 0.085
+        set xg [expr {$xk + $s * 0.6}]
+        pcon $xg 0.45 v
+        vw locali $xg 0.45 5.0
+        rect mcon [expr {$xg - 0.085}] 4.915 [expr {$xg + 0.085}] 5.085
+        via $xg 5.0 v
+        lappend xr $k $xg
     }
-    # injection dummy: its far strip joins the near one
-    pinvia XMD$side.n
-    pinvia XMD$side.f
-    v2 $xa [lindex $dev(XMD$side,f) 1] [lindex $dev(XMD$side,n) 1]
+    set riser($side) $xr
 
-    # first inverter: gates joined between the columns and up to the line node, drains below
-    set gp [expr {$xa + $s * 0.53}]
-    set gn [expr {$xb - $s * 0.485}]
-    h1 -3.3 $gp $gn
-    via [expr {$s * 8.8}] -3.3 h
-    via [expr {$s * 8.8}] 0 h
-    v2 [expr {$s * 8.8}] -3.3 0
-    link -4.65 XI1${side}P.n XI1${side}N.n
-    v2 $xb $yBP -4.65
-    via $xb $yBP h
+    # the line node
+    rect metal1 [expr {$s * 2.085}] -0.115 [X 5.7] 0.115
+    rect mcon [expr {$cx - 0.085}] -0.085 [expr {$cx + 0.085}] 0.085
 
-    # precharge gate PG = NOT CLKC beside each precharge device
-    link 4.2 XPGP$side.n XPGN$side.n XMP$side.o
-    h1 2.925 $gp $gn
-    set gi [expr {$xa - $s * 0.53}]
-    via $gi 2.925 v
-    via $gi -1.325 v
-    v2 $gi -1.325 2.925
-    set xc [expr {$s * 11.2}]
-    h1 2.925 [expr {$xb + $s * 0.485}] $xc
-    via $xc 2.925 h
-    v2 $xc $yCK 2.925
-
-    # supplies: VDD down the inner side of the pfet column, VSS of the two nfets
-    set xv [expr {$s * 6.4}]
-    foreach y {-2.35 2.05 4.86} {via $xv $y h}
-    v2 $xv -2.35 4.86
-    set xs [expr {$s * 10.75}]
-    via $xs 2.135 h
-    via $xs 7.675 h
-    v2 $xs 2.135 7.675
-    rect metal1 [expr {$xs - 0.115}] -5.115 [expr {$xs + 0.115}] -4.165
-
-    # trim units: bit 2 at both ends of the row, each column's drains on the line node
-    set xs0 [expr {$s * 13.0}]
-    set cols {}
-    foreach {k x nf} [list 2 13.0 2 1 15.25 2 0 17.5 1 2 19.75 2] {
-        set x [expr {$s * $x}]
-        set name XU$side$k[llength $cols]
-        column $name pfet 0.42 4 $nf $x [expr {$nf == 1 ? 2.145 : 0}] {gtc 0 gbc 0}
-        lappend cols $name $k $nf
-        # sources to the ring, tap contacts on the top and bottom bands
-        tie_column $name $nf
-        set d [expr {$nf == 1 ? "s0" : "s1"}]
-        pinvia $name.$d
-        # the gate's pads joined across the line node on the outer side, a riser from the top
-        set xg [expr {$x + $s * 0.53}]
-        if {$nf == 2} {rect metal1 [expr {$xg - 0.115}] -0.2 [expr {$xg + 0.115}] 0.2}
-        via $xg 3.9 v
-        set dev($name,g) $xg
-    }
-    via [expr {$s * 11.75}] 0 h
-    h2 0 [expr {$s * 11.75}] [expr {$s * 19.75}]
-    rect nwell [expr {$s * 11.695}] -5.125 [expr {$s * 21.055}] 5.125
-    set gtrack(0,$side) {}
-    set gtrack(1,$side) {}
-    set gtrack(2,$side) {}
-    foreach {name k nf} $cols {
-        lappend gtrack($k,$side) $dev($name,g)
+    # trim rails, VDD, each with a tap at its outer end
+    foreach d {4.29 -4.29} {
+        set x0 [expr {$d > 0 ? [X -0.8] : [X 0.1]}]
+        rect metal1 [expr {$s * 42}] [expr {$d - 0.12}] $x0 [expr {$d + 0.12}]
+        via [expr {$s * 42}] $d h
+        htap n $d [X 6.6] [X 6.77]
+        rect nsd [X 6.48] [expr {$d - 0.13}] [X 6.89] [expr {$d + 0.13}]
+        rect mcon [X 6.6] [expr {$d - 0.085}] [X 6.77] [expr {$d + 0.085}]
     }
 }
+rename X {}
+
+# tail gate, second and third inverters under the tail: nfets over pfets, columns joined in poly,
+# neighbours sharing diffusion; the tail gate's rows VSS | CLKC | TG | BP | TX | BN | VSS and VDD |
+# CLKC | TY | BP | TG | BN | TY keep TX inside the stack
+set yn -8.76
+set yp -10.07
+set ypad -8.26
+set ygap -9.4
+set yty -9.585
+set yv -10.635
+foreach {name x} {XI2PN -2.45 XI3PN -1.87 XTGN1 -0.87 XTGN2 -0.29 XTGN3 0.29 XI3NN 1.87 XI2NN 2.45} {
+    gen $name nfet 0.42 0.15 1 $x $yn
+}
+foreach {name x} {XI2PP -2.45 XI3PP -1.87 XTGP1 -0.87 XTGP2 -0.29 XTGP3 0.29 XI3NP 1.87 XI2NP 2.45} {
+    gen $name pfet 0.42 0.15 1 $x $yp
+}
+foreach x {-2.45 -1.87 -0.87 -0.29 0.29 1.87 2.45} {
+    rect poly [expr {$x - 0.075}] [expr {$yp + 0.2}] [expr {$x + 0.075}] [expr {$yn - 0.2}]
+}
+rect nwell -3.05 [expr {$yp - 0.935}] 3.05 [expr {$yp + 0.52}]
+
+# VSS up to XMT's source strip, VDD down to the rail
+foreach x {-2.09 -1.09 2.09} {vw locali $x $yn [expr {$yt - 0.645}]}
+rect locali 0.425 [expr {$yn + 0.06}] 0.795 [expr {$yn + 0.23}]
+vw locali 0.71 [expr {$yn + 0.145}] [expr {$yt - 0.645}]
+htap n $yv -2.6 2.6
+supply $yv -42 42 {-2.6 2.6}
+foreach x {-42 42} {via $x $yv h}
+foreach x {-2.09 -1.09 2.09} {vw locali $x $yp $yv}
+
+foreach s {-1 1} {
+    # BP and BN: pads over the nfets, the line's metal1 along them
+    foreach {xc xp xm} {2.45 2.52 2.52 0.29 0.29 0.37} {
+        rect poly [expr {$s * $xc - 0.075}] [expr {$yn + 0.2}] [expr {$s * $xc + 0.075}] $ypad
+        pcon [expr {$s * $xp}] $ypad h
+        mc [expr {$s * $xm}] $ypad
+    }
+    set xb [expr {$s * 4.605}]
+    vw metal1 $xb -2.9 $ypad
+    hw metal1 $ypad $xb [expr {$s * 0.37}]
+    # CP and CN
+    vw locali [expr {$s * 2.67}] $yn $yp
+    hw locali $ygap [expr {$s * 2.67}] [expr {$s * 1.87}]
+    pcon [expr {$s * 1.87}] $ygap v 0.27
+    # OUTP and OUTN, metal2 to the bottom edge
+    foreach y [list $yn $yp] {mc [expr {$s * 1.65}] $y}
+    vw metal1 [expr {$s * 1.65}] $yn $yp
+    via [expr {$s * 1.65}] $yp v
+}
+set ybot [expr {$yp - 1.035}]
+foreach s {-1 1} {
+    rect metal2 [expr {$s * 1.65 - 0.07}] [expr {$ybot + 0.3}] [expr {$s * 1.65 + 0.07}] $yp
+    rect metal2 [expr {min($s * 1.0, $s * 1.65) - 0.07}] [expr {$ybot + 0.23}] \
+        [expr {max($s * 1.0, $s * 1.65) + 0.07}] [expr {$ybot + 0.37}]
+    rect metal2 [expr {$s * 1.0 - 0.07}] $ybot [expr {$s * 1.0 + 0.07}] [expr {$ybot + 0.37}]
+}
+
+# TG, up over the tail to XMS
+vw locali -0.58 $yn [expr {$yn - 0.485}]
+hw locali [expr {$yn - 0.485}] -0.58 0
+mc 0 [expr {$yn - 0.485}]
+mc 0 $yp
+vw metal1 0 $yp -6.25
+hw metal1 -6.25 0 0.82
+vw metal1 0.82 -6.25 $ys
+# TY
+foreach x {-0.58 0.51} {vw locali $x $yp $yty}
+hw locali $yty -0.58 0.51
+# CLKC on metal2 to both lines
+pcon -0.95 $ygap v 0.27
+hw locali $ygap -0.95 -1.2
+mc -1.2 $ygap
+via -1.2 $ygap h
+hw metal2 $ygap -5.8 5.8
+foreach {x y} {-5.8 -0.42 5.8 -0.42} {
+    vw metal2 $x $ygap $y
+    mc $x $y
+    via $x $y h
+}
+
+# S on metal1 for its label
+mc 0 -5.15
 
 # trim unit gates: each bit's track above the core, met by the selectors' risers
 foreach {side s} {P -1 N 1} {
     foreach {k y xsel} {0 8.15 12.375 1 8.55 23.625 2 8.95 34.875} {
         set pins [list @[expr {$s * $xsel}],13.75]
-        foreach xg $gtrack($k,$side) {
-            v2 $xg 3.9 $y
+        foreach {bit xg} $riser($side) {
+            if {$bit != $k} continue
+            v2 $xg 5.0 $y
             lappend pins @$xg
         }
         link $y {*}$pins
     }
 }
 
-# logic band: the tail gate on the axis, each line's inverters two and three beside it, below the
-# tail; the gate's CLKC devices in the middle keep BP and BN loaded alike
-foreach {name x} {XI3PN -6.75 XI2PN -4.5 XTGN2 -2.25 XTGN1 0 XTGN3 2.25 XI2NN 4.5 XI3NN 6.75} {
-    mos $name nfet 0.42 0.15 $x $yL0 dn
-}
-foreach {name x} {XI3PP -6.75 XI2PP -4.5 XTGP2 -2.25 XTGP1 0 XTGP3 2.25 XI2NP 4.5 XI3NP 6.75} {
-    mos $name pfet 0.42 0.15 $x $yL1 up
-}
-foreach name {XTGN1 XI2PN XI3PN XTGN3 XI2NN XI3NN XTGP1 XI2PP XI3PP XI2NP XI3NP} {tie $name f}
-foreach {a b} {XI3PN XI2PN XI2PN XTGN2 XTGN2 XTGN1 XTGN1 XTGN3 XTGN3 XI2NN XI2NN XI3NN} {fill $a $b}
-rect nwell -8.055 [expr {$yL1 - 1.93}] 8.055 [expr {$yL1 + 0.18}]
-
-link $yTG XTGN2.n XTGP2.n XTGN1.n XTGP3.n @0.775,[lindex $dev(XMS,o) 1]
-link $yTY XTGP1.n XTGP2.f XTGP3.f
-link $yTX XTGN2.f XTGN3.n
-link $yBP XI2PN.o XI2PP.o XTGN2.o XTGP2.o @-10.2
-link $yBP XI2NN.o XI2NP.o XTGN3.o XTGP3.o @10.2
-link $yCP XI2PN.n XI2PP.n XI3PN.i XI3PP.i
-link $yCP XI2NN.n XI2NP.n XI3NN.i XI3NP.i
-link $yOUT XI3PN.n XI3PP.n @-1.0
-link $yOUT XI3NN.n XI3NP.n @1.0
-link $yCK XTGN1.i XTGP1.i @-11.2 @11.2
-v2 -1.0 $ybot $yOUT
-v2 1.0 $ybot $yOUT
-
-# rails out to the spines: VSS at +-41, VDD at +-42
-foreach y [list 7.675 -9.465 [expr {$yL0 + 0.085}]] {
-    rail $y -41 41
-    via -41 $y h
-    via 41 $y h
-}
-rail [expr {$yL1 - 0.085}] -42 42
-via -42 [expr {$yL1 - 0.085}] h
-via 42 [expr {$yL1 - 0.085}] h
-foreach s {-1 1} {
-    rail 4.86 [expr {$s * 6.3}] [expr {$s * 42}]
-    via [expr {$s * 42}] 4.86 h
-    rail -4.86 [expr {$s * 11.8}] [expr {$s * 42}]
-    via [expr {$s * 42}] -4.86 h
-}
-rail 5.115 -5.6 5.6
-rect metal1 -2.115 5.115 -1.885 7.675
-rail -5.115 -11.0 11.0
-
-# VBN: the tail source, the keeper, and the bias region through a spine at x = 40
-via 5.275 [lindex $dev(XMT,o) 1] v
-h1 [lindex $dev(XMT,o) 1] 5.275 40
-via 40 [lindex $dev(XMT,o) 1] h
-rect metal1 15.0 7.05 40.0 7.28
-via 40 7.165 h
+# the core's top rail, VSS, out to the spines
+rail 7.675 -41 41
+via -41 7.675 h
+via 41 7.675 h
 
 # decode, gate selectors, trim bias and IBIAS diode above the core, drawn in their own rows
 set yT 20.5
@@ -600,19 +696,19 @@ set oy 0.0
 
 # spines: VSS at +-41, VDD at +-42, VBN at 40
 foreach x {-41 41 -42 42} {rect metal2 [expr {$x - 0.3}] $ybot [expr {$x + 0.3}] $top}
-rect metal2 39.85 [expr {[lindex $dev(XMT,o) 1] - 0.15}] 40.15 [expr {39.85 - 10.15}]
+rect metal2 39.85 [expr {$yt - 0.15}] 40.15 [expr {39.85 - 10.15}]
 
 # ports and the inner nets that benches read
 lab VDD metal2 42 0
 lab VSS metal2 41 0
-lab CLKC metal1 0 $yCK
-lab INP metal1 0.5 8.15
-lab INN metal1 0.5 8.55
+lab CLKC metal2 -3.0 $ygap
+lab INP metal2 0.645 3.0
+lab INN metal3 -0.645 3.0
 lab OUTP metal2 -1.0 [expr {$ybot + 0.05}]
 lab OUTN metal2 1.0 [expr {$ybot + 0.05}]
-lab AP metal1 -9.0 0
-lab AN metal1 9.0 0
-lab S metal2 0.5 1.945
+lab AP metal1 -3.0 0
+lab AN metal1 3.0 0
+lab S metal1 0 -5.15
 
 file mkdir build/layout
 gds write build/layout/vcdl.gds
