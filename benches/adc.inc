@@ -2,12 +2,13 @@
 xadc VDD VSS VREF IBIAS CLK RSTN VINP VINN TRIM3 TRIM2 TRIM1 TRIM0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE OVR partdsar
 
-* the deck's conversion count, as a node that .control can read
+* the deck's conversion count and window start, as nodes that .control can read
 Vnconv nconv_n 0 {nconv}
+Vtwin twin_n 0 {twin}
 
 .save v(CLK) v(vinp_src) v(vinn_src) v(DONE) v(half)
 + v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
-+ v(xadc.xdac.lsbp) v(xadc.xdac.lsbn) v(xadc.vbn) v(xadc.busy) v(xadc.settled) v(nconv_n)
++ v(xadc.xdac.lsbp) v(xadc.xdac.lsbn) v(xadc.vbn) v(xadc.busy) v(xadc.settled) v(nconv_n) v(twin_n)
 + v(IBIAS) v(xadc.topp) v(xadc.topn) v(xadc.xdac.vcm) v(xadc.clkc) v(xadc.en)
 + v(xadc.b9) v(xadc.b8) v(xadc.b7) v(xadc.b6) v(xadc.b5)
 + v(xadc.b4) v(xadc.b3) v(xadc.b2) v(xadc.b1) v(xadc.b0)
@@ -105,7 +106,7 @@ echo "t_plate_race_ns = $&t_plate_race_ns"
 echo "t_code_to_en_ns = $&t_code_to_en_ns"
 
 * LSB nodes, top nodes and VCM over the measured periods
-let t0 = 1.5u
+let t0 = v(twin_n)[0]
 let t1 = 0.5u + (nconv + 1) * 1u
 meas tran lsbp_lo min v(xadc.xdac.lsbp) from=$&t0 to=$&t1
 meas tran lsbp_hi max v(xadc.xdac.lsbp) from=$&t0 to=$&t1

@@ -3,6 +3,8 @@ partdsar held: the whole ADC at the ramp's 16 input values, each held through it
 * tshift: where in the 16 conversions this run starts, 0 for all of them (bench held runs them
 * in four runs side by side, each with its own warm-up period; adcmeas::parts)
 .param tshift = 0
+* twin: where the window of the LSB, top-node and bias figures starts, after any warm-up
+.param twin = 1.5u
 .param step = {2.92 / 15}
 .param vshift = {step * tshift / 1u}
 * Vd_k = -1.46 + (k - 1) * step, applied from k + 0.2 us (k = 2..16); Vd_1 from the start,

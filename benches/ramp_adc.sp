@@ -7,6 +7,8 @@ partdsar ramp_adc: the whole ADC on transistors, a 16-code differential ramp at 
 * ramp_slopes and model run it in four runs side by side, each with its own warm-up period as
 * the whole ramp has)
 .param tshift = 0
+* twin: where the window of the LSB, top-node and bias figures starts, after any warm-up
+.param twin = 1.5u
 .param ts1 = 2.000625u
 .param slope = {2.92 / 15u}
 .param tend = {17.25u - tshift}

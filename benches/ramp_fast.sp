@@ -6,6 +6,8 @@ partdsar ramp_fast: the whole ADC on transistors, the ramp's 16 levels on lines 
 * them in four runs side by side; adcmeas::parts); the warm-up conversion then samples the level
 * before the run's first, or the slow ramp's last level at the start
 .param tshift = 0
+* twin: where the window of the LSB, top-node and bias figures starts, after any warm-up
+.param twin = 1.5u
 .param step = {2.92 / 15}
 .param vshift = {step * tshift / 1u}
 .param vwarm = {tshift > 0 ? -1.46 + (tshift / 1u - 1) * step : 1.46}

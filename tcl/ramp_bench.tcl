@@ -1,9 +1,9 @@
 # ramp_bench.tcl: signoff's command for bench ramp. Runs the whole ADC's 16-code ramp
-# (benches/ramp_adc.sp) and the DAC's own time constant (benches/dac_tau.sp) as two ngspice
-# processes side by side at the corner, then prints the codes against their ideal values,
-# code_err_lsb and conv_time_ns, the ramp deck's figures, the DAC's dac_settle_ns and tau_ns,
-# and plate_race_taus, the least time from a plate switching to the next race over tau_ns.
-# Any failed run, missing figure or unread line exits 1.
+# (benches/ramp_adc.sp) in four runs of 4 conversions and the DAC's own time constant
+# (benches/dac_tau.sp), five ngspice processes side by side at the corner, then prints the codes
+# against their ideal values, code_err_lsb and conv_time_ns, the ramp deck's figures joined over
+# the runs, the DAC's dac_settle_ns and tau_ns, and plate_race_taus, the least time from a plate
+# switching to the next race over tau_ns. Any failed run, missing figure or unread line exits 1.
 set root [file normalize [pwd]]
 source [file join $root tcl benchdeck.tcl]
 source [file join $root tcl adcmeas.tcl]
@@ -22,26 +22,51 @@ set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 set adc_figures {t_plate_race_ns t_code_to_en_ns lsb_min_v lsb_max_v lsb_headroom_v top_min_v
     top_max_v vcm_v vbn_v vdiode_v vbn_diode_mv t_settle_ns}
 
+# Each run after the first starts one conversion early (adcmeas::parts) and opens its window of
+# extremes and averages after that warm-up conversion, so that every window starts, as the whole
+# ramp's does, after a warm-up from power-up and holds four measured conversions. KLU for the
+# ramp runs, which are judged by their codes and window figures; dac_tau keeps the default solver.
+set runs [lmap run [adcmeas::parts ramp_adc 16 4] {
+    lassign $run name params shift lead
+    dict set params twin [expr {1.5 + $lead}]u
+    list $name $params $shift $lead
+}]
 if {[catch {
-    set adc_pipe [benchdeck::start $root $dir ramp_adc $leaves]
-    benchdeck::run $root $dir dac_tau $leaves
-    benchdeck::finish $dir ramp_adc $adc_pipe
-} msg]} {
-    fail $msg
-}
-if {[catch {
-    set convs [adcmeas::read_run [file join $dir ramp_adc.log] 16]
-    set result [adcmeas::judge $convs]
-    set adc [modelmeas::figures [file join $dir ramp_adc.log] $adc_figures]
+    benchdeck::side_by_side $root $dir $leaves [concat [lmap run $runs {
+        lassign $run name params
+        list $name ramp_adc $params {{.options klu}}
+    }] [list [list dac_tau dac_tau {}]]]
+    set result [adcmeas::judge [adcmeas::read_parts $dir $runs]]
+    set parts [lmap run $runs {
+        modelmeas::figures [file join $dir [lindex $run 0].log] $adc_figures
+    }]
     set tau [modelmeas::figures [file join $dir dac_tau.log] {dac_settle_ns tau_ns}]
 } msg]} {
     fail $msg
 }
+
+# the runs' figures joined: extremes over the runs, averages over their equal windows, and the
+# bias gap from the joined averages
+proc joined {parts name how} {
+    set values [lmap part $parts {dict get $part $name}]
+    switch $how {
+        min { return [tcl::mathfunc::min {*}$values] }
+        max { return [tcl::mathfunc::max {*}$values] }
+        mean { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
+    }
+}
+set adc [dict create]
+foreach {name how} {t_plate_race_ns min t_code_to_en_ns min lsb_min_v min lsb_max_v max
+        lsb_headroom_v min top_min_v min top_max_v max vcm_v mean vbn_v mean vdiode_v mean
+        t_settle_ns max} {
+    dict set adc $name [joined $parts $name $how]
+}
+dict set adc vbn_diode_mv [expr {1000 * abs([dict get $adc vbn_v] - [dict get $adc vdiode_v])}]
 if {[dict get $tau tau_ns] <= 0} {
     fail "tau_ns [dict get $tau tau_ns] is not a time constant; see [file join $dir dac_tau.log]"
 }
 puts [adcmeas::report $result]
-foreach name $adc_figures { puts "$name = [dict get $adc $name]" }
+foreach name $adc_figures { puts [format "%s = %.6g" $name [dict get $adc $name]] }
 puts "dac_settle_ns = [dict get $tau dac_settle_ns]"
 puts "tau_ns = [dict get $tau tau_ns]"
 puts [format "plate_race_taus = %.4f" [expr {[dict get $adc t_plate_race_ns] / [dict get $tau tau_ns]}]]

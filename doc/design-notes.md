@@ -180,9 +180,9 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   its DONE 0.33 ns earlier and its window figures moved in the fourth or fifth digit
   (t_plate_race_ns from 15.7157 to 15.7081, lsb_min_v from 0.190183 to 0.190192; build/klu, the
   two runs one after the other). held, both ramps of ramp_slopes and the model bench's ramp runs
-  take it (their runs took 0.6 to 0.9 times as long as without it, under changing load). Bench
-  ramp, bench power and every analog deck keep the default, since their figures are analog and
-  KLU breaks .noise.
+  take it (their runs took 0.6 to 0.9 times as long as without it, under changing load), and so
+  do bench ramp's four runs (below). Bench power, dac_tau and every analog deck keep the
+  default, since their figures are analog and KLU breaks .noise.
 - **held at tt** (build/base-held-tt, its post script, tcl/ramp_post.tcl of commit 3a4fcbe, run
   by hand on its run.log, since the script had left the tree while the run went on; against
   build/hist-held-tt): every code, sampled input and
@@ -226,12 +226,21 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   now run beside it, with their logs printed after (build/tcltest.log, build/core-signoff.log),
   and each drawn cell's GDS is a file target drawn again only when its script is newer, so that
   the two sign-offs read one drawing. A failing tcltest is then reported only at the end.
-- **Not changed.** Bench ramp stays one whole run: in four runs (build/new-ramp-tt against
-  build/base-ramp-tt) its codes were equal but its window figures moved, lsb_min_v from
-  0.180126 to 0.178376 V and vcm_v from 0.893325 to 0.892815 V, since each run starts from
-  power-up; it starts first anyway. `.save` keeps every vector, since each one is read by
-  benches/adc.inc's .control (by reading). Step limits and tolerances were not tried: any
-  change to them moves the figures as KLU does.
+- **Bench ramp ended CI.** CI at commit b222e9f stopped all three of bench ramp's whole runs at
+  the bench's 40 minutes, so that every row of the ramp gave no value and CI failed after 68
+  minutes: with the held, ramp_slopes, model and trim runs beside them, more ngspice processes
+  than cores shared the machine, and a single whole-ADC process of about 1,700 s alone ran past
+  40 minutes. Fix: bench ramp runs as the others do, four runs of 4 conversions with KLU beside
+  dac_tau (tcl/ramp_bench.tcl), each run after the first one conversion early. Each run's window
+  of extremes and averages (benches/adc.inc, from the deck's twin) opens after that warm-up
+  conversion, so that every window starts after a warm-up from power-up, as the whole ramp's
+  does, and holds four measured conversions; the bench joins the extremes over the runs, the
+  averages over the equal windows, and the bias gap from the joined averages. At tt on the
+  redrawn vcdl (build/rsplit in the integration tree, 750 s for all five runs under a load
+  average of about 10): code_err_lsb 0.669, conv_time_ns 764.22, lsb_min_v 0.179059, vcm_v
+  0.893077, plate_race_taus 29.56. The whole run on the same tree without KLU is in the
+  next paragraph. `.save` keeps every vector, since benches/adc.inc's .control reads each one
+  (by reading). Step limits and tolerances were not tried.
 
 ### Estimate
 
@@ -256,9 +265,6 @@ the margin is within the estimate's own error, which is some minutes.
 - Before the rows only the library and the drawing are left (about 20 s in CI 4071cd6); the
   tcltests (112 s here) and the comparator's sign-off (33 s here) run beside them.
 
-Not applied: KLU for bench ramp's three whole runs, which would take about 75 s of CI from the
-rows but moves its window figures (rows lsb_node_range, settle_bias, plate_race) in the fourth
-or fifth digit, as the one-conversion test above shows.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
@@ -280,7 +286,25 @@ or fifth digit, as the one-conversion test above shows.
   both lines fired), 290 / 278 (a one-unit trim bias, fewer dummies; lines at 2.03 V, over the
   1.98 V rule), 327 (the hold restored: the tree as left). Cause: without the ~2 ns precharge
   hold the input pair's channel charge lifts the line nodes past 1.98 V; the hold's crowbar
-  costs about 50 fJ. Open: row cmp_energy_budget in signoff/pending.
+  costs about 50 fJ. Row cmp_energy_budget stays open (next entry).
+- **The 270 fJ budget out of reach.** The redrawn comparator gives 323.77 fJ a decision on the
+  schematic at tt (run build/en-b1s, doc/attempts/cmp_energy_budget-4.md). Three shares of it are
+  fixed by the bias, the sequencer's pins and the line nodes, and add up to about 230 fJ before any
+  gate of the lines switches.
+  - Static, 47.35 fJ (the energy bench with the race held off): the IBIAS diode's 0.3 uA and the
+    trim bias over 100 ns a decision. A lower bias lengthens every race and raises the noise,
+    which is already 484-491 uV against 500 at ff_hot.
+  - VALID and DEC, about 110 fJ: each drives its ~18 fF wire to the sequencer (the top level's
+    120 um estimate) and the sequencer's clock buffer or input buffer and flop, about 23 fF in
+    all. VALID switches every decision (about 75 fJ) and DEC at half of them (about 36 fJ).
+  - The line nodes, about 75 fJ: both lines fire in a race, and each line node carries the input
+    device's drain, seven trim units, the precharge, the dummy and the first inverter's gate,
+    about 11 fF on the schematic.
+  The second and third inverters, the tail gate and the precharge inverters take about 50 fJ
+  more (doc/attempts/cmp_energy-extracted-5.md, the groups). So the budget would need a shorter
+  wire to the sequencer or a lower bias than the noise row allows, and the row stays open with
+  its out_of_reach records (doc/attempts/cmp_energy_budget-1.md to -4.md). The locked row
+  cmp_energy (500 fJ, extracted) is the binding one.
 - **t_settle fell from 8.3 to 6.1 ns at 0.3 uA** with a 5/3 mirror: the mirror does not scale
   with W/L at that bias. Fix: sized by simulation (1.22/2).
 - **Trim not monotonic over mismatch at ff_hot (12 of 30 samples), steps to 3.75 mV at tt.**
