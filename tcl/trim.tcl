@@ -15,9 +15,10 @@ set figures {offset_raw_mv offset_mv trim_code trim_step_min_mv trim_step_max_mv
 set f [open [file join $root benches trim.sp] r]
 set body [split [read $f] "\n"]
 close $f
-# KLU, the faster of ngspice's solvers
+# ngspice's default solver: with KLU one code's operating point at ss_cold came out with VBP at
+# 0 V while the bias diodes carried 4 uA into it, and the search ran to its -32 mV edge
 set out [list "partdsar trim: offset search and trim sweep, one mismatch sample" \
-             ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".options klu"]
+             ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 foreach line [lrange $body 1 end] {
     if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
         set cell [file rootname [file tail $path]]

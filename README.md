@@ -125,8 +125,10 @@ counts the pins' kit cells in both parts (4.49 uW; flow/README.md).
 unknown name is an error). `make mc` runs the trim bench over 30 fixed-seed mismatch samples at
 each corner and prints the offsets before and after the trim search. `make core` prints DRC
 errors, the LVS result, the extracted capacitance of the line nodes AP and AN and their
-difference, the nominal comparator's offset at trim 0000, the offsets before and after trim,
-the decision time at ss_cold and the energy at tt, each marked as extracted. `make plots`
+difference, the extracted wiring of each node that swings in a race (layout/swinging_nodes.txt)
+with each cell's sum against its target (vcdl 25 fF, pd_latch 12 fF), the nominal comparator's
+offset at trim 0000, the offsets before and after trim, the decision time at ss_cold and the
+energy at tt, ss_cold and ff_hot, each marked as extracted. `make plots`
 redraws doc/layout-vcdl.png and doc/layout-pd_latch.png from the built GDS. `make crossings`
 runs each block's shortest bench at the crossing corners of crossings/crossings.toml, outside
 CI, and writes doc/crossings.md.

@@ -209,11 +209,17 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   inl_lsb 0.375, agree_lsb 1. Its ramp runs took 365-494 s against 531-698 s. (That run ran the
   parameter decks side by side with the ramp, a structure not kept: in the replay below, ten
   processes on eight idle cores slow the ramp that sets the planted fault's time.)
-- **The trim bench takes KLU.** Its 93 runs are a third of the rows' processor time. The nominal
-  comparator's search at tt took 86.7 s with KLU against 100.2 s without it, side by side, with
-  all 16 offsets and every figure equal (build/klu-trim); two mismatch samples and the nominal
-  comparator at ss_cold and ff_hot gave every figure equal too (build/old/build/base-trim
-  against build/klu-trim-run). The other 84 samples were not compared.
+- **The trim bench took KLU, and no longer does.** Its 93 runs are a third of the rows'
+  processor time, and KLU ran the nominal comparator's search at tt in 86.7 s against 100.2 s
+  with all 16 offsets equal (build/klu-trim). On the redrawn vcdl at ss_cold the nominal
+  comparator's code 13 then read -31.98 mV, the search's edge (build/tnom in the integration
+  tree): every operating point of that code had VBP at -0.4 uV while the two bias diodes carried
+  2.08 uA each into it and nothing took it out, a point that does not satisfy the node's current
+  sum. ngspice's default solver gives VBP 0.637 V and 34.7 nA a diode on the same deck (/tmp
+  copies of the run's deck, op alone, with and without `.options klu`). The trim bench keeps the
+  default solver. The whole-ADC runs keep KLU: they run at trim 0000, where no gate selector
+  joins a unit to VBP, and their codes and window figures were compared with the default
+  solver's (below and above).
 - **The trim bench's transients stop at VALID.** Each of a sample's 116 races ran to 25 ns,
   although the comparator decides in about 10 ns. Each now stops where VALID crosses VDD/2
   (ngspice's `stop when`), which is where the sequencer stores DEC, and runs on to 25 ns only if
