@@ -365,13 +365,14 @@ via 40 $yt h
 
 # lines P and N, mirror images, each line node on metal1 at y = 0: a column beside the quad (PG
 # inverter, precharge and injection dummy turned and sharing the node's strip, first inverter),
-# then the trim columns, their node strips on the same level
+# then the trim columns, their node strips on the same level. The precharge and the dummy grow
+# away from the quad, their near edges in line with the rest of the column.
 foreach {side s} {P -1 N 1} {
     set cx [expr {$s * 4.9}]
     proc X {d} "expr {$cx + $s * \$d}"
 
-    gen XMP$side pfet 0.42 0.15 1 $cx 0.22 1
-    gen XMD$side pfet 0.42 0.45 1 $cx -0.37 1
+    gen XMP$side pfet 0.84 0.15 1 [X 0.21] 0.22 1
+    gen XMD$side pfet 0.84 0.45 1 [X 0.21] -0.37 1
     gen XPGP$side pfet 0.42 0.15 1 $cx 1.35
     gen XPGN$side nfet 0.42 0.15 1 $cx 2.45
     gen XI1${side}P pfet 0.42 0.3 1 $cx -1.75
@@ -379,13 +380,13 @@ foreach {side s} {P -1 N 1} {
 
     # n-wells over the generators' own
     rect nwell [X -1.15] -2.27 [X 0.98] 1.87
-    rect nwell [X 0.98] -4.615 [X 7.15] 4.615
+    rect nwell [X 0.98] -4.615 [X 7.45] 4.615
 
     # precharge (PG) and dummy (CLKC) pads
-    rect poly [X 0.2] 0.145 [X 0.695] 0.295
-    pcon [X 0.53] 0.27 v
-    rect poly [X 0.2] -0.595 [X 0.695] -0.255
-    pcon [X 0.53] -0.42 v
+    rect poly [X 0.62] 0.145 [X 1.115] 0.295
+    pcon [X 0.95] 0.27 v
+    rect poly [X 0.62] -0.595 [X 1.115] -0.255
+    pcon [X 0.95] -0.42 v
 
     # dummy's far strip to the line node
     rect locali [X -0.23] -0.825 [X -0.4] 0.085
@@ -412,8 +413,8 @@ foreach {side s} {P -1 N 1} {
     pcon [X 0.3] 3.1 v
     # PG to the precharge's pad
     vw locali [X 0.22] 1.35 2.45
-    hw locali 1.12 [X 0.22] [X 0.53]
-    vw locali [X 0.53] 0.27 1.12
+    hw locali 1.12 [X 0.22] [X 0.95]
+    vw locali [X 0.95] 0.27 1.12
     # VDD through a tap to the upper trim rail; VSS by the upper dummy
     vw locali [X -0.22] 0.44 1.35
     rect locali [X -0.22] 0.685 [X -0.88] 1.015
@@ -422,17 +423,20 @@ foreach {side s} {P -1 N 1} {
     mc [X -0.65] 0.85
     vw metal1 [X -0.65] 0.85 4.29
     hw locali 2.45 [X -0.22] [expr {$s * 3.26}]
-    # CLKC
-    hw locali 3.1 [X 0.3] [X 0.9]
-    vw locali [X 0.9] 3.1 -0.42
-    hw locali -0.42 [X 0.53] [X 0.9]
+    # CLKC, from its metal2 riser to the dummy's and the PG inverter's gates
+    hw locali -0.42 [X 0.95] [X 1.3]
+    hw locali 3.1 [X 0.3] [X 1.3]
+    foreach y {-0.42 3.1} {
+        mc [X 1.3] $y
+        via [X 1.3] $y h
+    }
 
     # trim columns, bit 2 at both ends: turned unit pairs (bit 0 a single unit) sharing the node's
     # strip, gates joined to one pad, a li1 riser up to the bit's track
     set xr {}
     foreach {k nf} {2 2 1 2 0 1 2 2} {
         set n [expr {[llength $xr] / 2}]
-        set xk [X [expr {1.5 + 1.35 * $n}]]
+        set xk [X [expr {1.8 + 1.35 * $n}]]
         if {$nf == 2} {
             gen XU$side$n pfet 0.42 4 2 $xk 0 1
             rect poly [expr {$xk + $s * 0.34}] -0.5 [expr {$xk + $s * 0.49}] 0.615
@@ -453,7 +457,7 @@ foreach {side s} {P -1 N 1} {
     set riser($side) $xr
 
     # the line node
-    rect metal1 [expr {$s * 2.085}] -0.115 [X 5.7] 0.115
+    rect metal1 [expr {$s * 2.085}] -0.115 [X 6.0] 0.115
     rect mcon [expr {$cx - 0.085}] -0.085 [expr {$cx + 0.085}] 0.085
 
     # trim rails, VDD, each with a tap at its outer end
@@ -461,9 +465,9 @@ foreach {side s} {P -1 N 1} {
         set x0 [expr {$d > 0 ? [X -0.8] : [X 0.1]}]
         rect metal1 [expr {$s * 42}] [expr {$d - 0.12}] $x0 [expr {$d + 0.12}]
         via [expr {$s * 42}] $d h
-        htap n $d [X 6.6] [X 6.77]
-        rect nsd [X 6.48] [expr {$d - 0.13}] [X 6.89] [expr {$d + 0.13}]
-        rect mcon [X 6.6] [expr {$d - 0.085}] [X 6.77] [expr {$d + 0.085}]
+        htap n $d [X 6.9] [X 7.07]
+        rect nsd [X 6.78] [expr {$d - 0.13}] [X 7.19] [expr {$d + 0.13}]
+        rect mcon [X 6.9] [expr {$d - 0.085}] [X 7.07] [expr {$d + 0.085}]
     }
 }
 rename X {}
@@ -540,12 +544,8 @@ pcon -0.95 $ygap v 0.27
 hw locali $ygap -0.95 -1.2
 mc -1.2 $ygap
 via -1.2 $ygap h
-hw metal2 $ygap -5.8 5.8
-foreach {x y} {-5.8 -0.42 5.8 -0.42} {
-    vw metal2 $x $ygap $y
-    mc $x $y
-    via $x $y h
-}
+hw metal2 $ygap -6.2 6.2
+foreach x {-6.2 6.2} {vw metal2 $x $ygap 3.1}
 
 # S on metal1 for its label
 mc 0 -5.15

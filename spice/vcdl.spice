@@ -41,13 +41,13 @@ XMK S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.4
 * 8 um2 each (pair sigma 1.7 mV); W/L 8/1 runs nearer weak inversion than 4/2 for less channel noise
 XM1 AP INP S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 AN INN S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* precharge, minimum: resets a line node in under 1 ns at ss_cold
-XMPP AP PGP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPN AN PGN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* injection dummies, l = 0.45: the channel that forms as CLKC falls draws about the charge that
-* the pair's channel takes from the line node as S falls
-XMDP AP CLKC AP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN AN CLKC AN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge, twice minimum: holds the line node under 1.98 V at ff_hot as INP and INN step in reset
+XMPP AP PGP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPN AN PGN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* injection dummies, l = 0.45, as wide as the precharge: the channel that forms as CLKC falls
+* draws about the charge that the pair's channel and the precharge's release put on the line node
+XMDP AP CLKC AP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDN AN CLKC AN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *** line P: AP falls, BP rises, CP falls, OUTP rises
 * L = 0.3: trip sigma ~9 mV; the gates are part of the line node's charge
