@@ -216,8 +216,11 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   tree): every operating point of that code had VBP at -0.4 uV while the two bias diodes carried
   2.08 uA each into it and nothing took it out, a point that does not satisfy the node's current
   sum. ngspice's default solver gives VBP 0.637 V and 34.7 nA a diode on the same deck (/tmp
-  copies of the run's deck, op alone, with and without `.options klu`). The trim bench keeps the
-  default solver. The whole-ADC runs keep KLU: they run at trim 0000, where no gate selector
+  copies of the run's deck, op alone, with and without `.options klu`). The same kind of point
+  explains CI's trim rows at commit b222e9f, trim_step 5.75 mV and trim_monotonic 0 at ff_hot
+  sample 14 (code 4 read 11.11 mV between 5.36 and 8.77): on that commit with the solver line
+  alone removed, samples 1 to 15 at ff_hot give steps of 1.86-2.32 mV, every one monotonic
+  (build/t in a clone of it). The trim bench keeps the default solver. The whole-ADC runs keep KLU: they run at trim 0000, where no gate selector
   joins a unit to VBP, and their codes and window figures were compared with the default
   solver's (below and above).
 - **The trim bench's transients stop at VALID.** Each of a sample's 116 races ran to 25 ns,
@@ -463,6 +466,21 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   0000 against 0.6 (build/trim30; 0.27 and 0.08 mV on the schematic, a scratch check). Fix: the CLKC
   pair on the axis with the tail gate's BP and BN devices on either side, so the band is symmetric
   (BP 5.76 fF, BN 5.71 fF; 0.36 mV at ss_cold with the trim bias at l = 12, build/trim-ss8).
+- **Line nodes over 1.98 V when the inputs step in reset.** The redraw for less wire (attempt 7)
+  left the line nodes with 3.6 fF of wiring, and the decide bench's line peak at ff_hot rose from
+  1.978 V to 1.988 V against the devices' 1.98 V (row cmp_line_max, build/de1 in the integration
+  tree). The peak is not at CLKC's rise, where the plan's review put it: it comes 1.1 ns after
+  the bench's full-scale input step (137.1 ns and 207.1 ns), as the top nodes move 0.35 V each
+  way through the 100 Ohm switch while the comparator is in reset, and the input device's
+  gate-drain capacitance lifts the line node faster than the minimum precharge pfet holds it
+  (2.003 V on the schematic). Tried on the schematic at ff_hot (scratch copies): dummies gated
+  by NOT PG, 2.0028 V; a wider PG inverter pull-down, 2.0028 V; a shorter dummy, 2.0075 V; the
+  precharge alone at 0.84 or 1.26 um, 2.026 V and 2.063 V, the peak moving to the race start,
+  where the wider precharge's release is not cancelled; a cascode on each input device, 1.891 V,
+  but the trim steps grew to 3.0-3.95 mV on the schematic, since the line node lost the input
+  device's drain capacitance. Fix: the precharge and the dummy both at 0.84 um (commit e730505),
+  1.968 V on the schematic and 1.957 V extracted (build/vcdl4-nominal), for 10 fJ more a decision
+  (405 fJ at tt).
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
