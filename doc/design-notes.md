@@ -247,8 +247,10 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   averages over the equal windows, and the bias gap from the joined averages. At tt on the
   redrawn vcdl (build/rsplit in the integration tree, 750 s for all five runs under a load
   average of about 10): code_err_lsb 0.669, conv_time_ns 764.22, lsb_min_v 0.179059, vcm_v
-  0.893077, plate_race_taus 29.56. The whole run on the same tree without KLU is in the
-  next paragraph. `.save` keeps every vector, since benches/adc.inc's .control reads each one
+  0.893077, plate_race_taus 29.56. The same tree's whole run without KLU (build/rw in a
+  clone of it, 1,275 s under a load average of about 8) gave all 16 codes equal, code_err_lsb
+  0.6697, conv_time_ns 764.47, lsb_min_v 0.180140 (1.1 mV above the four runs'), t_plate_race_ns
+  15.595 against 15.599, vcm_v 0.893310 and t_settle_ns 14.549 against 14.553. `.save` keeps every vector, since benches/adc.inc's .control reads each one
   (by reading). Step limits and tolerances were not tried.
 
 ### Estimate
