@@ -142,6 +142,9 @@ the run folder).
 | trim, one sample (the model bench's trim deck is the same search) | tt | 1 | 123-124 | build/new-model-tt |
 | trim, the same deck with KLU and without it, side by side | tt | 2 | 86.7, 100.2 | build/klu-trim |
 | trim, two samples and the nominal comparator, without KLU and with it | ss_cold, ff_hot | 1-2 | 51-100; 38-179 under other load | build/old/build/base-trim, build/klu-trim-run |
+| ramp: four runs of 4 with KLU beside dac_tau (kept) | tt | 5 | 622-746, 359 | build/rsplit |
+| ramp: whole, the same tree without KLU (before) | tt | 2 | 1273, 268 | build/rw (a clone) |
+| trim, 15 samples and the nominal comparator, stopped at VALID, default solver | ff_hot | 1 | 31-42 | build/t |
 | decide | ss_cold | 1 | 28, 65 | build/base-short2, build/base-short |
 | energy | tt | 1 | 103 | build/base-short |
 | vcm | tt, ss_cold, ff_hot | 1 | 24, 38, 28 | build/base-short |
