@@ -26,7 +26,8 @@ Vclk clk_s 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0
 .include benches/cmp_io.inc
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
-.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(inp) v(inn) v(xdut.xvcdl.ap) v(xdut.xvcdl.an)
+.save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(xdut.xpd.hold) v(inp) v(inn) v(xdut.xvcdl.ap)
++ v(xdut.xvcdl.an)
 .control
 set num_threads=1
 tran 5p 290n 0 20p
@@ -131,6 +132,37 @@ let line_max_v = apmax
 if anmax > line_max_v
   let line_max_v = anmax
 end
+* HOLD, on the gates of VALID's inverter, over the same span and within the same limit
+meas tran holdmax max v(xdut.xpd.hold)
+let hold_max_v = holdmax
+* 10-90 % edges into the sequencer's pins, the slowest of each: VALID rising in the four races
+* and falling in the first three resets, DEC rising in its two races and falling after them
+let v10 = 0.2 * vh
+let v90 = 1.8 * vh
+let vrise = vector(4)
+let vfall = vector(3)
+let drise = vector(2)
+let dfall = vector(2)
+let k = 1
+while k <= 4
+  meas tran e trig v(valid) val=$&v10 rise=$&k targ v(valid) val=$&v90 rise=$&k
+  let vrise[k - 1] = e
+  if k <= 3
+    meas tran e trig v(valid) val=$&v90 fall=$&k targ v(valid) val=$&v10 fall=$&k
+    let vfall[k - 1] = e
+  end
+  if k <= 2
+    meas tran e trig v(dec) val=$&v10 rise=$&k targ v(dec) val=$&v90 rise=$&k
+    let drise[k - 1] = e
+    meas tran e trig v(dec) val=$&v90 fall=$&k targ v(dec) val=$&v10 fall=$&k
+    let dfall[k - 1] = e
+  end
+  let k = k + 1
+end
+let valid_rise_ns = vecmax(vrise) * 1e9
+let valid_fall_ns = vecmax(vfall) * 1e9
+let dec_rise_ns = vecmax(drise) * 1e9
+let dec_fall_ns = vecmax(dfall) * 1e9
 echo "race at +1.5 mV: $&tvp ns, at -1.5 mV: $&tvn ns"
 echo "t_valid_ns = $&t_valid_ns"
 echo "dec_ok = $&dec_ok"
@@ -141,5 +173,10 @@ echo "t_reset_ns = $&t_reset_ns"
 echo "kick_race_mv = $&kick_race_mv"
 echo "kick_left_mv = $&kick_left_mv"
 echo "line_max_v = $&line_max_v"
+echo "hold_max_v = $&hold_max_v"
+echo "valid_rise_ns = $&valid_rise_ns"
+echo "valid_fall_ns = $&valid_fall_ns"
+echo "dec_rise_ns = $&dec_rise_ns"
+echo "dec_fall_ns = $&dec_fall_ns"
 .endc
 .end

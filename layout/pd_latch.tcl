@@ -29,18 +29,18 @@ proc route2 {args} {
     }
 }
 
-# one minimum device with its diffusion centred at x y, only the gate pads named (top, bottom)
-# and only the source and drain contacts to metal1 that a wire needs: where two devices share
-# diffusion, overlapping mcons break mcon's maximum size, and an internal node (QN1, HP1) needs
-# no metal at all
-proc device {name type x y pads {bare {}}} {
+# one device of width 0.42 with its diffusion centred at x y, only the gate pads named (top,
+# bottom) and only the source and drain contacts to metal1 that a wire needs: where two devices
+# share diffusion, overlapping mcons break mcon's maximum size, and an internal node (QN1, HN1)
+# needs no metal at all
+proc device {name type x y pads {bare {}} {length 0.15}} {
     set top [expr {"top" in $pads}]
     set bottom [expr {"bottom" in $pads}]
     # the generator's one-finger device has its drain on the left
     set left [expr {"left" in $bare ? 0 : 100}]
     set right [expr {"right" in $bare ? 0 : 100}]
     box values [u $x] [u $y] [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w 0.42 l 0.15 nf 1 guard 0 \
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w 0.42 l $length nf 1 guard 0 \
         topc $top botc $bottom viadrn $left viasrc $right
 
     # a generated cell with one pad is centred off its diffusion, toward the pad
@@ -78,15 +78,17 @@ proc rail {tap y x1 x2 spans} {
 }
 
 # rows: tier A (the latch) under vcdl, whose bottom edge is y = 0 where INP and INN meet OUTP
-# and OUTN at x = -1 and +1, and tier B (HOLD, VALID) below it; both tiers' pfets face the VDD
-# rail between them
+# and OUTN at x = -1 and +1, and tier B (READY, HOLD, VALID) below it; both tiers' pfets face the
+# VDD rail between them. Tier B's rows stand 1.4 um apart, so that its two pad rows can carry
+# tracks side by side.
 set vss_a -0.44
 set yan -1.45
 set yap -2.85
 set vdd_y -3.44
 set ybp -4.10
-set ybn -5.37
-set vss_b -6.37
+set ybn -5.50
+set vss_b -6.50
+set x_right 5.2
 
 # pad rows between the rows of a tier, each pad's centre 0.485 um (nfet) or 0.53 um (pfet) from
 # its diffusion's
@@ -94,12 +96,13 @@ set row_q [expr {$yan - 0.485}]
 set row_qb [expr {$yap + 0.53}]
 set row_inp [expr {$yan + 0.485}]
 set y_jog -3.475
-set row_hold [expr {$ybp - 0.53}]
-set row_decb [expr {$ybn - 0.485}]
+set row_ready [expr {$ybp - 0.53}]
+set row_hold [expr {$ybn + 0.485}]
+set row_tail [expr {$ybn - 0.485}]
 
 # tier A, the Q half left of the axis (DEC buffer, the QB gate, the INP gate, each pfet over its
 # nfet) and the QB half its mirror image; each row shares diffusion between neighbours
-device XODP pfet -0.5 $yap {} ;# minimum: DEC drives ~21 fF in ~0.3 ns
+device XODP pfet -0.5 $yap {} ;# minimum: the least load on Q
 device XODN nfet -0.5 $yan {bottom} ;# minimum, as XODP
 device XQPB pfet -1.08 $yap {top} {left right} ;# minimum: the least load on QB
 device XQNB nfet -1.08 $yan {} {left right} ;# minimum, as XQPB
@@ -115,27 +118,44 @@ foreach x {-1.66 -1.08 -0.5 0.5 1.08 1.66} {
     poly_link $x [expr {$yap + 0.25}] [expr {$yan - 0.25}]
 }
 
-# tier B: the HOLD stack (INP, DEC, INN) and the VALID stack in one pfet row, HOLD's pull-downs
-# sharing HOLD's diffusion in the nfet row
-device XHPA pfet -0.64 $ybp {} {right} ;# minimum: one gate on the line
-device XHPC pfet -0.06 $ybp {bottom} {left right} ;# minimum: the least load on DEC
-device XHPB pfet 0.52 $ybp {} {left} ;# minimum: one gate on the line
-device XHNA nfet -0.06 $ybn {} {right} ;# minimum: the least load on DEC
-device XHNB nfet 0.52 $ybn {bottom} ;# minimum: the least load on DECB
-device XVPA pfet 1.52 $ybp {bottom} {right} ;# minimum, two in series: VALID's edge trails DEC's
-device XVPB pfet 2.10 $ybp {bottom} {left} ;# minimum, as XVPA
-device XVN nfet 2.10 $ybn {} ;# minimum: VALID falls 2.2 ns after CLKC at ss_cold, inside 3 ns
-poly_link -0.06 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
-poly_link 2.10 [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
+# tier B on the axis: READY's pull-ups share READY's diffusion between DEC and DECB, its
+# pull-downs in series under them, the Q column left and the QB column right
+device XRPA pfet -0.29 $ybp {} ;# minimum: the least load on Q and on DEC
+device XRPB pfet 0.29 $ybp {} {left} ;# minimum, as XRPA
+device XRNA nfet -0.29 $ybn {} {right} ;# minimum, two in series
+device XRNB nfet 0.29 $ybn {} {left} ;# minimum, as XRNA
+
+# tier B right of the axis: VALID's pfet and HOLD's sharing VDD's diffusion; under them VALID's
+# nfet, then HOLD's nfet sharing HN1's diffusion with its long tail
+device XVP pfet 1.635 $ybp {} {} 0.3 ;# l = 0.3: VALID's edge trails DEC's, and no inner node
+device XHP pfet 2.29 $ybp {bottom} {left} ;# minimum: the least load on READY
+device XVN nfet 1.29 $ybn {top} ;# minimum: VALID falls within 1.3 ns of CLKC at ss_cold
+device XHN nfet 2.29 $ybn {} {right} ;# minimum, as XHP
+device XHNT nfet 3.655 $ybn {bottom} {left} 2 ;# l = 2, gate on VDD: HOLD falls ~0.23 ns slower
+foreach x {-0.29 0.29 2.29} {
+    poly_link $x [expr {$ybn + 0.25}] [expr {$ybp - 0.25}]
+}
+# XVP's gate joins XVN's pad by poly between the pad rows
+set y_bridge [expr {($row_ready + $row_hold) / 2}]
+poly_link 1.635 [expr {$y_bridge - 0.075}] [expr {$ybp - 0.25}]
+rect poly 1.215 [expr {$y_bridge - 0.075}] 1.71 [expr {$y_bridge + 0.075}]
+
+# Q and QB: each DEC buffer's poly runs on under the VDD rail, where the n-tap is left out, to
+# READY's column of its own half
+foreach {x_a x_b} {-0.5 -0.29 0.5 0.29} {
+    poly_link $x_a [expr {$yap - 0.25}] [expr {$y_jog + 0.075}]
+    rect poly [expr {min($x_a, $x_b) - 0.075}] [expr {$y_jog - 0.075}] [expr {max($x_a, $x_b) + 0.075}] [expr {$y_jog + 0.075}]
+    poly_link $x_b [expr {$y_jog - 0.075}] [expr {$ybp + 0.25}]
+}
 
 # one n-well over both pfet rows and the VDD tap, over the generators' own wells too so that no
 # notch between them breaks nwell spacing
-rect nwell -2.6 -4.81 2.75 -2.14
+rect nwell -2.6 -4.81 3.1 -2.14
 
 # rails and taps; the two VSS rails joined on metal2 at the left edge
 rail psc $vss_a -2.95 2.95 {-2.5 2.5}
-rail nsc $vdd_y -2.95 2.95 {-2.28 -2.01 -0.29 0.17 2.01 2.3}
-rail psc $vss_b -2.95 2.95 {-2.5 2.5}
+rail nsc $vdd_y -2.95 $x_right {-2.28 -0.9 0.9 2.7}
+rail psc $vss_b -2.95 $x_right {-2.5 4.8}
 via -2.75 $vss_a
 via -2.75 $vss_b
 route2 -2.75 $vss_a -2.75 $vss_b
@@ -146,12 +166,15 @@ foreach side {-1 1} {
     drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yap $vdd_y ;# XODP, XQPB
     drop [expr {$side * 1.98}] [expr {$side * 1.78}] $yap $vdd_y ;# XQPA
 }
-drop -0.95 -0.77 $ybp $vdd_y ;# XHPA
-drop 1.2 1.4 $ybp $vdd_y ;# XVPA
-rect met1 0.625 [expr {$ybn - 0.21}] 0.95 [expr {$ybn + 0.21}]
-drop 0.81 0.95 $ybn $vss_b ;# XHNB
-drop -0.38 -0.18 $ybn $vss_b ;# XHNA
-drop 1.78 1.98 $ybn $vss_b ;# XVN
+drop -0.625 -0.395 $ybn $vss_b ;# XRNA
+drop 1.86 2.06 $ybp $vdd_y ;# XVP, XHP
+drop 1.395 1.625 $ybn $vss_b ;# XVN
+drop 4.775 4.915 $ybn $vss_b ;# XHNT, clear of its gate pad
+
+# XHNT's gate: VDD on metal2 from the rail to its pad
+via 4.2 $row_tail x
+via 4.2 $vdd_y
+route2 4.2 $row_tail 4.2 $vdd_y
 
 # Q: a track, thinner than the pads, on the row of nfet pads from XQNA's drain to XBNB's gate,
 # taking XODN's gate and the pfets' drain on the way; QB on the row of pfet pads, the mirror
@@ -163,37 +186,42 @@ rect met1 -1.225 [expr {$row_qb - 0.115}] 1.995 [expr {$row_qb + 0.025}]
 drop 1.995 1.765 $yan $row_qb
 drop 1.555 1.365 $yap $row_qb
 
-# DEC and DECB down to tier B on metal2, from both buffer drains
-foreach x {-0.28 0.28} {
-    via $x $yan
-    via $x $yap
+# DEC and DECB down to tier B on metal2, from both buffer drains, each moving out over the VDD
+# rail to its READY pull-up
+set y_out [expr {$vdd_y - 0.12}]
+foreach {x_a x_b} {-0.28 -0.51 0.28 0.51} {
+    via $x_a $yan
+    via $x_a $yap
+    route2 $x_a $yan $x_a $y_out $x_b $y_out $x_b $ybp
+    via $x_b $ybp
 }
-route2 -0.28 $yan -0.28 $row_hold
-via -0.28 $row_hold x ;# onto XHPC's pad, XHNA's by the poly strip
-route2 0.28 $yan 0.28 $row_decb
-via 0.28 $row_decb x ;# onto XHNB's pad
 
-# INP and INN on metal2 from the top edge to the latch's pads; each line's poly runs on from the
-# latch's pfet under the VDD rail, where the n-tap is left out, to tier B's pfet
-foreach {x_top x_a x_b} {-1.0 -1.66 -0.64 1.0 1.66 0.52} {
+# INP and INN on metal2 from the top edge to the latch's pads
+foreach {x_top x_a} {-1.0 -1.66 1.0 1.66} {
     route2 $x_top -0.07 $x_top $row_inp $x_a $row_inp
     via $x_a $row_inp x
-    poly_link $x_a [expr {$yap - 0.25}] [expr {$y_jog + 0.075}]
-    rect poly [expr {min($x_a, $x_b) - 0.075}] [expr {$y_jog - 0.075}] [expr {max($x_a, $x_b) + 0.075}] [expr {$y_jog + 0.075}]
-    poly_link $x_b [expr {$y_jog - 0.075}] [expr {$ybp + 0.25}]
 }
 
-# HOLD: a track on tier B's row of pfet pads from the pull-downs' drain to XVPB's gate
-rect met1 0.23 [expr {$row_hold - 0.07}] 2.245 [expr {$row_hold + 0.07}]
-drop 0.23 0.415 $ybn $row_hold
-drop 0.625 0.855 $ybp $row_hold
+# READY: the pull-ups' shared drain and the pull-downs' top drain joined on the row of pfet
+# pads, then on metal2 over VALID's devices to HOLD's pad
+drop -0.115 0.115 $ybp $row_ready
+drop 0.395 0.625 $ybn $row_ready
+rect met1 -0.115 [expr {$row_ready - 0.07}] 0.625 [expr {$row_ready + 0.07}]
+via 0.26 $row_ready x
+route2 0.26 $row_ready 2.29 $row_ready
+via 2.29 $row_ready
 
-# VALID: both drains carried out past XVPB's pad to one strip
-rect met1 2.205 [expr {$ybp - 0.21}] 2.6 [expr {$ybp + 0.21}]
-rect met1 2.205 [expr {$ybn - 0.21}] 2.6 [expr {$ybn + 0.21}]
-drop 2.46 2.6 $ybn $ybp
+# VALID: up from XVN's drain, clear of its pad, then across to XVP's drain
+rect met1 0.865 $ybn 1.005 [expr {$ybp + 0.07}]
+rect met1 0.865 [expr {$ybp - 0.07}] 1.3 [expr {$ybp + 0.07}]
 
-# port labels on metal, and DECB for the decide bench's probe
+# HOLD: a track on the row of nfet pads from XHP's drain, passing clear of its pad, over XHN's
+# drain to XVN's gate
+drop 2.575 2.715 $ybp $row_hold
+drop 1.955 2.185 $ybn $row_hold
+rect met1 1.145 [expr {$row_hold - 0.07}] 2.715 [expr {$row_hold + 0.07}]
+
+# port labels on metal, and DECB and HOLD for the decide bench's probes
 proc port_label {name layer x y} {
     box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
     label $name c $layer
@@ -202,9 +230,10 @@ port_label INP met2 -1.0 -0.1
 port_label INN met2 1.0 -0.1
 port_label VSS met1 2.6 $vss_a
 port_label VDD met1 2.6 $vdd_y
-port_label DEC met2 -0.28 $vdd_y
-port_label DECB met2 0.28 $vdd_y
-port_label VALID met1 2.53 [expr {($ybp + $ybn) / 2}]
+port_label DEC met2 -0.28 [expr {$yap - 0.4}]
+port_label DECB met2 0.28 [expr {$yap - 0.4}]
+port_label VALID met1 0.935 [expr {($ybp + $ybn) / 2}]
+port_label HOLD met1 2.07 [expr {$ybn + 0.3}]
 
 gds write build/layout/pd_latch.gds
 quit -noprompt

@@ -12,32 +12,39 @@ XBPA QB INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XBPB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** output buffers: DEC from Q, and DECB from QB so that both latch nodes see one load
-* minimum: DEC drives its ~21 fF load in ~0.3 ns
+* minimum: the least load on Q; DEC's slower edge is covered by READY's threshold and HOLD's tail
 XODN DEC Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XODP DEC Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, as DEC's
 XOBN DECB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOBP DECB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-*** HOLD: high holds VALID low
-* The pull-up stack opens when the first line fires, so VALID never waits for the other line;
-* HOLD then floats high until the latch has resolved and DEC or DECB, rising, pulls it down.
-* In reset the stack closes only once DEC has fallen, so it never fights the pull-down.
-* minimum: one gate on each line
-XHPA HP1 INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: the least load on DEC
-XHPC HP2 DEC HP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, as XHPA's
-XHPB HOLD INN HP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: the least load on DEC and DECB
-XHNA HOLD DEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHNB HOLD DECB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*** READY: high once the latch has resolved
+* Each pull-up is an inverter of a latch node powered from its buffer's output, so it conducts
+* only when DEC stands a threshold above Q (or DECB above QB). A latch still resolving holds
+* both near mid-rail and READY low; in reset both latch nodes are high and the stack pulls it down.
+* minimum: the least load on Q and on DEC
+XRPA READY Q DEC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as XRPA
+XRPB READY QB DECB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, two in series: the reset takes 1.3 ns at ss_cold, inside its 3 ns
+XRNB READY QB RN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as XRNB
+XRNA RN1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** HOLD = NOT READY, driven both ways, so no node floats above VDD
+* minimum: the least load on READY
+XHP HOLD READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as XHP
+XHN HOLD READY HN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/2, its gate tied to VDD: HOLD falls slower, so DEC is final 0.47 ns ahead of VALID at
+* ff_hot in a race at the threshold (0.24 ns with a minimum tail), and no gate switches for it
+XHNT HN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** VALID = NOT HOLD, into the sequencer's clock buffer, flop and ~18 fF of wire
-* two minimum pfets in series: VALID's edge, slower than DEC's, keeps DEC final ~0.45 ns
-* ahead at ff_hot
-XVPA VP1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XVPB VALID HOLD VP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: VALID falls 2.2 ns after CLKC rises at ss_cold, inside the 3 ns reset
+* 0.42/0.3: VALID's edge, slower than DEC's, is the rest of the margin; one long pfet in place of
+* two in series leaves no node between them for HOLD's rise to lift above VDD
+XVP VALID HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: VALID falls within 1.3 ns of CLKC rising at ss_cold, inside the 3 ns reset
 XVN VALID HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pd_latch
