@@ -332,6 +332,30 @@ or fifth digit, as the one-conversion test above shows.
   pitch). So AP, AN, S and M alone exceed 20 fF in this quad, and the logic's nodes cost 2-6 fF
   each. Open: a quad whose sources meet without crossing its middle, and logic drawn without a track
   channel.
+- **VALID rose while pd_latch was still resolving (review fault C2).** HOLD was pulled down by
+  nfets on DEC and DECB, and in a race near the threshold both buffers stand at mid-rail while
+  the latch resolves, so together they pulled HOLD down and VALID rose with DEC mid-rail. The trim
+  bench, which reads DEC where VALID crosses VDD/2, found 3.07 mV at code 2 of mismatch sample 4
+  at ff_hot against 2.10 mV with DEC read at 25 ns, and CI's trim_step reached 5.75 mV (limit 3)
+  at sample 14 with trim_monotonic failed. In races at the threshold DEC was final only 0.13 ns
+  before VALID at ff_hot on the extracted cells (a scratch copy of the metastable bench that stops
+  its bisection at 1.2 nV). Fix: READY, an inverter of Q powered from DEC and one of QB powered
+  from DECB, rises only once DEC stands a threshold above Q (or DECB above QB), which a latch at
+  mid-rail never gives. HOLD is NOT READY, with a 0.42/2 tail on VDD under its nfet that delays
+  VALID without a switching gate, and VALID comes from one 0.42/0.3 pfet. The bench metastable
+  bisects to the nominal comparator's threshold and races 1 uV, 10 nV and the least step from
+  it: DEC is final 0.63 ns (tt), 0.94 ns (ss_cold) and 0.47 ns (ff_hot) before VALID on the
+  extracted comparator (row cmp_dec_margin_meta, build/pd2-nominal), against 0.24 ns at ff_hot
+  with a minimum tail. The trim rows are met over 15 samples at ff_hot (greatest step 2.57 mV, at
+  sample 4, build/pd2-trim-ff) and 10 at ss_cold (2.20 mV, build/pd2-trim-ss). The energy at tt
+  is 398.9 fJ against 395.1 fJ before, and the swinging nodes carry 11.1 fF of wiring.
+- **HOLD above the devices' 1.98 V (review fault C3).** HOLD floated high from the first line's
+  firing until the latch resolved, and DEC's rise, through the gate of the nfet that then pulls
+  HOLD down, lifted it to 2.207 V at ff_hot on the schematic (2.149 V on the drawn cell) on the
+  gates of VALID's stack. Fix: HOLD driven both ways by READY's inverter. The two minimum pfets in series that first drove VALID left a node
+  between them that HOLD's rise lifted to 2.07 V, hence the single 0.42/0.3 pfet. HOLD now peaks
+  at 1.951 V at ff_hot (row cmp_hold_max, build/pd2-nominal) and no node of pd_latch passes
+  1.976 V (DECB, in a copy of the decide deck that measures every node).
 
 ## DAC and sampling switches (boot_sw, cdac)
 
