@@ -289,7 +289,7 @@ let t_settle_ns = $t_settle
 let t_reset_ns = $t_reset
 * the routed sequencer's worst VALID-to-B delay at the slow corner (b[0]), 5 % derate included
 * (build/flow/seq_timing.txt of make flow)
-let t_valid_to_b_ns = 3.427
+let t_valid_to_b_ns = 4.021
 let l2_margin_ns = t_settle_ns + t_reset_ns - t_valid_to_b_ns - 10 * tau_ns
 let rv = vector(3)
 let rv[0] = $residue_m146

@@ -10,22 +10,35 @@ set_clock_groups -asynchronous -group valid -group clk
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# input edges: pd_latch's outputs rise in about 0.2 ns into their wire
+# input edges: 0.2 ns, and pd_latch's outputs at their 10-90 % edges into their wire in the decide
+# bench on the extracted cells, the slowest (ss_cold) as -max and the fastest (ff_hot) as -min
+# (build/d in a copy of the tree at commit 18fba77; the kit's tables take 20-80 %, so these bound
+# them)
 set_input_transition 0.2 [all_inputs]
+set_input_transition -rise -max 1.595 [get_ports valid]
+set_input_transition -rise -min 0.981 [get_ports valid]
+set_input_transition -fall -max 0.268 [get_ports valid]
+set_input_transition -fall -min 0.209 [get_ports valid]
+set_input_transition -rise -max 1.184 [get_ports dec]
+set_input_transition -rise -min 0.619 [get_ports dec]
+set_input_transition -fall -max 0.297 [get_ports dec]
+set_input_transition -fall -min 0.226 [get_ports dec]
 
 # dec against the valid edge that stores it
-# pd_latch makes DEC final 0.477 ns before VALID crosses VDD/2 at the least, at ff_hot (decide
-# bench on the extracted cells, signoff sim signoff/partdsar.toml decide --corner
-# tt,ss_cold,ff_hot, in build/dc3: t_dec_margin_ns 0.694 at tt, 1.068 at ss_cold, 0.477 at
-# ff_hot). The same edge stores it, so dec arrives one period less that margin after the
-# previous edge.
-set dec_margin 0.477
+# pd_latch makes DEC final 0.472 ns before VALID crosses VDD/2 at the least: in a race at the
+# comparator's threshold at ff_hot (metastable bench; 0.627 ns at tt, 0.935 at ss_cold), against
+# 0.793 ns in the decide bench's races there (signoff sim signoff/partdsar.toml decide metastable
+# --corner tt,ss_cold,ff_hot on the extracted cells, build/fin1 at commit 18fba77). The same edge
+# stores it, so dec arrives one period less that margin after the previous edge.
+set dec_margin 0.472
 set_input_delay -max [expr {20.0 - $dec_margin}] -clock valid [get_ports dec]
-# DEC first changes after a decision when CLKC resets the comparator: it falls 0.738 ns after
-# CLKC rises at ff_hot (a copy of the decide deck that also measures DEC's first fall against
-# CLKC's first rise, on the same extracted cells). CLKC rises through busy, settle_dly and clkc
-# after VALID, which only adds to this, so 0.738 ns is a lower bound.
-set_input_delay -min 0.738 -clock valid [get_ports dec]
+# DEC first changes after a decision when CLKC resets the comparator, and CLKC rises only through
+# busy, settle_dly and clkc after VALID: at the least 0.35 ns from valid to busy and 0.27 ns from
+# settled to clkc (this routed netlist at the fast corner, min paths in build/flow at commit
+# 18fba77), and DEC falls 0.454 ns after CLKC rises at ff_hot (a copy of the decide deck that
+# also measures DEC's first fall against CLKC's first rise, on the extracted cells). settle_dly's
+# own delay only adds to the 1.074 ns, and the slow corner's are longer.
+set_input_delay -min 1.074 -clock valid [get_ports dec]
 
 # asynchronous inputs
 # settled only reaches clkc, an analog path that settle_dly times; clk is the pointer's

@@ -28,13 +28,13 @@ aseq [clk_d rstn_d valid_d dec_d settled_d prime1_d prime2_d]
 * the kit cell that drives the output (build/flow/seq_timing.txt of make flow; the run is named
 * in flow/README.md), less 0.1 ns in the input bridge, 0.1 ns in the model and 0.2 ns to VDD/2
 * in the output bridge's 0.4 ns edge
-* busy from valid: 0.672 ns rising, 1.378 falling
+* busy from valid: 1.267 ns rising, 1.420 falling
 abusy [busy_d primed_d] busy_l seq_busy
-.model seq_busy d_and rise_delay=0.272n fall_delay=0.978n
+.model seq_busy d_and rise_delay=0.867n fall_delay=1.020n
 * clkc from settled: 0.484 ns rising, 1.150 falling
 aclkc [clkc_d primed_d] clkc_l seq_clkc
 .model seq_clkc d_and rise_delay=0.084n fall_delay=0.750n
-* b from valid: 2.61-3.06 ns, all at b[0]'s 3.062
+* b from valid: 3.20-3.66 ns, all at b[0]'s 3.656
 ab9 [b9_d primed_d] b9_l seq_b
 ab8 [b8_d primed_d] b8_l seq_b
 ab7 [b7_d primed_d] b7_l seq_b
@@ -45,8 +45,8 @@ ab3 [b3_d primed_d] b3_l seq_b
 ab2 [b2_d primed_d] b2_l seq_b
 ab1 [b1_d primed_d] b1_l seq_b
 ab0 [b0_d primed_d] b0_l seq_b
-.model seq_b d_and rise_delay=2.662n fall_delay=2.662n
-* done and d from valid to their pins: 2.10-2.18 ns, all at d[8]'s 2.175
+.model seq_b d_and rise_delay=3.256n fall_delay=3.256n
+* done and d from valid to their pins: 2.70-2.77 ns, all at d[8]'s 2.768
 adone [done_d primed_d] done_l seq_d
 ad9 [d9_d primed_d] d9_l seq_d
 ad8 [d8_d primed_d] d8_l seq_d
@@ -58,7 +58,7 @@ ad3 [d3_d primed_d] d3_l seq_d
 ad2 [d2_d primed_d] d2_l seq_d
 ad1 [d1_d primed_d] d1_l seq_d
 ad0 [d0_d primed_d] d0_l seq_d
-.model seq_d d_and rise_delay=1.775n fall_delay=1.775n
+.model seq_d d_and rise_delay=2.368n fall_delay=2.368n
 * ovr from clk to its pin: 1.182 ns
 aovr [ovr_d primed_d] ovr_l seq_ovr
 .model seq_ovr d_and rise_delay=0.782n fall_delay=0.782n
