@@ -34,10 +34,10 @@ set dec_margin 0.472
 set_input_delay -max [expr {20.0 - $dec_margin}] -clock valid [get_ports dec]
 # DEC first changes after a decision when CLKC resets the comparator, and CLKC rises only through
 # busy, settle_dly and clkc after VALID: at the least 0.35 ns from valid to busy and 0.27 ns from
-# settled to clkc (this routed netlist at the fast corner, min paths in build/flow at commit
-# 18fba77), and DEC falls 0.454 ns after CLKC rises at ff_hot (a copy of the decide deck that
-# also measures DEC's first fall against CLKC's first rise, on the extracted cells). settle_dly's
-# own delay only adds to the 1.074 ns, and the slow corner's are longer.
+# settled to clkc (min paths of this SDC's route at the fast corner, build/flow), and DEC falls
+# 0.454 ns after CLKC rises at ff_hot (a copy of the decide deck that also measures DEC's first
+# fall against CLKC's first rise, on the extracted cells of commit 18fba77). settle_dly's own
+# delay only adds to the 1.074 ns, and the slow corner's delays are longer.
 set_input_delay -min 1.074 -clock valid [get_ports dec]
 
 # asynchronous inputs

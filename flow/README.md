@@ -55,7 +55,15 @@ Times are in ns and loads in pF.
 | clk | clk | 1000 ns (1 MHz) | the overrun flag's three flops |
 
 The two clocks are asynchronous groups. A derate of 0.95 (early) and 1.05 (late) applies to
-every delay, and every input has a 0.2 ns transition, the edge of pd_latch's outputs.
+every delay. Every input has a 0.2 ns transition but valid and dec, which take pd_latch's
+10-90 % edges into their wire from the decide bench on the extracted cells (a bound on the
+kit's 20-80 % slews): the slowest, at ss_cold, as the maximum and the fastest, at ff_hot, as the
+minimum.
+
+| port | rise, max | rise, min | fall, max | fall, min |
+|---|---|---|---|---|
+| valid | 1.595 ns | 0.981 ns | 0.268 ns | 0.209 ns |
+| dec | 1.184 ns | 0.619 ns | 0.297 ns | 0.226 ns |
 
 ### DEC against the VALID edge that stores it
 
@@ -69,12 +77,15 @@ pd_latch's VALID delay must be lengthened.
 
 | input delay | value | source |
 |---|---|---|
-| maximum | 20 - 0.477 = 19.523 ns | the least decide.t_dec_margin_ns on the extracted cells: 0.477 ns at ff_hot, 0.694 ns at tt, 1.068 ns at ss_cold (build/dc3) |
-| minimum | 0.738 ns | DEC falls 0.738 ns after CLKC rises at ff_hot (a copy of the decide deck that also measures that fall, on the same extracted cells) |
+| maximum | 20 - 0.472 = 19.528 ns | the least DEC margin on the extracted cells: metastable.t_dec_margin_meta_ns, a race at the comparator's threshold, 0.472 ns at ff_hot (0.627 at tt, 0.935 at ss_cold), below decide.t_dec_margin_ns's 0.793 ns there (build/fin1 at commit 18fba77) |
+| minimum | 0.35 + 0.27 + 0.454 = 1.074 ns | valid to busy and settled to clkc, the routed netlist's least delays at the fast corner, and DEC's fall 0.454 ns after CLKC rises at ff_hot (a copy of the decide deck that also measures that fall, on the same extracted cells) |
 
 In reset both lines of pd_latch are low, so DEC falls when CLKC resets the comparator. CLKC
-rises only after VALID has passed through busy, settle_dly and clkc, so 0.738 ns is a lower
-bound on DEC's earliest change.
+rises only after VALID has passed through busy, settle_dly and clkc, so the sum is a lower
+bound on DEC's earliest change: settle_dly's own delay is left out, and the slow corner's delays
+are longer. The two routed delays in it come from the flow's own result, so they are read again
+whenever the flow changes (an OpenSTA min-path report on 6_final.v and 6_final.spef at the fast
+corner, settled's false path lifted).
 
 ### Asynchronous inputs
 
@@ -131,15 +142,17 @@ routing checks.
 
 | figure | value | run |
 |---|---|---|
-| setup_slack_ns | 0.092 ns (dec to r[9], slow) | build/flow (make flow at commit 7e1fe07) |
+| setup_slack_ns | 0.040 ns (dec to d[0], slow) | build/flow (make flow at commit 0902f9b) |
 | hold_slack_ns | 0.251 ns (ptr[3] to ptr[2], fast) | build/flow |
 | route_violations | 0 | build/flow |
-| valid_to_b_ns | 3.427 ns (b[0]) | build/flow |
+| valid_to_b_ns | 4.021 ns (b[0]) | build/flow |
 | clk_to_smp_ns | 0.526 ns | build/flow |
 
 Every output is driven by its port buffer, sky130_fd_sc_hd__buf_2. At the slow corner, settled
-moves clkc in 0.88 ns (rising) and 1.51 ns (falling), and valid moves busy in 0.96 ns (rising)
-and 1.72 ns (falling). The delays include the late derate.
+moves clkc in 0.88 ns (rising) and 1.51 ns (falling), and valid moves busy in 1.55 ns (rising)
+and 1.76 ns (falling). The delays include the late derate. With VALID's 1.6 ns edge at ss_cold
+the clock tree takes 1.15-1.5 ns where it took about 0.4 ns with 0.2 ns edges, and valid to b
+grew from 3.43 to 4.02 ns.
 
 ## Logic power (bench power)
 
