@@ -49,7 +49,7 @@ Plan review
      - serious
      - 10 decisions a period at the tt bit rate, IBIAS pin counted.
      - bench energy (the comparator in the ADC's loop with the sequencer), rows cmp_energy, cmp_energy_budget
-     - cmp_energy missed on the extracted comparator: 693 fJ at tt against 500 (pending)
+     - cmp_energy met on the redrawn, extracted comparator: 409.97 fJ at tt (build/fin1 at commit 18fba77); cmp_energy_budget out of reach (pending)
    * - DR6
      - Plate and top switches near threshold at ss_cold: about 1 LSB of lag.
      - serious
@@ -84,9 +84,9 @@ Plan review
    * - DR11
      - At full scale the losing line never fires; VALID waiting for both stalls bit 9.
      - serious
-     - VALID from the first line, delayed past the latch's resolution.
+     - VALID once the latch has resolved, which the first line alone does at full scale.
      - bench decide at +/-0.7 V (row cmp_valid_fullscale); planted fault valid_both_lines
-     - met: 9.35 ns at ss_cold, extracted; the planted fault's command printed the row as not measured on a patched copy and met every row on a clean copy, in signoff's faults check (signoff run --only faults, stopped before its verdict) and outside it
+     - met: 5.27 ns at ss_cold, extracted (build/fin1 at commit 18fba77); the planted fault, rewritten for pd_latch's READY, is judged in CI
    * - L1
      - A cleared pointer gave trial code 0.
      - lesser
@@ -172,7 +172,7 @@ Second round: the comparator as built, its layout, the model and the logic
      - serious
      - short wiring on every node that swings; energy measured extracted.
      - row cmp_energy on the extracted comparator at tt
-     - missed: 693 fJ at tt with both cells extracted (pending: cmp_energy, three recorded attempts)
+     - met: 20.61 fF of wiring over vcdl's swinging nodes and 11.11 fF over pd_latch's, 409.97 fJ at tt (build/fin1 at commit 18fba77; doc/attempts/cmp_energy-extracted-8.md)
    * - DR17
      - At ss_cold, Vd = +2.1 mV, CLKC fell 3.1 ns after the first trial code: the top
        difference was +4.6 mV against a settled -3.3 mV.
@@ -384,7 +384,7 @@ hand calculation. Each finding is planned for the part of the design named in it
      - lesser
      - the target is 440 fJ extracted: <= 300 fJ on the schematic and <= 37 fF of wire.
      - row cmp_energy on the redrawn comparator; make core prints the swinging nodes' wiring
-     - planned
+     - met: 409.97 fJ extracted, 336.94 fJ on the schematic, 31.7 fF of wiring over both cells' swinging nodes (build/fin1, build/fins at commit 18fba77)
    * - L13
      - Drawing settle_dly costs part of its 1.9 % margin on t_settle at ss_cold.
      - lesser
@@ -397,3 +397,68 @@ hand calculation. Each finding is planned for the part of the design named in it
      - OVR is not armed during a search, and SMP stays high until the first CLK rise after it.
      - the start-up trim search: its Icarus bench
      - planned
+
+Review of the comparator changed for energy
+-------------------------------------------
+
+One reader checked the changed comparator (vcdl without the precharge hold, pd_latch's HOLD
+node) against the specification, by reading and by simulating the schematics and the drawn
+cells at the three corners. The failing cases are the reader's; the fixes were each checked on
+the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A line node that has not fired is lifted past VDD: 2.003 V on the schematic and 1.978 V
+       extracted at ff_hot, against the devices' 1.98 V. The reader put the cause in the
+       dummies on CLKC as CLKC rises; the peak lies instead after the decide bench's 0.35 V
+       input steps in reset, through the input device's gate-drain capacitance (1.988 V on the
+       redrawn vcdl; doc/design-notes.md).
+     - serious
+     - the precharge and the injection dummy at twice the width (0.84 um), so that the
+       precharge holds the node through the step and the dummy still cancels its release.
+     - row cmp_line_max (decide, the greatest voltage on AP and AN over every race and reset)
+     - met: 1.957 V at ff_hot on the extracted cells (build/fin1 at commit 18fba77), for 10 fJ a decision
+   * - C2
+     - Near the threshold the latch leaves reset slowly, and DEC and DECB, rising together,
+       pull HOLD down: VALID rises while DEC is still mid-rail.
+     - serious
+     - READY, pulled up through an inverter of each latch node powered from that node's buffer, rises only when DEC (or DECB) stands a threshold above its latch node; HOLD = NOT READY through a 0.42/2 tail, then VALID.
+     - bench metastable (races 1 uV, 10 nV and the simulator's least step from the nominal comparator's threshold, bisected), row cmp_dec_margin_meta (at least 0.3 ns); the trim rows, whose bench reads DEC where VALID crosses VDD/2
+     - met: DEC final 0.472 ns before VALID at ff_hot, 0.627 at tt, 0.935 at ss_cold (build/fin1); 0.13 ns at ff_hot with the HOLD circuit reviewed
+   * - C3
+     - HOLD floats high through a race and the lines' edges kick it to 2.207 V at ff_hot on the
+       schematic (2.069 V at tt), over the 1.98 V of VALID's gates.
+     - serious
+     - HOLD = NOT READY, a static inverter, and VALID from one 0.42/0.3 pfet with no node between series devices; no node of pd_latch floats.
+     - row cmp_hold_max (decide, HOLD's greatest voltage)
+     - met: 1.948 V at ff_hot (build/fin1), against 2.149 V on the drawn HOLD circuit
+   * - C4
+     - VALID's 10-90 % edge is 0.97 ns at ff_hot, while the flow times the sequencer with 0.2 ns
+       input edges.
+     - lesser
+     - the SDC's input transition on valid and dec from the decide bench's slowest edges, and
+       the flow run again.
+     - bench flow (make flow; setup and hold slack of the routed sequencer)
+     - met: setup slack 0.040 ns, hold slack 0.251 ns with VALID's 1.595 ns and DEC's 1.184 ns edges at ss_cold (make flow at commit 0902f9b); valid to b grew from 3.43 to 4.02 ns, which the L2 margin takes
+   * - C5
+     - The trim's seven steps may not cover a raw offset at a corner.
+     - lesser
+     - none needed beyond the steps as sized.
+     - row trim_cover over 30 samples at each corner
+     - judged in CI over 30 samples at each corner (README.md's results)
+   * - C6
+     - Thin margins: the lift on the line nodes, the energy against 500 fJ and the noise against
+       500 uV at ff_hot.
+     - lesser
+     - each is a row, judged on the extracted cells.
+     - rows cmp_line_max, cmp_energy, cmp_noise
+     - met, each a row: 1.957 V against 1.98, 409.97 fJ against 500 (target 440), 484.8 uV against 500 at ff_hot (build/fin1)

@@ -43,8 +43,13 @@ vcdl and pd_latch are drawn and simulated from their extracted netlists in every
 uses them (rows 3-5, the model's parameters and every comparator row below). signoff's status
 reads "on the schematic" on every row because each bench also holds blocks simulated from
 SPICE: the undrawn leaves (boot_sw, cdac, settle_dly) and the kit's hd cells that stand for the
-sequencer's pins. The drawn cells measured: vcdl 4515 um2 with 447.6 fF of wiring in all, AP
-7.42 fF and AN 7.40 fF (difference 0.020 fF), pd_latch 154.6 um2 with 33.4 fF of wiring. The
+sequencer's pins. The drawn cells measured (commit 18fba77, build/fin1):
+
+| cell | area | wiring on the nodes that swing in a race | target | AP, AN |
+|---|---|---|---|---|
+| vcdl | 3485.8 um2 | 20.61 fF over 15 nodes | 25 fF | 3.667 and 3.637 fF (difference 0.030 fF) |
+| pd_latch | 54.9 um2 | 11.11 fF over 13 nodes | 12 fF | |
+ The
 extracted comparator's offset before trim is the greatest over the 30 samples of every corner.
 The model's rows come from the bench model at each corner: its parameters simulated there and
 the transistor ramp beside them (doc/model.md). Total power is the transistor run's power into
@@ -180,8 +185,11 @@ and DS_NAME, the run's name in the table and the plots' titles.
   IBIAS, followed by three inverters. The line with the higher input fires first, and the
   tail stops once both lines have fired. The signed trim adds one, two or four PMOS pull-up
   units to one line's node (TRIM3 selects the line), biased from a copy of IBIAS. pd_latch is
-  a cross-coupled NAND pair whose VALID follows the first line to fire, delayed past the
-  latch's resolution.
+  a cross-coupled NAND pair with DEC and DECB buffered from its nodes. VALID rises once the
+  latch has resolved: READY, pulled up through an inverter of each latch node powered from that
+  node's buffer, rises only when DEC (or DECB) stands a threshold above its latch node, so a
+  latch still near mid-rail holds VALID low, and at full scale the first line alone resolves
+  it. Every node of pd_latch is driven both ways.
 - The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp).
 - The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim (spice/sar_seq.spice, one
   netlist for partdsar and the energy bench). sar_seq gives each of its outputs the routed

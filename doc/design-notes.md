@@ -301,8 +301,9 @@ the margin is within the estimate's own error, which is some minutes.
   1.98 V rule), 327 (the hold restored: the tree as left). Cause: without the ~2 ns precharge
   hold the input pair's channel charge lifts the line nodes past 1.98 V; the hold's crowbar
   costs about 50 fJ. Row cmp_energy_budget stays open (next entry).
-- **The 270 fJ budget out of reach.** The redrawn comparator gives 323.77 fJ a decision on the
-  schematic at tt (run build/en-b1s, doc/attempts/cmp_energy_budget-4.md). Three shares of it are
+- **The 270 fJ budget out of reach.** The redrawn comparator gave 323.77 fJ a decision on the
+  schematic at tt (run build/en-b1s), and 336.94 fJ with the review's fixes (build/fins,
+  doc/attempts/cmp_energy_budget-4.md). Three shares of it are
   fixed by the bias, the sequencer's pins and the line nodes, and add up to about 230 fJ before any
   gate of the lines switches.
   - Static, 47.35 fJ (the energy bench with the race held off): the IBIAS diode's 0.3 uA and the
