@@ -19,11 +19,15 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc place {name type w l x y rotated extra {nf 1}} {
     global oy
-    set y [expr {$y + $oy}]
+    put $name $type $w $l $nf $x [expr {$y + $oy}] $rotated $extra
+}
+
+# a generated device centred on x y, turned 90 degrees where asked
+proc put {name type w l nf x y turned extra} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf {*}$extra
     select cell $name
-    if {$rotated} {rotate 90}
+    if {$turned} {rotate 90}
     set b [box values]
     move to [expr {[u $x] - ([lindex $b 2] - [lindex $b 0]) / 2}] \
         [expr {[u $y] - ([lindex $b 3] - [lindex $b 1]) / 2}]
@@ -194,15 +198,7 @@ proc via3 {x y} {
 # a generated device with bare li1 strips and no gate pads, its diffusion centred on x y (turned:
 # strips along x); each contact and wire is painted where its net needs it
 proc gen {name type w l nf x y {turned 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 0 botc 0 \
-        viasrc 0 viadrn 0
-    select cell $name
-    if {$turned} {rotate 90}
-    set b [box values]
-    move to [expr {[u $x] - ([lindex $b 2] - [lindex $b 0]) / 2}] \
-        [expr {[u $y] - ([lindex $b 3] - [lindex $b 1]) / 2}]
-    select clear
+    put $name $type $w $l $nf $x $y $turned {guard 0 topc 0 botc 0 viasrc 0 viadrn 0}
 }
 
 # poly contact, its li1 0.33 um along x (h) or y (v)
