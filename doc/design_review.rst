@@ -49,7 +49,7 @@ Plan review
      - serious
      - 10 decisions a period at the tt bit rate, IBIAS pin counted.
      - bench energy (the comparator in the ADC's loop with the sequencer), rows cmp_energy, cmp_energy_budget
-     - cmp_energy met on the redrawn, extracted comparator: 409.97 fJ at tt (build/fin1 at commit 18fba77); cmp_energy_budget out of reach (pending)
+     - cmp_energy met on the redrawn, extracted comparator: 410.14 fJ at tt (CI 4dd92a6); cmp_energy_budget out of reach (pending)
    * - DR6
      - Plate and top switches near threshold at ss_cold: about 1 LSB of lag.
      - serious
@@ -448,13 +448,13 @@ the extracted cells.
      - the SDC's input transition on valid and dec from the decide bench's slowest edges, and
        the flow run again.
      - bench flow (make flow; setup and hold slack of the routed sequencer)
-     - met: setup slack 0.040 ns, hold slack 0.251 ns with VALID's 1.595 ns and DEC's 1.184 ns edges at ss_cold (make flow at commit 0902f9b); valid to b grew from 3.43 to 4.02 ns, which the L2 margin takes
+     - fixed in the flow: setup slack 0.040 ns, hold slack 0.251 ns with VALID's 1.595 ns and DEC's 1.184 ns edges at ss_cold (make flow at commit 0902f9b); busy and b now come 0.6 ns later, and with those delays the ramp at tt reads 1.22 LSB in CI 4dd92a6 (open: pending ramp_typ, held_typ)
    * - C5
      - The trim's seven steps may not cover a raw offset at a corner.
      - lesser
      - none needed beyond the steps as sized.
      - row trim_cover over 30 samples at each corner
-     - judged in CI over 30 samples at each corner (README.md's results)
+     - met: at least 5.05 mV of cover (ss_cold sample 21), steps at most 2.32 mV and every sample monotonic over the 90 samples of CI 4dd92a6
    * - C6
      - Thin margins: the lift on the line nodes, the energy against 500 fJ and the noise against
        500 uV at ff_hot.

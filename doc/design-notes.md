@@ -256,29 +256,40 @@ and the planted faults. The model bench at ss_cold and ff_hot was not run.
   15.595 against 15.599, vcm_v 0.893310 and t_settle_ns 14.549 against 14.553. `.save` keeps every vector, since benches/adc.inc's .control reads each one
   (by reading). Step limits and tolerances were not tried.
 
-### Estimate
+### CI at commit 4dd92a6: 93 min 41 s
 
-On eight idle cores .ci/run should take about 35 minutes (2,085 s): about 1,715 s of rows, 345 s
-of faults and 25 s before them, against 2,102 s, 401 s and 101 s in CI 4071cd6. It was not run;
-the margin is within the estimate's own error, which is some minutes.
+`bash .ci/run` with no HOME on a clean clone of commit 4dd92a6 on this machine's eight cores took
+5,621 s (CI 4dd92a6, 09:28 to 11:02, no other work on the machine but two short side-by-side
+ngspice runs): 4,758 s of rows, 845 s of faults and about 20 s before them. The earlier estimate
+of about 35 minutes did not hold. Each row's run, from signoff's own folder (tcl/run_times.tcl
+on build/signoff/partdsar), seconds from the start of the rows:
 
-- The rows were replayed in signoff's order, eight runs at a time, every process sharing the
-  eight cores equally, with the times of the table (a time not measured taken from the nearest
-  bench measured, trim samples at 124 s at every corner). Before the change the replay ends the
-  rows at 4,692 s of this machine's time, held and ramp_slopes starting at 2,315 s and ending
-  540 s after the rest. That is CI 4071cd6's 2,102 s, so a second here is 0.448 s of CI.
-- After it the replay ends at 3,806 s, the short benches ending last, 17 s after the rows'
-  processor time over eight cores (3,789 s): 1,705 s in CI, about 10 s more with the tcltests and
-  the comparator's sign-off beside it. The processor time is then the trim samples' (33 %), the
-  model bench's (19 %), bench ramp's (18 %), ramp_slopes' (10 %) and held's (7 %); only less of
-  it shortens the rows further.
-- The faults end with bridge_short, which runs the model bench at tt twice in series: 1,057 s of
-  replay before (CI 4071cd6's 401 s, so 0.379 s of CI a second here) and 910 s after, since the
-  ramp's four runs take KLU: 345 s. With its parameter decks side by side with the ramp (ten
-  processes) the replay gave 1,018 s, which is why they stay one after another.
-- Before the rows only the library and the drawing are left (about 20 s in CI 4071cd6); the
-  tcltests (112 s here) and the comparator's sign-off (33 s here) run beside them.
+| runs | start | seconds each |
+|---|---|---|
+| ramp, three corners, five ngspice processes each | 0 | 1,202-1,251 |
+| trim, 93 runs beside them, five run slots | 0-4,294 | 105-157 under the ramp's load, 38-74 at the end |
+| model, three corners | 1,505-1,538 | 1,801-1,863 |
+| power | 1,502 | its transistor run and its own flow stopped at the bench's 20 minutes |
+| ramp_slopes (ss_cold), held (tt) | 1,651, 1,716 | 2,074, 2,126 |
+| dac_levels, dac_bridge, three corners each | 1,963-3,325 | 957-1,070, 1,189-1,459 |
+| metastable, three corners | 4,051-4,073 | 454-456 |
+| dac_settle, three corners | 4,330-4,378 | 378-399 |
+| faults: the clean copy, then bridge_short (the model at tt) | 4,758, 5,196 | 437, 407 |
 
+signoff gives eight runs at a time, and a command bench is one run however many ngspice processes
+it starts: the three ramps (fifteen processes) beside five trim runs, then the three model runs,
+ramp_slopes and held (31 processes), kept the load average between 20 and 33 for most of the
+first hour, so that every run took two to four times its time on a free core. The rows' processor
+time, not one long run, now sets CI's time: the whole-ADC transients of ramp, model, ramp_slopes,
+held and power (36 runs of four conversions and one of three) and the DAC decks of dac_levels and
+dac_bridge. Splitting bench ramp into four runs cost processor time (25 us of simulated time
+against 17.5 us whole) for a shorter critical path, which the load then hid.
+
+Tried for less processor time, not kept: a maximum step of 2 or 5 ns in place of the 0.5 ns
+that the ramp deck's `.tran 0.5n` sets (ngspice limits the step to TSTEP when no TMAX is
+given): one run of five conversions at tt took 470 and 476 s against about 560 s, and its fifth
+code moved from 480 to 479 (scratch copies of CI's deck outside the repository, side by side
+under CI's load, so the times are rough). Open: CI at most 35 minutes (pending row ci-time).
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
@@ -511,6 +522,18 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   device's drain capacitance. Fix: the precharge and the dummy both at 0.84 um (commit e730505),
   1.968 V on the schematic and 1.957 V extracted (build/vcdl4-nominal), for 10 fJ more a decision
   (405 fJ at tt).
+- **The ramp at tt over 1 LSB once the sequencer is timed with VALID's real edge.** The flow had
+  timed the sequencer with 0.2 ns input edges; with pd_latch's measured edges (VALID 1.595 ns at
+  ss_cold, review finding C4) the clock tree from valid is slower, and the route gives busy 0.6
+  ns later and b 0.6 ns later (valid to b 4.021 ns at the slow corner, commit 0902f9b), which
+  spice/sar_seq.spice applies at every corner. In CI 4dd92a6 the ramp then reads 1.2235 LSB at
+  tt (conversion 8, x = 478.777, code 480) and held 1.2231 LSB, against 0.669 LSB before; ss_cold
+  gives 0.669 and ff_hot 0.899. One run of the ramp's conversions 4 to 8 at tt on CI's netlists,
+  with only the sequencer's delays changed back (scratch copies of CI's deck), gives 479 with the
+  old delays and 480 with the new, so the delays alone move that code. Open (pending: ramp_typ,
+  held_typ); next: find which edge the later busy or b moves against (the race start, the reset
+  or the plates' settling before the bit-4 decision) before choosing between a sharper VALID
+  into the sequencer and delays per corner in sar_seq.spice.
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
