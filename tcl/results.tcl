@@ -6,6 +6,7 @@ namespace eval results {
         ramp_slopes "transistors, comparator extracted"
         trim        "extracted comparator"
         decide      "extracted comparator"
+        metastable  "extracted comparator"
         energy      "extracted comparator in the ADC's loop"
         noise       "extracted comparator"
         cin         "extracted comparator"
