@@ -530,10 +530,15 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   tt (conversion 8, x = 478.777, code 480) and held 1.2231 LSB, against 0.669 LSB before; ss_cold
   gives 0.669 and ff_hot 0.899. One run of the ramp's conversions 4 to 8 at tt on CI's netlists,
   with only the sequencer's delays changed back (scratch copies of CI's deck), gives 479 with the
-  old delays and 480 with the new, so the delays alone move that code. Open (pending: ramp_typ,
-  held_typ); next: find which edge the later busy or b moves against (the race start, the reset
-  or the plates' settling before the bit-4 decision) before choosing between a sharper VALID
-  into the sequencer and delays per corner in sar_seq.spice.
+  old delays and 480 with the new, so the delays alone move that code. With the new busy delay
+  and the old b delay it reads 479, and with the old busy delay and the new b delay 480: the
+  plates' switching 0.6 ns later does it. settle_dly counts t_settle from BUSY falling or EN
+  rising, not from b, so the plates then have 0.6 ns less before the next race, and the
+  conversion whose input lies near the 479/480 transition (a major carry into the LSB array)
+  decides on a DAC that has not settled, although row l2_margin, which budgets 10 of the DAC's
+  effective time constants, stays positive at every corner. Open (pending: ramp_typ, held_typ);
+  next: a settling budget that holds at the major carries, or a sharper VALID into the
+  sequencer so that b comes sooner.
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
