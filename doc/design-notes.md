@@ -384,10 +384,11 @@ under CI's load, so the times are rough). Open: CI at most 35 minutes (pending r
   channel.
 - **VALID rose while pd_latch was still resolving (review fault C2).** HOLD was pulled down by
   nfets on DEC and DECB, and in a race near the threshold both buffers stand at mid-rail while
-  the latch resolves, so together they pulled HOLD down and VALID rose with DEC mid-rail. The trim
-  bench, which reads DEC where VALID crosses VDD/2, found 3.07 mV at code 2 of mismatch sample 4
-  at ff_hot against 2.10 mV with DEC read at 25 ns, and CI's trim_step reached 5.75 mV (limit 3)
-  at sample 14 with trim_monotonic failed. In races at the threshold DEC was final only 0.13 ns
+  the latch resolves, so together they pulled HOLD down and VALID rose with DEC mid-rail. (The
+  trim bench's odd codes that first pointed here, 3.07 mV at code 2 of mismatch sample 4 at
+  ff_hot and CI's 5.75 mV step at sample 14, came from KLU's operating points instead: without
+  KLU the same tree reads 2.13 mV there and every step within 2.32 mV; "The trim bench took
+  KLU" above.) In races at the threshold DEC was final only 0.13 ns
   before VALID at ff_hot on the extracted cells (a scratch copy of the metastable bench that stops
   its bisection at 1.2 nV). Fix: READY, an inverter of Q powered from DEC and one of QB powered
   from DECB, rises only once DEC stands a threshold above Q (or DECB above QB), which a latch at
