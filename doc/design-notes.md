@@ -537,9 +537,14 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   rising, not from b, so the plates then have 0.6 ns less before the next race, and the
   conversion whose input lies near the 479/480 transition (a major carry into the LSB array)
   decides on a DAC that has not settled, although row l2_margin, which budgets 10 of the DAC's
-  effective time constants, stays positive at every corner. Open (pending: ramp_typ, held_typ);
-  next: a settling budget that holds at the major carries, or a sharper VALID into the
-  sequencer so that b comes sooner.
+  effective time constants, stays positive at every corner. Two more runs of the same
+  conversions show a settling margin: with b at 2.96 ns, half the shift, the code is still 480,
+  so the old delays passed by less than 0.3 ns; with the new delays and settle_dly's current
+  source at w = 0.8 in place of 0.9 (t_settle 16.2 ns against 14.5 ns at tt) it is 479 again
+  (scratch copies of CI's deck). A longer t_settle would pass row settle_time's 15 ns at ss_cold
+  (14.72 ns there now). Open (pending: ramp_typ, held_typ); next: settle_dly timed from the
+  plates' switching rather than from BUSY, or a sharper VALID into the sequencer so that b comes
+  sooner, with a settling budget that holds at the major carries (review finding R1).
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
