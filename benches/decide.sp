@@ -27,7 +27,7 @@ Vclk clk_s 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0
 XDUT vdd 0 ibias clkc inp inn t3 t2 t1 t0 vbn dec valid comparator
 
 .save v(half) v(clkc) v(valid) v(dec) v(xdut.xpd.decb) v(xdut.xpd.hold) v(inp) v(inn) v(xdut.xvcdl.ap)
-+ v(xdut.xvcdl.an)
++ v(xdut.xvcdl.an) v(xdut.xpd.q) v(xdut.xpd.qb) v(xdut.xpd.ready)
 .control
 set num_threads=1
 tran 5p 290n 0 20p
@@ -132,9 +132,24 @@ let line_max_v = apmax
 if anmax > line_max_v
   let line_max_v = anmax
 end
-* HOLD, on the gates of VALID's inverter, over the same span and within the same limit
-meas tran holdmax max v(xdut.xpd.hold)
-let hold_max_v = holdmax
+* pd_latch's nodes that drive gates (Q, QB, DEC, DECB, READY, HOLD, VALID), over the same span
+* and within the same limit
+meas tran pmq max v(xdut.xpd.q)
+meas tran pmqb max v(xdut.xpd.qb)
+meas tran pmd max v(dec)
+meas tran pmdb max v(xdut.xpd.decb)
+meas tran pmr max v(xdut.xpd.ready)
+meas tran pmh max v(xdut.xpd.hold)
+meas tran pmv max v(valid)
+let pms = vector(7)
+let pms[0] = pmq
+let pms[1] = pmqb
+let pms[2] = pmd
+let pms[3] = pmdb
+let pms[4] = pmr
+let pms[5] = pmh
+let pms[6] = pmv
+let latch_max_v = vecmax(pms)
 * 10-90 % edges into the sequencer's pins, the slowest of each: VALID rising in the four races
 * and falling in the first three resets, DEC rising in its two races and falling after them
 let v10 = 0.2 * vh
@@ -173,7 +188,7 @@ echo "t_reset_ns = $&t_reset_ns"
 echo "kick_race_mv = $&kick_race_mv"
 echo "kick_left_mv = $&kick_left_mv"
 echo "line_max_v = $&line_max_v"
-echo "hold_max_v = $&hold_max_v"
+echo "latch_max_v = $&latch_max_v"
 echo "valid_rise_ns = $&valid_rise_ns"
 echo "valid_fall_ns = $&valid_fall_ns"
 echo "dec_rise_ns = $&dec_rise_ns"

@@ -405,8 +405,12 @@ under CI's load, so the times are rough). Open: CI at most 35 minutes (pending r
   HOLD down, lifted it to 2.207 V at ff_hot on the schematic (2.149 V on the drawn cell) on the
   gates of VALID's stack. Fix: HOLD driven both ways by READY's inverter. The two minimum pfets in series that first drove VALID left a node
   between them that HOLD's rise lifted to 2.07 V, hence the single 0.42/0.3 pfet. HOLD now peaks
-  at 1.951 V at ff_hot (row cmp_hold_max, build/pd2-nominal) and no node of pd_latch passes
-  1.976 V (DECB, in a copy of the decide deck that measures every node).
+  at 1.951 V at ff_hot (build/pd2-nominal). Open: DECB, which has no load but READY's pfet and
+  its short wire, is kicked to 1.985 V at ff_hot on the extracted cells as QB rises in the reset
+  after a race that line N won, and READY, powered from it, to 1.980 V (130.5 ns in the decide
+  bench, build/lmax at commit 01405d5 with the bench measuring every gate-driving node of
+  pd_latch, row cmp_latch_max); DEC, with the sequencer's wire on it, peaks at 1.911 V. Next: a
+  load on DECB matched to DEC's share inside the cell, or a slower QB rise in reset.
 
 ## DAC and sampling switches (boot_sw, cdac)
 

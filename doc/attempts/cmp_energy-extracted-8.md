@@ -40,7 +40,7 @@ match for both cells, the planted pd_latch fault caught, SIGNOFF PASS (build/cs.
 | static part | 47.35 fJ | tt | |
 | the same on the schematic | 336.94 fJ | tt (build/fins) | |
 | cmp_line_max | 1.957 V | ff_hot | 1.98 |
-| cmp_hold_max | 1.948 V | ff_hot | 1.98 |
+| HOLD's peak (the row then measured HOLD alone) | 1.948 V | ff_hot | 1.98 |
 | cmp_dec_margin_meta | 0.472 ns | ff_hot | 0.3 |
 | cmp_dec_margin | 0.793 ns | ff_hot | 0.3 |
 | cmp_decision | 7.35 ns | ss_cold | 20 |
