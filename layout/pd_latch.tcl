@@ -106,14 +106,16 @@ device XODP pfet -0.5 $yap {} ;# minimum: the least load on Q
 device XODN nfet -0.5 $yan {bottom} ;# minimum, as XODP
 device XQPB pfet -1.08 $yap {top} {left right} ;# minimum: the least load on QB
 device XQNB nfet -1.08 $yan {} {left right} ;# minimum, as XQPB
-device XQPA pfet -1.66 $yap {} ;# minimum: the least load on the line
-device XQNA nfet -1.66 $yan {top} {right} ;# minimum, as XQPA
+# the line pull-ups longer to the outside, their gates' inner edges and Q's and QB's contacts
+# where minimum devices' are
+device XQPA pfet -1.785 $yap {} {} 0.4 ;# l = 0.4: a slower reset edge on Q (spice/pd_latch.spice)
+device XQNA nfet -1.66 $yan {top} {right} ;# minimum: the least load on the line
 device XOBP pfet 0.5 $yap {top} ;# minimum: QB sees the load Q sees
 device XOBN nfet 0.5 $yan {} ;# minimum, as XOBP
 device XBPB pfet 1.08 $yap {} {left right} ;# minimum: the least load on Q
 device XBNB nfet 1.08 $yan {bottom} {left right} ;# minimum, as XBPB
-device XBPA pfet 1.66 $yap {} ;# minimum: the least load on the line
-device XBNA nfet 1.66 $yan {top} {left} ;# minimum, as XBPA
+device XBPA pfet 1.785 $yap {} {} 0.4 ;# l = 0.4, as XQPA
+device XBNA nfet 1.66 $yan {top} {left} ;# minimum, as XQNA
 foreach x {-1.66 -1.08 -0.5 0.5 1.08 1.66} {
     poly_link $x [expr {$yap + 0.25}] [expr {$yan - 0.25}]
 }
@@ -164,7 +166,7 @@ route2 -2.75 $vss_a -2.75 $vss_b
 foreach side {-1 1} {
     drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yan $vss_a ;# XODN, XQNB
     drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yap $vdd_y ;# XODP, XQPB
-    drop [expr {$side * 1.98}] [expr {$side * 1.78}] $yap $vdd_y ;# XQPA
+    drop [expr {$side * 2.225}] [expr {$side * 2.025}] $yap $vdd_y ;# XQPA
 }
 drop -0.625 -0.395 $ybn $vss_b ;# XRNA
 drop 1.86 2.06 $ybp $vdd_y ;# XVP, XHP

@@ -149,6 +149,41 @@ proc adcmeas::slopes {convs n} {
     return [dict create slow $slow fast $fast lag_mean_lsb [expr {$sum / $n}] lag_worst_lsb $worst]
 }
 
+# A whole-ADC deck's 16 conversions in two runs of 8, side by side: 18 us of simulated time
+# against 17.5 us in one run (each run after the first repeats one conversion), for half the
+# time; four runs of 4 would cost 25 us. $RAMP_PARTS (1, 2, 4, 8 or 16) sets another count where
+# the machine is idle but for the bench (bench model's run for a planted fault).
+proc adcmeas::ramp_parts {} {
+    global env
+    if {![info exists env(RAMP_PARTS)]} {
+        return 2
+    }
+    if {$env(RAMP_PARTS) ni {1 2 4 8 16}} {
+        error "RAMP_PARTS is '$env(RAMP_PARTS)', not 1, 2, 4, 8 or 16"
+    }
+    return $env(RAMP_PARTS)
+}
+
+# The runs of whole-ADC deck DECK (adcmeas::parts), each {NAME PARAMS SHIFT LEAD}, with the
+# window of extremes and averages opened after its warm-up. Benches ramp, model and ramp_slopes
+# ask for the same ramp_adc runs at a corner, which benchdeck::side_by_side then simulates once.
+proc adcmeas::runs {deck} {
+    lmap run [adcmeas::parts $deck 16 [adcmeas::ramp_parts]] {
+        lassign $run name params shift lead
+        dict set params twin [expr {1.5 + $lead}]u
+        list $name $params $shift $lead
+    }
+}
+
+# RUNS of DECK as benchdeck::side_by_side takes them: KLU, since the runs are judged by their
+# codes and window figures
+proc adcmeas::specs {deck runs} {
+    lmap run $runs {
+        lassign $run name params
+        list $name $deck $params {{.options klu}}
+    }
+}
+
 # The conversions of runs over parts of one ramp, each given as {CONVS SHIFT}, its conversions
 # and its start in the ramp's time (s): numbered on and shifted onto the ramp's time axis.
 proc adcmeas::join_runs {runs} {

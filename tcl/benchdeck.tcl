@@ -81,25 +81,96 @@ proc benchdeck::check_log {dir name} {
     return $log
 }
 
-# writes deck NAME (from benches/DECK.sp with PARAMS and LINES, as benchdeck::make) and starts
-# ngspice on it in DIR, in the background; returns the pipe
-proc benchdeck::start {root dir name leaves {deck ""} {params {}} {lines {}}} {
-    benchdeck::make $root $dir $name $leaves $deck $params $lines
-    return [open "|ngspice -b [file join $dir $name.sp] >& [file join $dir $name.log]" w]
+# A run that several benches of one sign-off need (the ramp at a corner, for benches ramp, model
+# and ramp_slopes) is simulated once. Its key is the SHA-256 of its deck with signoff's header and
+# netlist as they stand. The first bench to claim the key in the sign-off's store simulates the
+# run in its own folder, and the others wait for its end and copy its log, beside a NAME.from
+# naming the folder it came from. The store is the folder beside spec/, which signoff empties at
+# the start of every run, so that no run is taken from an earlier sign-off.
+proc benchdeck::store {dir} {
+    set up [file normalize $dir]
+    while {[file tail $up] ne "spec"} {
+        set parent [file dirname $up]
+        if {$parent eq $up} {
+            error "no spec folder above $dir, so no store of shared runs: run this bench under signoff"
+        }
+        set up $parent
+    }
+    return [file join [file dirname $up] shared_runs]
 }
 
-# waits for a run that benchdeck::start began; returns its log
-proc benchdeck::finish {dir name pipe} {
-    if {[catch {close $pipe} msg]} {
-        error "$name: ngspice failed ($msg); see [file join $dir $name.log]"
+proc benchdeck::read_file {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# the key of deck NAME in DIR: its text with the contents of signoff's header and netlist in
+# place of their includes, whose paths name each bench's own folder
+proc benchdeck::key {dir name} {
+    global env
+    set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set whole [file join $dir $name.key_text]
+    set f [open $whole w]
+    foreach line [split [benchdeck::read_file [file join $dir $name.sp]] "\n"] {
+        if {$line in $includes} { continue }
+        puts $f $line
     }
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+        puts -nonewline $f [benchdeck::read_file $path]
+    }
+    close $f
+    set sum [lindex [exec sha256sum $whole] 0]
+    file delete $whole
+    return $sum
+}
+
+# 1 when this bench claims KEY and must simulate it, 0 when another bench already has
+proc benchdeck::claim {store key dir name} {
+    file mkdir $store
+    if {[catch {open [file join $store $key.claim] {WRONLY CREAT EXCL}} f]} {
+        if {![file exists [file join $store $key.claim]]} {
+            error "the store $store takes no claim ($f)"
+        }
+        return 0
+    }
+    puts $f [file join $dir $name]
+    close $f
+    return 1
+}
+
+# the end of a claimed run: OUTCOME empty when it passed, else why not
+proc benchdeck::settle {store key dir name outcome} {
+    set f [open [file join $store $key.part] w]
+    puts $f [list [file join $dir $name] $outcome]
+    close $f
+    file rename -force [file join $store $key.part] [file join $store $key.done]
+}
+
+# waits for a run that another bench claimed, copies its deck's log as NAME.log in DIR and
+# returns it
+proc benchdeck::await {store key dir name} {
+    set done [file join $store $key.done]
+    while {![file exists $done]} {
+        after 2000
+    }
+    lassign [benchdeck::read_file $done] source outcome
+    if {$outcome ne ""} {
+        error "$name: the same run in $source did not pass ($outcome)"
+    }
+    file copy -force $source.log [file join $dir $name.log]
+    set f [open [file join $dir $name.from] w]
+    puts $f "$name.log is a copy of $source.log: the same deck, header and netlist"
+    close $f
     return [benchdeck::check_log $dir $name]
 }
 
-# runs RUNS, each {NAME DECK PARAMS ?LINES?} as benchdeck::make takes them, as ngspice processes
-# side by side in DIR, at most $NGSPICE_PROCESSES at once where that is set (all at once
-# elsewhere); returns each run's log by name, or raises the first failure once every run has ended
-proc benchdeck::side_by_side {root dir leaves runs} {
+# starts RUNS, each {NAME DECK PARAMS ?LINES?} as benchdeck::make takes them, in DIR: every deck is
+# written and claimed first, so that the runs started later read the same files, then at most
+# $NGSPICE_PROCESSES of the bench's own runs start (all where it is not set), each writing its
+# log; returns the batch for benchdeck::collect
+proc benchdeck::launch {root dir leaves runs} {
     global env
     set most [llength $runs]
     if {[info exists env(NGSPICE_PROCESSES)]} {
@@ -108,32 +179,69 @@ proc benchdeck::side_by_side {root dir leaves runs} {
         }
         set most [expr {min($most, $env(NGSPICE_PROCESSES))}]
     }
-    # every deck first, so that the runs started later read the same files
+    set store [benchdeck::store $dir]
+    set batch [dict create dir $dir store $store most $most keys {} waiting {} running {} others {}]
     foreach run $runs {
         lassign $run name deck params lines
         benchdeck::make $root $dir $name $leaves $deck $params $lines
+        set key [benchdeck::key $dir $name]
+        dict set batch keys $name $key
+        if {[benchdeck::claim $store $key $dir $name]} {
+            dict lappend batch waiting $name
+        } else {
+            dict lappend batch others $name
+        }
     }
-    variable ended
-    set waiting [lmap run $runs {lindex $run 0}]
-    set running {}
+    return [benchdeck::fill $batch]
+}
+
+# BATCH with its waiting runs started while fewer than its most are running
+proc benchdeck::fill {batch} {
+    set dir [dict get $batch dir]
+    set waiting [dict get $batch waiting]
+    set running [dict get $batch running]
+    while {[llength $waiting] && [llength $running] < [dict get $batch most]} {
+        set waiting [lassign $waiting name]
+        set deck [file join $dir $name.sp]
+        set log [file join $dir $name.log]
+        lappend running [list $name [open "|ngspice -b $deck >& $log" w]]
+    }
+    dict set batch waiting $waiting
+    dict set batch running $running
+    return $batch
+}
+
+# waits for BATCH: the bench's own runs in the order they started, each settled in the store as
+# it ends, then those that other benches claimed; returns each run's log by name, or raises the
+# first failure once every run started has ended
+proc benchdeck::collect {batch} {
+    set dir [dict get $batch dir]
+    set store [dict get $batch store]
+    set keys [dict get $batch keys]
     set failures {}
     set logs [dict create]
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $most && ![llength $failures]} {
-            set waiting [lassign $waiting name]
-            set pipe [open "|ngspice -b [file join $dir $name.sp] < /dev/null 2>@1" r]
-            set log [open [file join $dir $name.log] w]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list benchdeck::copy_out $pipe $log $name]
-            dict set running $name $pipe
-        }
-        if {![dict size $running]} { break }
-        vwait [namespace current]::ended
-        lassign $ended name outcome
-        dict unset running $name
-        if {$outcome ne ""} {
-            lappend failures "$name: ngspice failed ($outcome); see [file join $dir $name.log]"
+    while {[llength [dict get $batch running]]} {
+        set running [lassign [dict get $batch running] first]
+        dict set batch running $running
+        lassign $first name pipe
+        if {[catch {close $pipe} msg]} {
+            lappend failures "$name: ngspice failed ($msg); see [file join $dir $name.log]"
         } elseif {[catch {benchdeck::check_log $dir $name} log]} {
+            lappend failures $log
+        } else {
+            dict set logs $name $log
+        }
+        set outcome [expr {[dict exists $logs $name] ? "" : [lindex $failures end]}]
+        benchdeck::settle $store [dict get $keys $name] $dir $name $outcome
+        if {![llength $failures]} {
+            set batch [benchdeck::fill $batch]
+        }
+    }
+    foreach name [dict get $batch waiting] {
+        benchdeck::settle $store [dict get $keys $name] $dir $name "not run: [lindex $failures 0]"
+    }
+    foreach name [dict get $batch others] {
+        if {[catch {benchdeck::await $store [dict get $keys $name] $dir $name} log]} {
             lappend failures $log
         } else {
             dict set logs $name $log
@@ -145,16 +253,9 @@ proc benchdeck::side_by_side {root dir leaves runs} {
     return $logs
 }
 
-# copies a run's output into its log; at the end, closes both and records the run's outcome
-# (empty when ngspice exited 0)
-proc benchdeck::copy_out {pipe log name} {
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} { return }
-    close $log
-    fconfigure $pipe -blocking 1
-    set outcome ""
-    if {[catch {close $pipe} msg]} { set outcome $msg }
-    set [namespace current]::ended [list $name $outcome]
+# runs RUNS as benchdeck::launch takes them and waits for them; returns each run's log by name
+proc benchdeck::side_by_side {root dir leaves runs} {
+    benchdeck::collect [benchdeck::launch $root $dir $leaves $runs]
 }
 
 # writes deck NAME and runs ngspice on it in DIR; returns its log

@@ -1,6 +1,7 @@
 set root [file normalize [pwd]]
 source [file join $root tcl modelmeas.tcl]
 source [file join $root tcl benchdeck.tcl]
+source [file join $root tcl adcmeas.tcl]
 
 proc fail {msg} {
     puts stderr "model: $msg"
@@ -19,36 +20,29 @@ set hits [expr {$linearity ? 64 : 16}]
 # the fixed seeds of the capacitor mismatch set and the comparator's noise
 set seeds {1 2 3 4}
 
-proc run_deck {name} {
-    global root dir leaves
-    set t0 [clock milliseconds]
-    if {[catch {benchdeck::run $root $dir $name $leaves} log]} {
-        fail $log
-    }
-    puts "$name: [expr {([clock milliseconds] - $t0) / 1000}] s"
-    return $log
-}
-
 set t_start [clock milliseconds]
 
-# ---- the transistor ramp first, in the background: the longest run
-# (benches/ramp_adc.sp in four runs of 4 conversions side by side, each from its own warm-up
-# period, so that the bench ends in about a third of one whole ramp's time). KLU, the faster
-# solver, since the agreement reads only the ramp's codes; the parameters keep the default
-# solver, since their figures are analog and KLU breaks .noise.
-set parts {0 1 2 3}
+# ---- the transistor ramp first, in the background (adcmeas::runs, shared with benches ramp and
+# ramp_slopes); the parameters keep the default solver, since their figures are analog and KLU
+# breaks .noise
 if {$with_ramp} {
-    foreach p $parts {
-        if {[catch {benchdeck::start $root $dir ramp_adc_$p $leaves ramp_adc \
-                        [list nconv 4 tshift [expr {4 * $p}]u] {{.options klu}}} pipe]} {
-            fail $pipe
-        }
-        set ramp_pipe($p) $pipe
+    if {[catch {
+        set ramp_runs [adcmeas::runs ramp_adc]
+        benchdeck::launch $root $dir $leaves [adcmeas::specs ramp_adc $ramp_runs]
+    } ramp_batch]} {
+        fail $ramp_batch
     }
 }
 
-# ---- the parameters, one ngspice process at a time beside the ramp
-set trim_log [run_deck trim]
+# ---- the parameters, side by side beside the ramp
+set param_decks {trim model_decide noise model_dac track_res settle}
+if {[catch {benchdeck::side_by_side $root $dir $leaves [lmap deck $param_decks {
+    list $deck $deck {} {}
+}]} logs]} {
+    fail $logs
+}
+puts "parameters: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
+set trim_log [dict get $logs trim]
 if {![regexp {signed offset at 0000 \(mV\):\s*(\S+)} $trim_log -> off0_mv]
         || ![regexp {offsets of codes 0..15 \(mV\):\s*([-+0-9.eE ]+)} $trim_log -> offs_mv]} {
     fail "trim: the deck printed no signed offsets; see [file join $dir trim.log]"
@@ -63,7 +57,7 @@ foreach o $offs_mv {
 }
 set trim [modelmeas::figures trim.log {trim_step_max_mv}]
 
-set dec_log [run_deck model_decide]
+set dec_log [dict get $logs model_decide]
 set t_reset [dict get [modelmeas::figures model_decide.log {t_reset_ns}] t_reset_ns]
 set races {}
 foreach {- vin t dec} [regexp -all -inline {race \d+ vd_v (\S+) t_ns (\S+) dec (\S+)} $dec_log] {
@@ -82,13 +76,9 @@ if {[llength $races] != 13} {
 }
 set law [modelmeas::fit_delay $races]
 
-run_deck noise
 set noise [modelmeas::figures noise.log {noise_uv_rms}]
-run_deck model_dac
 set dac [modelmeas::figures model_dac.log {cu_ff cb_ff cp_ff ctp_ff t_en_ns t_en_off_ns}]
-run_deck track_res
 set track [modelmeas::figures track_res.log {tau_track_ns}]
-run_deck settle
 set settle [modelmeas::figures settle.log {t_settle_ns t_settle_en_ns t_rise_ns}]
 
 # the kit's MIM matching (cap_mim_m3_1: sw_mm_cmim over the unit's sqrt(wc lc), wc = w + dw)
@@ -237,19 +227,12 @@ if {$linearity} {
 # ---- the agreement: the nominal model (no mismatch, no noise, offset at trim 0000) on the
 # transistor ramp's own inputs
 if {$with_ramp} {
-    source [file join $root tcl adcmeas.tcl]
-    # the parts' conversions on the whole ramp's time axis, numbered 1 to 16
-    set ramp {}
-    foreach p $parts {
-        if {[catch {benchdeck::finish $dir ramp_adc_$p $ramp_pipe($p)} msg]} {
-            fail $msg
-        }
-        if {[catch {adcmeas::read_run ramp_adc_$p.log 4} convs]} {
-            fail "ramp_adc_$p: $convs"
-        }
-        lappend ramp [list $convs [expr {4e-6 * $p}]]
+    if {[catch {
+        benchdeck::collect $ramp_batch
+        set ramp [adcmeas::read_parts $dir $ramp_runs]
+    } msg]} {
+        fail $msg
     }
-    set ramp [adcmeas::join_runs $ramp]
     puts "ramp_adc: [expr {([clock milliseconds] - $t_start) / 1000}] s from the start"
     set first [lindex $ramp 0]
     set last [lindex $ramp end]

@@ -1,9 +1,9 @@
 # ramp_bench.tcl: signoff's command for bench ramp. Runs the whole ADC's 16-code ramp
-# (benches/ramp_adc.sp) in four runs of 4 conversions and the DAC's own time constant
-# (benches/dac_tau.sp), five ngspice processes side by side at the corner, then prints the codes
-# against their ideal values, code_err_lsb and conv_time_ns, the ramp deck's figures joined over
-# the runs, the DAC's dac_settle_ns and tau_ns, and plate_race_taus, the least time from a plate
-# switching to the next race over tau_ns. Any failed run, missing figure or unread line exits 1.
+# (benches/ramp_adc.sp, adcmeas::runs) and beside it the DAC's own time constant
+# (benches/dac_tau.sp) at the corner, then prints the codes against their ideal values,
+# code_err_lsb and conv_time_ns, the ramp deck's figures joined over the runs, the DAC's
+# dac_settle_ns and tau_ns, and plate_race_taus, the least time from a plate switching to the
+# next race over tau_ns. Any failed run, missing figure or unread line exits 1.
 set root [file normalize [pwd]]
 source [file join $root tcl benchdeck.tcl]
 source [file join $root tcl adcmeas.tcl]
@@ -22,20 +22,10 @@ set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 set adc_figures {t_plate_race_ns t_code_to_en_ns lsb_min_v lsb_max_v lsb_headroom_v top_min_v
     top_max_v vcm_v vbn_v vdiode_v vbn_diode_mv t_settle_ns}
 
-# Each run after the first starts one conversion early (adcmeas::parts) and opens its window of
-# extremes and averages after that warm-up conversion, so that every window starts, as the whole
-# ramp's does, after a warm-up from power-up and holds four measured conversions. KLU for the
-# ramp runs, which are judged by their codes and window figures; dac_tau keeps the default solver.
-set runs [lmap run [adcmeas::parts ramp_adc 16 4] {
-    lassign $run name params shift lead
-    dict set params twin [expr {1.5 + $lead}]u
-    list $name $params $shift $lead
-}]
 if {[catch {
-    benchdeck::side_by_side $root $dir $leaves [concat [lmap run $runs {
-        lassign $run name params
-        list $name ramp_adc $params {{.options klu}}
-    }] [list [list dac_tau dac_tau {}]]]
+    set runs [adcmeas::runs ramp_adc]
+    benchdeck::side_by_side $root $dir $leaves [concat [adcmeas::specs ramp_adc $runs] \
+        [list [list dac_tau dac_tau {}]]]
     set result [adcmeas::judge [adcmeas::read_parts $dir $runs]]
     set parts [lmap run $runs {
         modelmeas::figures [file join $dir [lindex $run 0].log] $adc_figures

@@ -12,19 +12,15 @@ if {[catch {benchdeck::begin} dir]} {
 }
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 
-# The specification's ramp (benches/ramp_adc.sp) and the same 16 levels sampled on lines of twice
-# its slope (benches/ramp_fast.sp), each in four runs (adcmeas::parts), all eight side by side;
-# KLU, the faster solver, since the bench is judged by its codes.
+# the specification's ramp (benches/ramp_adc.sp, the ramp bench's own runs at ss_cold) and the
+# same 16 levels sampled on lines of twice its slope (benches/ramp_fast.sp), side by side
 set runs [dict create]
-foreach deck {ramp_adc ramp_fast} {
-    dict set runs $deck [adcmeas::parts $deck 16 4]
-}
 if {[catch {
+    foreach deck {ramp_adc ramp_fast} {
+        dict set runs $deck [adcmeas::runs $deck]
+    }
     benchdeck::side_by_side $root $dir $leaves [concat {*}[lmap deck {ramp_adc ramp_fast} {
-        lmap run [dict get $runs $deck] {
-            lassign $run name params
-            list $name $deck $params {{.options klu}}
-        }
+        adcmeas::specs $deck [dict get $runs $deck]
     }]]
     set convs [concat [adcmeas::read_parts $dir [dict get $runs ramp_adc]] \
                       [adcmeas::read_parts $dir [dict get $runs ramp_fast]]]

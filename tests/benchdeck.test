@@ -75,20 +75,45 @@ exit 0}
     return $bin
 }
 
-proc side_by_side_in {most runs} {
+# a sign-off's run folder for a bench's runs, below spec/ as signoff makes it, with signoff's
+# header and netlist in it
+proc bench_dir {signoff bench} {
+    global env
+    set d [file join $signoff spec $bench tt]
+    file mkdir $d
+    foreach {var file} {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice} {
+        set f [open [file join $d $file] w]
+        puts $f "* $file, the same for every bench"
+        close $f
+        set env($var) [file join $d $file]
+    }
+    return $d
+}
+
+# RUNS of bench BENCH in the sign-off folder SIGNOFF with the stub ngspice, at most MOST at once
+proc side_by_side_in {most runs {signoff ""} {bench a}} {
     global env
     set r [case_root]
-    file delete -force [file join $r order.txt]
+    if {$signoff eq ""} {
+        set signoff [makeDirectory benchdeck_signoff]
+        file delete -force $signoff
+    }
+    set d [bench_dir $signoff $bench]
+    file delete -force [file join $d order.txt]
     set path $env(PATH)
     set env(PATH) [stub_path]:$path
     set env(NGSPICE_PROCESSES) $most
     try {
-        set rc [catch {benchdeck::side_by_side $r $r {cdac} $runs} out]
+        set rc [catch {benchdeck::side_by_side $r $d {cdac} $runs} out]
     } finally {
         set env(PATH) $path
         unset env(NGSPICE_PROCESSES)
     }
-    list $rc $out [split [string trim [read_text [file join $r order.txt]]] "\n"]
+    set order {}
+    if {[file exists [file join $d order.txt]]} {
+        set order [split [string trim [read_text [file join $d order.txt]]] "\n"]
+    }
+    list $rc $out $order
 }
 
 test side-by-side-1 {every run's log by name; at most NGSPICE_PROCESSES at once} -body {
@@ -96,9 +121,39 @@ test side-by-side-1 {every run's log by name; at most NGSPICE_PROCESSES at once}
     list $rc [lsort [dict keys $logs]] [string match {*x = 1*} [dict get $logs b]] $order
 } -result {0 {a b} 1 {{start a} {end a} {start b} {end b}}}
 
-test side-by-side-2 {a failed run is raised once every run has ended} -body {
-    lassign [side_by_side_in 2 {{fail_a deck {}} {b deck {}}}] rc msg order
+test side-by-side-2 {a failed run is raised once every run started has ended} -body {
+    lassign [side_by_side_in 2 {{fail_a deck {}} {b deck {tshift 4u}}}] rc msg order
     list $rc [string match {fail_a: ngspice failed*} $msg] [llength $order]
 } -result {1 1 4}
+
+test share-1 {a second bench of the same sign-off takes the same run from the first, and simulates its own} -body {
+    set signoff [makeDirectory benchdeck_share]
+    file delete -force $signoff
+    lassign [side_by_side_in 2 {{ramp deck {}}} $signoff first] rc1 logs1 order1
+    lassign [side_by_side_in 2 {{ramp deck {}} {other deck {tshift 4u}}} $signoff second] rc2 logs2 order2
+    set from [read_text [file join $signoff spec second tt ramp.from]]
+    list $rc1 $rc2 $order1 $order2 [string match {*x = 1*} [dict get $logs2 ramp]] \
+        [string match "*[file join $signoff spec first tt ramp].log*" $from]
+} -result {0 0 {{start ramp} {end ramp}} {{start other} {end other}} 1 1}
+
+test share-2 {a run that its first bench failed fails the bench that waits for it} -body {
+    set signoff [makeDirectory benchdeck_share_fail]
+    file delete -force $signoff
+    lassign [side_by_side_in 1 {{fail_a deck {}}} $signoff first] rc1
+    lassign [side_by_side_in 1 {{fail_a deck {}}} $signoff second] rc2 msg2 order2
+    list $rc1 $rc2 [string match {fail_a: the same run in * did not pass*} $msg2] $order2
+} -result {1 1 1 {}}
+
+test share-3 {a deck that differs from the claimed one is simulated again} -body {
+    set signoff [makeDirectory benchdeck_share_differ]
+    file delete -force $signoff
+    side_by_side_in 1 {{ramp deck {}}} $signoff first
+    lassign [side_by_side_in 1 {{ramp deck {tshift 4u}}} $signoff second] rc logs order
+    list $rc $order
+} -result {0 {{start ramp} {end ramp}}}
+
+test store-1 {a run folder with no spec folder above it has no store} -body {
+    benchdeck::store [makeDirectory benchdeck_nospec]
+} -returnCodes error -match glob -result {no spec folder above*}
 
 cleanupTests

@@ -291,6 +291,29 @@ given): one run of five conversions at tt took 470 and 476 s against about 560 s
 code moved from 480 to 479 (scratch copies of CI's deck outside the repository, side by side
 under CI's load, so the times are rough). Open: CI at most 35 minutes (pending row ci-time).
 
+### One ramp run for three benches
+
+Benches ramp, model and ramp_slopes each simulated the same ramp at a corner (model at every
+corner, ramp_slopes at ss_cold): a third of the whole-ADC simulation in CI 4dd92a6 repeated a
+run made beside it. benchdeck::side_by_side now keys each run by the SHA-256 of its deck with
+signoff's header and netlist, and the first bench of a sign-off to claim a key in the sign-off's
+store (beside spec/, emptied by signoff at every run) simulates it. The others wait for it and
+copy its log, with a NAME.from file naming its folder. The three benches list the same cells,
+so that their netlists are equal, and take the ramp's runs from one procedure
+(adcmeas::runs). The model bench runs its six parameter decks side by side.
+
+The whole-ADC runs are not cheaper per simulated microsecond when longer. Alone on the machine a
+run of four conversions took about 31 s of processor time a microsecond (four runs and dac_tau
+at tt, 887 s, signoff sim at 14:00 on commit 3b8fb51), and with four to nine such processes at
+once every run took 55 to 60 s a microsecond whatever its length (the whole ramp 990 s, two runs
+of 8 517 and 556 s, eight runs of 2 about 240 s each, signoff sim at tt on this change, build
+folders of the working tree). Small decks slow by only 10 % with eight copies at once (decide at
+ff_hot, 13.6 s alone, 14.5-15.0 s each of eight), so the whole-ADC runs are limited by the
+memory they share, not by the cores. Two runs of 8 conversions repeat one conversion (18 us
+against 25 us for four runs of 4), so the ramp, held and ramp_slopes take two
+(adcmeas::ramp_parts). The planted fault bridge_short runs the model bench on an idle machine,
+once on a clean copy and once patched, so its command sets RAMP_PARTS=8 for the shortest run.
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
@@ -405,12 +428,18 @@ under CI's load, so the times are rough). Open: CI at most 35 minutes (pending r
   HOLD down, lifted it to 2.207 V at ff_hot on the schematic (2.149 V on the drawn cell) on the
   gates of VALID's stack. Fix: HOLD driven both ways by READY's inverter. The two minimum pfets in series that first drove VALID left a node
   between them that HOLD's rise lifted to 2.07 V, hence the single 0.42/0.3 pfet. HOLD now peaks
-  at 1.951 V at ff_hot (build/pd2-nominal). Open: DECB, which has no load but READY's pfet and
-  its short wire, is kicked to 1.985 V at ff_hot on the extracted cells as QB rises in the reset
-  after a race that line N won, and READY, powered from it, to 1.980 V (130.5 ns in the decide
-  bench, build/lmax at commit 01405d5 with the bench measuring every gate-driving node of
-  pd_latch, row cmp_latch_max); DEC, with the sequencer's wire on it, peaks at 1.911 V. Next: a
-  load on DECB matched to DEC's share inside the cell, or a slower QB rise in reset.
+  at 1.951 V at ff_hot (build/pd2-nominal).
+- **DECB and READY above 1.98 V in reset.** With minimum line pull-ups, QB rose from 0 to 1.1 V
+  in about 60 ps in the reset after a race that line N won, and the gate-to-drain charge of the
+  DECB buffer and READY's devices kicked DECB to 1.985 V and READY, powered from it, to 1.980 V
+  at ff_hot on the extracted cells (decide bench; DEC, with the sequencer's wire on it, peaked at
+  1.911 V). Fix: the two line pull-ups XQPA and XBPA at 0.42/0.4, so that Q and QB rise slower in
+  reset. A sweep of their length on the extracted netlist at ff_hot gave the highest
+  gate-driving node at 1.984 V (L = 0.15), 1.973 (0.25), 1.968 (0.3), 1.966 (0.35), 1.960 (0.4)
+  and 1.980 V (0.5), where Q's own kick from INP rising in a race takes over. On the redrawn
+  cell the decide bench gives 1.965 V at ff_hot, the reset 0.66 ns at ff_hot and 1.34 ns at
+  ss_cold, and the decision 7.37 ns at ss_cold; the energy bench gives 417.07 fJ at tt (410.14
+  before, the longer gates on the line outputs).
 
 ## DAC and sampling switches (boot_sw, cdac)
 
