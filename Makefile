@@ -166,7 +166,7 @@ datasheet:
 	  doc/datasheet.md $(CONFIG) signoff/partdsar.limits.toml
 
 # The real-number model at every corner through the bench model: its parameters simulated at the
-# corner one after another beside the transistor ramp's four runs, then the model's SNDR,
+# corner side by side beside the transistor ramp's two runs, then the model's SNDR,
 # DNL and INL of each corner printed from its run. signoff sim exits 1 when a row is missed,
 # which passes here: signoff judges the rows.
 MODEL_OUT ?= build/model

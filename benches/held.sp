@@ -1,7 +1,7 @@
 partdsar held: the whole ADC at the ramp's 16 input values, each held through its track phase
 .param nconv = 16
 * tshift: where in the 16 conversions this run starts, 0 for all of them (bench held runs them
-* in four runs side by side, each with its own warm-up period; adcmeas::parts)
+* in two runs side by side, each with its own warm-up period; adcmeas::runs)
 .param tshift = 0
 * twin: where the window of the LSB, top-node and bias figures starts, after any warm-up
 .param twin = 1.5u

@@ -4,8 +4,8 @@ partdsar ramp_adc: the whole ADC on transistors, a 16-code differential ramp at 
 * starting 250 ns early so that the tracking lag is steady, and held outside 1.75 .. 17.25 us
 .param nconv = 16
 * tshift: where on the 16-conversion ramp this run starts, 0 for the whole ramp (the benches
-* ramp_slopes and model run it in four runs side by side, each with its own warm-up period as
-* the whole ramp has)
+* run it in two runs side by side, each with its own warm-up period as the whole ramp has;
+* adcmeas::runs)
 .param tshift = 0
 * twin: where the window of the LSB, top-node and bias figures starts, after any warm-up
 .param twin = 1.5u

@@ -3,7 +3,7 @@ partdsar ramp_fast: the whole ADC on transistors, the ramp's 16 levels on lines 
 * samples the ramp's level k at the same instant, so any difference in code is tracking lag.
 .param nconv = 16
 * tshift: where in the 16 conversions this run starts, 0 for all of them (bench ramp_slopes runs
-* them in four runs side by side; adcmeas::parts); the warm-up conversion then samples the level
+* them in two runs side by side; adcmeas::runs); the warm-up conversion then samples the level
 * before the run's first, or the slow ramp's last level at the start
 .param tshift = 0
 * twin: where the window of the LSB, top-node and bias figures starts, after any warm-up

@@ -107,18 +107,20 @@ proc benchdeck::read_file {path} {
 }
 
 # the key of deck NAME in DIR: its text with the contents of signoff's header and netlist in
-# place of their includes, whose paths name each bench's own folder
+# place of their includes, whose paths name each bench's own folder, and with no comment line
+# (signoff's netlist names the bench in its first line)
 proc benchdeck::key {dir name} {
     global env
     set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set text [benchdeck::read_file [file join $dir $name.sp]]
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+        append text "\n" [benchdeck::read_file $path]
+    }
     set whole [file join $dir $name.key_text]
     set f [open $whole w]
-    foreach line [split [benchdeck::read_file [file join $dir $name.sp]] "\n"] {
-        if {$line in $includes} { continue }
+    foreach line [split $text "\n"] {
+        if {$line in $includes || [string match {\**} $line]} { continue }
         puts $f $line
-    }
-    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-        puts -nonewline $f [benchdeck::read_file $path]
     }
     close $f
     set sum [lindex [exec sha256sum $whole] 0]

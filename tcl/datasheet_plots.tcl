@@ -48,10 +48,10 @@ set spec [file join $run spec]
 set lsb [expr {3.0 / 1024.0}]
 set plots {}
 
-# the 16 ramp codes against ideal, each corner, from the ramp bench's four runs
+# the 16 ramp codes against ideal, each corner, from the ramp bench's runs
 foreach c $corners {
     set rows {}
-    foreach conv [adcmeas::read_parts [file join $spec ramp $c] [adcmeas::parts ramp_adc 16 4]] {
+    foreach conv [adcmeas::read_parts [file join $spec ramp $c] [adcmeas::runs ramp_adc]] {
         set vd [dict get $conv vd]
         set x [expr {($vd + 1.5) / $lsb}]
         lappend rows "$vd [expr {[dict get $conv code] - $x}]"

@@ -3,7 +3,8 @@
 # (benches/dac_tau.sp) at the corner, then prints the codes against their ideal values,
 # code_err_lsb and conv_time_ns, the ramp deck's figures joined over the runs, the DAC's
 # dac_settle_ns and tau_ns, and plate_race_taus, the least time from a plate switching to the
-# next race over tau_ns. Any failed run, missing figure or unread line exits 1.
+# next race over tau_ns. Any failed run, missing figure or unread line exits 1. The runs that
+# --start names at the corner run beside these, and the bench waits for them too.
 set root [file normalize [pwd]]
 source [file join $root tcl benchdeck.tcl]
 source [file join $root tcl adcmeas.tcl]
@@ -14,7 +15,7 @@ proc fail {msg} {
     exit 1
 }
 
-if {[catch {benchdeck::begin} dir]} {
+if {[catch {benchdeck::begin {SIGNOFF_CORNER}} dir]} {
     fail $dir
 }
 set leaves {boot_sw cdac vcdl pd_latch settle_dly}
@@ -22,10 +23,26 @@ set leaves {boot_sw cdac vcdl pd_latch settle_dly}
 set adc_figures {t_plate_race_ns t_code_to_en_ns lsb_min_v lsb_max_v lsb_headroom_v top_min_v
     top_max_v vcm_v vbn_v vdiode_v vbn_diode_mv t_settle_ns}
 
+# --start DECK@CORNER: at that corner the whole-ADC runs of DECK (benches/DECK.sp, adcmeas::runs)
+# start beside the ramp's, for bench held or ramp_slopes to take from the store, since signoff
+# starts those benches of project rows only after every locked row's runs
+set starts {}
+foreach {flag what} $argv {
+    if {$flag ne "--start" || ![regexp {^(\w+)@(\w+)$} $what -> deck corner]} {
+        fail "unknown arguments '$argv': expected --start DECK@CORNER ..."
+    }
+    if {$corner eq $env(SIGNOFF_CORNER)} {
+        lappend starts $deck
+    }
+}
+
 if {[catch {
     set runs [adcmeas::runs ramp_adc]
-    benchdeck::side_by_side $root $dir $leaves [concat [adcmeas::specs ramp_adc $runs] \
-        [list [list dac_tau dac_tau {}]]]
+    set specs [concat [adcmeas::specs ramp_adc $runs] [list [list dac_tau dac_tau {}]]]
+    foreach deck $starts {
+        lappend specs {*}[adcmeas::specs $deck [adcmeas::runs $deck]]
+    }
+    benchdeck::side_by_side $root $dir $leaves $specs
     set result [adcmeas::judge [adcmeas::read_parts $dir $runs]]
     set parts [lmap run $runs {
         modelmeas::figures [file join $dir [lindex $run 0].log] $adc_figures

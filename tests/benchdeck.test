@@ -83,7 +83,7 @@ proc bench_dir {signoff bench} {
     file mkdir $d
     foreach {var file} {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice} {
         set f [open [file join $d $file] w]
-        puts $f "* $file, the same for every bench"
+        puts $f "* $file of bench $bench\n.param x = 1"
         close $f
         set env($var) [file join $d $file]
     }

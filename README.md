@@ -145,7 +145,7 @@ CI, and writes doc/crossings.md.
 build/model/CORNER: at the corner it simulates the model's parameters (the comparator's offset
 at trim 0000 and its trim steps, the decision time at 13 inputs from 0.1 mV to 0.7 V,
 the .noise estimate, the DAC's units, bridge and LSB-node parasitic, the tracking time constant
-and settle_dly's delay) and the transistor ramp (benches/ramp_adc.sp, as four runs of 4
+and settle_dly's delay) and the transistor ramp (benches/ramp_adc.sp, as two runs of 8
 conversions side by side), runs the model
 (model/*.sv with rtl/sar_ctrl.sv) and prints sndr_db, dnl_lsb and inl_lsb of each corner; the
 bench also prints missing_codes and agree_lsb (the 16 ramp codes, model against transistors).

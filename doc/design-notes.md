@@ -291,16 +291,25 @@ given): one run of five conversions at tt took 470 and 476 s against about 560 s
 code moved from 480 to 479 (scratch copies of CI's deck outside the repository, side by side
 under CI's load, so the times are rough). Open: CI at most 35 minutes (pending row ci-time).
 
-### One ramp run for three benches
+### Each whole-ADC run once, started first
 
 Benches ramp, model and ramp_slopes each simulated the same ramp at a corner (model at every
 corner, ramp_slopes at ss_cold): a third of the whole-ADC simulation in CI 4dd92a6 repeated a
 run made beside it. benchdeck::side_by_side now keys each run by the SHA-256 of its deck with
-signoff's header and netlist, and the first bench of a sign-off to claim a key in the sign-off's
-store (beside spec/, emptied by signoff at every run) simulates it. The others wait for it and
-copy its log, with a NAME.from file naming its folder. The three benches list the same cells,
-so that their netlists are equal, and take the ramp's runs from one procedure
-(adcmeas::runs). The model bench runs its six parameter decks side by side.
+signoff's header and netlist, less their comment lines (the netlist's first line names the
+bench), and the first bench of a sign-off to claim a key in the sign-off's store (beside spec/,
+emptied by signoff at every run) simulates it. The others wait for it and copy its log, with a
+NAME.from file naming its folder. The whole-ADC benches list the same cells, so that their
+netlists are equal, and take their runs from one procedure (adcmeas::runs). The first CI run of
+this change (commit 87e34d9) shared nothing, since the netlists' first lines differ: the key
+now leaves comment lines out.
+
+signoff starts the runs in the order of the rows, the locked rows first, eight at a time: in CI
+87e34d9 the three ramps and the trim samples filled the first 15 minutes, and held and
+ramp_slopes, benches of project rows, started after 21 minutes. Bench ramp, the first that
+signoff starts, therefore also starts held's runs at tt and the fast ramp's at ss_cold
+(--start DECK@CORNER on its command line in signoff/partdsar.toml) and waits for them, and the
+two benches take them from the store. The model bench runs its six parameter decks side by side.
 
 The whole-ADC runs are not cheaper per simulated microsecond when longer. Alone on the machine a
 run of four conversions took about 31 s of processor time a microsecond (four runs and dac_tau
@@ -308,8 +317,8 @@ at tt, 887 s, signoff sim at 14:00 on commit 3b8fb51), and with four to nine suc
 once every run took 55 to 60 s a microsecond whatever its length (the whole ramp 990 s, two runs
 of 8 517 and 556 s, eight runs of 2 about 240 s each, signoff sim at tt on this change, build
 folders of the working tree). Small decks slow by only 10 % with eight copies at once (decide at
-ff_hot, 13.6 s alone, 14.5-15.0 s each of eight), so the whole-ADC runs are limited by the
-memory they share, not by the cores. Two runs of 8 conversions repeat one conversion (18 us
+ff_hot, 13.6 s alone, 14.5-15.0 s each of eight), which points to the memory that the
+whole-ADC runs share rather than to the cores. Two runs of 8 conversions repeat one conversion (18 us
 against 25 us for four runs of 4), so the ramp, held and ramp_slopes take two
 (adcmeas::ramp_parts). The planted fault bridge_short runs the model bench on an idle machine,
 once on a clean copy and once patched, so its command sets RAMP_PARTS=8 for the shortest run.
@@ -437,9 +446,9 @@ once on a clean copy and once patched, so its command sets RAMP_PARTS=8 for the 
   reset. A sweep of their length on the extracted netlist at ff_hot gave the highest
   gate-driving node at 1.984 V (L = 0.15), 1.973 (0.25), 1.968 (0.3), 1.966 (0.35), 1.960 (0.4)
   and 1.980 V (0.5), where Q's own kick from INP rising in a race takes over. On the redrawn
-  cell the decide bench gives 1.965 V at ff_hot, the reset 0.66 ns at ff_hot and 1.34 ns at
+  cell the decide bench gives 1.965 V at ff_hot (signoff sim at commit 87e34d9), the reset 0.66 ns at ff_hot and 1.34 ns at
   ss_cold, and the decision 7.37 ns at ss_cold; the energy bench gives 417.07 fJ at tt (410.14
-  before, the longer gates on the line outputs).
+  before; the longer gates load the line outputs).
 
 ## DAC and sampling switches (boot_sw, cdac)
 

@@ -49,7 +49,7 @@ read from the kit at run time.
 | SNDR | every capacitor drawn, noise, kT/C, offset after trim; seeds 1 to 4 | sndr_db, the worst seed |
 | code sweep | as SNDR, seed 1, 16 hits a code | dnl_lsb, inl_lsb, missing_codes |
 | agreement | nominal capacitors, no noise, offset at trim 0000 | agree_lsb, conv_time_ns |
-| transistor ramp | benches/ramp_adc.sp, the deck of bench ramp without its DAC-only time-constant deck, at the same corner, as four runs of 4 conversions side by side (tshift 0, 4, 8 and 12 us, each after its own warm-up period), started first beside the others | the 16 codes that agree_lsb compares |
+| transistor ramp | benches/ramp_adc.sp, the deck of bench ramp without its DAC-only time-constant deck, at the same corner, as two runs of 8 conversions side by side (tshift 0 and 7 us, the second from one conversion early), shared with bench ramp's runs at that corner and started first | the 16 codes that agree_lsb compares |
 
 The SNDR record holds 2048 samples with the sine in bin 207 (101.07 kHz at 1 MS/s) at
 -0.5 dBFS, coherent, so no window is applied. DNL and INL come from the histogram of a slow
