@@ -3,7 +3,9 @@
 # dropped (the netlist holds them, extracted where drawn) and every other include inlined, since
 # sar_seq.spice names the sequencer's library under $ROOT, which ngspice does not expand.
 # Errors are raised, for the bench to report.
-namespace eval benchdeck {}
+namespace eval benchdeck {
+    variable slot_script [file join [file dirname [file normalize [info script]]] ngspice_slot.sh]
+}
 
 # a command bench's start: signoff's variables that every bench needs and NEEDS besides, the run
 # folder's .spiceinit, and the run folder made the current one; returns the folder
@@ -169,63 +171,50 @@ proc benchdeck::await {store key dir name} {
 }
 
 # starts RUNS, each {NAME DECK PARAMS ?LINES?} as benchdeck::make takes them, in DIR: every deck is
-# written and claimed first, so that the runs started later read the same files, then at most
-# $NGSPICE_PROCESSES of the bench's own runs start (all where it is not set), each writing its
-# log; returns the batch for benchdeck::collect
+# written and claimed first, so that the runs started later read the same files, then each of the
+# bench's own runs waits for one of the sign-off's $NGSPICE_PROCESSES run slots (5 where it is
+# not set; tcl/ngspice_slot.sh), so that the benches' ngspice processes do not crowd the
+# machine's eight cores beside signoff's own runs; returns the batch for benchdeck::collect
 proc benchdeck::launch {root dir leaves runs} {
     global env
-    set most [llength $runs]
+    variable slot_script
+    set slots 5
     if {[info exists env(NGSPICE_PROCESSES)]} {
         if {![string is integer -strict $env(NGSPICE_PROCESSES)] || $env(NGSPICE_PROCESSES) < 1} {
             error "NGSPICE_PROCESSES is '$env(NGSPICE_PROCESSES)', not a count of processes"
         }
-        set most [expr {min($most, $env(NGSPICE_PROCESSES))}]
+        set slots $env(NGSPICE_PROCESSES)
     }
     set store [benchdeck::store $dir]
-    set batch [dict create dir $dir store $store most $most keys {} waiting {} running {} others {}]
+    set batch [dict create dir $dir store $store keys {} running {} others {}]
     foreach run $runs {
         lassign $run name deck params lines
         benchdeck::make $root $dir $name $leaves $deck $params $lines
         set key [benchdeck::key $dir $name]
         dict set batch keys $name $key
         if {[benchdeck::claim $store $key $dir $name]} {
-            dict lappend batch waiting $name
+            set deck [file join $dir $name.sp]
+            set log [file join $dir $name.log]
+            set pipe [open "|sh $slot_script $store $slots $deck $log" w]
+            dict lappend batch running [list $name $pipe]
         } else {
             dict lappend batch others $name
         }
     }
-    return [benchdeck::fill $batch]
-}
-
-# BATCH with its waiting runs started while fewer than its most are running
-proc benchdeck::fill {batch} {
-    set dir [dict get $batch dir]
-    set waiting [dict get $batch waiting]
-    set running [dict get $batch running]
-    while {[llength $waiting] && [llength $running] < [dict get $batch most]} {
-        set waiting [lassign $waiting name]
-        set deck [file join $dir $name.sp]
-        set log [file join $dir $name.log]
-        lappend running [list $name [open "|ngspice -b $deck >& $log" w]]
-    }
-    dict set batch waiting $waiting
-    dict set batch running $running
     return $batch
 }
 
-# waits for BATCH: the bench's own runs in the order they started, each settled in the store as
-# it ends, then those that other benches claimed; returns each run's log by name, or raises the
-# first failure once every run started has ended
+# waits for BATCH: the bench's own runs, each settled in the store as it ends, then those that
+# other benches claimed; returns each run's log by name, or raises the first failure once every
+# run has ended
 proc benchdeck::collect {batch} {
     set dir [dict get $batch dir]
     set store [dict get $batch store]
     set keys [dict get $batch keys]
     set failures {}
     set logs [dict create]
-    while {[llength [dict get $batch running]]} {
-        set running [lassign [dict get $batch running] first]
-        dict set batch running $running
-        lassign $first name pipe
+    foreach run [dict get $batch running] {
+        lassign $run name pipe
         if {[catch {close $pipe} msg]} {
             lappend failures "$name: ngspice failed ($msg); see [file join $dir $name.log]"
         } elseif {[catch {benchdeck::check_log $dir $name} log]} {
@@ -235,12 +224,6 @@ proc benchdeck::collect {batch} {
         }
         set outcome [expr {[dict exists $logs $name] ? "" : [lindex $failures end]}]
         benchdeck::settle $store [dict get $keys $name] $dir $name $outcome
-        if {![llength $failures]} {
-            set batch [benchdeck::fill $batch]
-        }
-    }
-    foreach name [dict get $batch waiting] {
-        benchdeck::settle $store [dict get $keys $name] $dir $name "not run: [lindex $failures 0]"
     }
     foreach name [dict get $batch others] {
         if {[catch {benchdeck::await $store [dict get $keys $name] $dir $name} log]} {
@@ -258,13 +241,4 @@ proc benchdeck::collect {batch} {
 # runs RUNS as benchdeck::launch takes them and waits for them; returns each run's log by name
 proc benchdeck::side_by_side {root dir leaves runs} {
     benchdeck::collect [benchdeck::launch $root $dir $leaves $runs]
-}
-
-# writes deck NAME and runs ngspice on it in DIR; returns its log
-proc benchdeck::run {root dir name leaves} {
-    benchdeck::make $root $dir $name $leaves
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > [file join $dir $name.log] 2>@1} msg]} {
-        error "$name: ngspice failed ($msg); see [file join $dir $name.log]"
-    }
-    return [benchdeck::check_log $dir $name]
 }

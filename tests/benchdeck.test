@@ -118,8 +118,22 @@ proc side_by_side_in {most runs {signoff ""} {bench a}} {
 
 test side-by-side-1 {every run's log by name; at most NGSPICE_PROCESSES at once} -body {
     lassign [side_by_side_in 1 {{a deck {}} {b deck {tshift 4u}}}] rc logs order
-    list $rc [lsort [dict keys $logs]] [string match {*x = 1*} [dict get $logs b]] $order
-} -result {0 {a b} 1 {{start a} {end a} {start b} {end b}}}
+    list $rc [lsort [dict keys $logs]] [string match {*x = 1*} [dict get $logs b]] \
+        [lmap line $order {lindex $line 0}]
+} -result {0 {a b} 1 {start end start end}}
+
+test slot-1 {a run slot whose holder has died is taken back} -body {
+    set signoff [makeDirectory benchdeck_dead_slot]
+    file delete -force $signoff
+    file mkdir [file join $signoff shared_runs slot_1]
+    # a process id that has ended
+    set dead [exec sh -c {sh -c 'echo $$'}]
+    set f [open [file join $signoff shared_runs slot_1 pid] w]
+    puts $f $dead
+    close $f
+    lassign [side_by_side_in 1 {{a deck {}}} $signoff] rc logs order
+    list $rc $order [file exists [file join $signoff shared_runs slot_1]]
+} -result {0 {{start a} {end a}} 0}
 
 test side-by-side-2 {a failed run is raised once every run started has ended} -body {
     lassign [side_by_side_in 2 {{fail_a deck {}} {b deck {tshift 4u}}}] rc msg order

@@ -311,6 +311,15 @@ signoff starts, therefore also starts held's runs at tt and the fast ramp's at s
 (--start DECK@CORNER on its command line in signoff/partdsar.toml) and waits for them, and the
 two benches take them from the store. The model bench runs its six parameter decks side by side.
 
+Both changes together (CI 561bfde, stopped after 25 minutes) still crowded the machine: the three
+ramp benches' thirteen runs beside five trim samples kept the load average at 15 to 18, and each
+whole-ADC run of 9 us took 11 to 12 minutes of processor time, about 75 s a microsecond against
+31 s with five processes on the machine. So every run that benchdeck starts now waits for one of
+five run slots of the sign-off (tcl/ngspice_slot.sh, folders in the store, each holding its
+holder's process id so that a dead holder's slot is taken back; NGSPICE_PROCESSES sets another
+count). Beside signoff's own runs (at most eight, one process each) the machine then carries
+about ten processes.
+
 The whole-ADC runs are not cheaper per simulated microsecond when longer. Alone on the machine a
 run of four conversions took about 31 s of processor time a microsecond (four runs and dac_tau
 at tt, 887 s, signoff sim at 14:00 on commit 3b8fb51), and with four to nine such processes at
