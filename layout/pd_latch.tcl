@@ -106,16 +106,14 @@ device XODP pfet -0.5 $yap {} ;# minimum: the least load on Q
 device XODN nfet -0.5 $yan {bottom} ;# minimum, as XODP
 device XQPB pfet -1.08 $yap {top} {left right} ;# minimum: the least load on QB
 device XQNB nfet -1.08 $yan {} {left right} ;# minimum, as XQPB
-# the line pull-ups longer to the outside, their gates' inner edges and Q's and QB's contacts
-# where minimum devices' are
-device XQPA pfet -1.785 $yap {} {} 0.4 ;# l = 0.4: a slower reset edge on Q (spice/pd_latch.spice)
-device XQNA nfet -1.66 $yan {top} {right} ;# minimum: the least load on the line
+device XQPA pfet -1.66 $yap {} ;# minimum: the least load on the line
+device XQNA nfet -1.66 $yan {top} {right} ;# minimum, as XQPA
 device XOBP pfet 0.5 $yap {top} ;# minimum: QB sees the load Q sees
 device XOBN nfet 0.5 $yan {} ;# minimum, as XOBP
 device XBPB pfet 1.08 $yap {} {left right} ;# minimum: the least load on Q
 device XBNB nfet 1.08 $yan {bottom} {left right} ;# minimum, as XBPB
-device XBPA pfet 1.785 $yap {} {} 0.4 ;# l = 0.4, as XQPA
-device XBNA nfet 1.66 $yan {top} {left} ;# minimum, as XQNA
+device XBPA pfet 1.66 $yap {} ;# minimum: the least load on the line
+device XBNA nfet 1.66 $yan {top} {left} ;# minimum, as XBPA
 foreach x {-1.66 -1.08 -0.5 0.5 1.08 1.66} {
     poly_link $x [expr {$yap + 0.25}] [expr {$yan - 0.25}]
 }
@@ -155,7 +153,7 @@ foreach {x_a x_b} {-0.5 -0.29 0.5 0.29} {
 rect nwell -2.6 -4.81 3.1 -2.14
 
 # rails and taps; the two VSS rails joined on metal2 at the left edge
-rail psc $vss_a -2.95 2.95 {-2.5 2.5}
+rail psc $vss_a -2.95 4.7 {-2.5 2.5 3.3 4.3}
 rail nsc $vdd_y -2.95 $x_right {-2.28 -0.9 0.9 2.7}
 rail psc $vss_b -2.95 $x_right {-2.5 4.8}
 via -2.75 $vss_a
@@ -166,7 +164,7 @@ route2 -2.75 $vss_a -2.75 $vss_b
 foreach side {-1 1} {
     drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yan $vss_a ;# XODN, XQNB
     drop [expr {$side * 0.9}] [expr {$side * 0.68}] $yap $vdd_y ;# XODP, XQPB
-    drop [expr {$side * 2.225}] [expr {$side * 2.025}] $yap $vdd_y ;# XQPA
+    drop [expr {$side * 1.98}] [expr {$side * 1.78}] $yap $vdd_y ;# XQPA
 }
 drop -0.625 -0.395 $ybn $vss_b ;# XRNA
 drop 1.86 2.06 $ybp $vdd_y ;# XVP, XHP
@@ -222,6 +220,14 @@ rect met1 0.865 [expr {$ybp - 0.07}] 1.3 [expr {$ybp + 0.07}]
 drop 2.575 2.715 $ybp $row_hold
 drop 1.955 2.185 $ybn $row_hold
 rect met1 1.145 [expr {$row_hold - 0.07}] 2.715 [expr {$row_hold + 0.07}]
+
+# DECB's load in tier A's free right end: its gate from DECB's metal2 along the row of nfet pads,
+# its diffusion on the VSS rail
+device XCDB nfet 3.8 $yan {bottom} {} 0.5 ;# 0.42/0.5: about 2 fF on DECB while it is high
+drop 3.31 3.51 $yan $vss_a
+drop 4.09 4.29 $yan $vss_a
+via 3.8 $row_q x
+route2 0.28 $row_q 3.8 $row_q
 
 # port labels on metal, and DECB and HOLD for the decide bench's probes
 proc port_label {name layer x y} {

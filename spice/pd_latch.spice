@@ -1,18 +1,14 @@
 .subckt pd_latch VDD VSS INP INN DEC VALID
 
 *** cross-coupled NAND2 pair, matched halves
-* minimum but for the line pull-ups: the least load on the lines and on Q and QB
+* all minimum: the least load on the lines and on Q and QB
 XQNA Q INP QN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQNB QN1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.4: Q rises slower in reset, so that the kick through the buffer's and READY's gates
-* leaves DECB and READY under 1.98 V at ff_hot (1.985 V at 0.15, 1.965 V at 0.4 drawn); Q's
-* own kick from INP rising in a race grows with L and reaches 1.98 V at 0.5
-XQPA Q INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQPA Q INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQPB Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBNA QB INN BN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBNB BN1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.4, as XQPA
-XBPA QB INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBPA QB INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBPB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** output buffers: DEC from Q, and DECB from QB so that both latch nodes see one load
@@ -22,6 +18,11 @@ XODP DEC Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * minimum, as DEC's
 XOBN DECB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOBP DECB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.5 gate on VSS's channel, about 2 fF while DECB is high: QB's fast rise in the reset after
+* a race that line N won kicks DECB through the buffer's gate, and READY with it, to 1.985 and
+* 1.980 V at ff_hot with no load (1.962 and 1.967 V with 2 fF); 5 fF would move the offset at
+* trim 0000 from 0.58 to 0.77 mV at ff_hot
+XCDB VSS DECB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** READY: high once the latch has resolved
 * Each pull-up is an inverter of a latch node powered from its buffer's output, so it conducts

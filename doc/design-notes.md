@@ -447,17 +447,23 @@ once on a clean copy and once patched, so its command sets RAMP_PARTS=8 for the 
   gates of VALID's stack. Fix: HOLD driven both ways by READY's inverter. The two minimum pfets in series that first drove VALID left a node
   between them that HOLD's rise lifted to 2.07 V, hence the single 0.42/0.3 pfet. HOLD now peaks
   at 1.951 V at ff_hot (build/pd2-nominal).
-- **DECB and READY above 1.98 V in reset.** With minimum line pull-ups, QB rose from 0 to 1.1 V
-  in about 60 ps in the reset after a race that line N won, and the gate-to-drain charge of the
-  DECB buffer and READY's devices kicked DECB to 1.985 V and READY, powered from it, to 1.980 V
-  at ff_hot on the extracted cells (decide bench; DEC, with the sequencer's wire on it, peaked at
-  1.911 V). Fix: the two line pull-ups XQPA and XBPA at 0.42/0.4, so that Q and QB rise slower in
-  reset. A sweep of their length on the extracted netlist at ff_hot gave the highest
-  gate-driving node at 1.984 V (L = 0.15), 1.973 (0.25), 1.968 (0.3), 1.966 (0.35), 1.960 (0.4)
-  and 1.980 V (0.5), where Q's own kick from INP rising in a race takes over. On the redrawn
-  cell the decide bench gives 1.965 V at ff_hot (signoff sim at commit 87e34d9), the reset 0.66 ns at ff_hot and 1.34 ns at
-  ss_cold, and the decision 7.37 ns at ss_cold; the energy bench gives 417.07 fJ at tt (410.14
-  before; the longer gates load the line outputs).
+- **DECB and READY above 1.98 V in reset.** QB rose from 0 to 1.1 V in about 60 ps in the
+  reset after a race that line N won, and the gate-to-drain charge of the DECB buffer and READY's
+  devices kicked DECB to 1.985 V and READY, powered from it, to 1.980 V at ff_hot on the
+  extracted cells (decide bench; DEC, with the sequencer's wire on it, peaked at 1.911 V). First
+  fix, not kept: the line pull-ups XQPA and XBPA at 0.42/0.4, so that Q and QB rise slower. A
+  sweep of their length on the extracted netlist at ff_hot gave the highest gate-driving node at
+  1.984 V (L = 0.15), 1.973 (0.25), 1.968 (0.3), 1.966 (0.35), 1.960 (0.4) and 1.980 V (0.5),
+  where Q's own kick from INP rising in a race takes over, and the drawn cell 1.965 V; but CI
+  99b0380 found the nominal offset at trim 0000 at 0.703 mV at ff_hot against 0.6 (0.578 with
+  minimum pull-ups), and the trim deck gave 0.734 and 0.672 mV at L = 0.25 and 0.3. Fix: minimum
+  pull-ups again and a load on DECB, an nfet of 0.42/0.5 (XCDB) whose channel gives about 2 fF
+  while DECB is high. With an ideal capacitor on DECB in the extracted netlist at ff_hot, 2 fF gave
+  1.967 V at most and the same 0.578 mV at trim 0000, 5 fF 1.958 V and 0.766 mV, 10 fF 1.951 V and
+  0.766 mV. On the drawn cell (signoff sim at tt, ss_cold and ff_hot on the working tree that
+  became the commit after 99b0380): 1.965 V at ff_hot, trim 0000 at 0.547 mV at ff_hot and
+  0.516 mV at tt, DEC final 0.472 ns before VALID in the metastable races at ff_hot, and
+  414.03 fJ a decision at tt (410.14 fJ in CI 4dd92a6).
 
 ## DAC and sampling switches (boot_sw, cdac)
 
