@@ -108,12 +108,12 @@ that were not kept); the design's current figures are those of the run named in 
 ## CI time
 
 `bash .ci/run` is `make test`: the tcltests and the drawn comparator's sign-off
-(signoff/comparator.toml) beside the whole sign-off (signoff/partdsar.toml), then core-report. The whole sign-off starts its bench runs in the order of its rows, the locked rows
-first, eight runs at a time on eight cores, and plants the four faults once every row has its
-value. A command bench may run several ngspice processes, so more processes than cores share the
-machine for most of the run. Once no single long run is left to finish alone, the rows take
-about as long as their processor time divided by eight, and only less processor time shortens
-them.
+(signoff/comparator.toml) beside the whole sign-off (signoff/partdsar.toml), then core-report.
+The whole sign-off starts its bench runs in the order of its rows, the locked rows first, eight
+runs at a time on eight cores, and plants the four faults once every row has its value. A command
+bench may run several ngspice processes; those that benchdeck starts share five run slots over
+the whole sign-off (below), so that the whole-ADC runs, which slow down on a crowded machine, do
+not crowd it.
 
 ### Time of each bench
 
@@ -305,8 +305,8 @@ this change (commit 87e34d9) shared nothing, since the netlists' first lines dif
 now leaves comment lines out.
 
 signoff starts the runs in the order of the rows, the locked rows first, eight at a time: in CI
-87e34d9 the three ramps and the trim samples filled the first 15 minutes, and held and
-ramp_slopes, benches of project rows, started after 21 minutes. Bench ramp, the first that
+87e34d9 the three ramps and the trim samples took the first 14 to 17 minutes, and held and
+ramp_slopes, benches of project rows, started after 18 minutes. Bench ramp, the first that
 signoff starts, therefore also starts held's runs at tt and the fast ramp's at ss_cold
 (--start DECK@CORNER on its command line in signoff/partdsar.toml) and waits for them, and the
 two benches take them from the store. The model bench runs its six parameter decks side by side.
@@ -320,17 +320,43 @@ holder's process id so that a dead holder's slot is taken back; NGSPICE_PROCESSE
 count). Beside signoff's own runs (at most eight, one process each) the machine then carries
 about ten processes.
 
-The whole-ADC runs are not cheaper per simulated microsecond when longer. Alone on the machine a
-run of four conversions took about 31 s of processor time a microsecond (four runs and dac_tau
-at tt, 887 s, signoff sim at 14:00 on commit 3b8fb51), and with four to nine such processes at
-once every run took 55 to 60 s a microsecond whatever its length (the whole ramp 990 s, two runs
-of 8 517 and 556 s, eight runs of 2 about 240 s each, signoff sim at tt on this change, build
-folders of the working tree). Small decks slow by only 10 % with eight copies at once (decide at
-ff_hot, 13.6 s alone, 14.5-15.0 s each of eight), which points to the memory that the
-whole-ADC runs share rather than to the cores. Two runs of 8 conversions repeat one conversion (18 us
-against 25 us for four runs of 4), so the ramp, held and ramp_slopes take two
-(adcmeas::ramp_parts). The planted fault bridge_short runs the model bench on an idle machine,
-once on a clean copy and once patched, so its command sets RAMP_PARTS=8 for the shortest run.
+The whole-ADC runs slow down sharply on a crowded machine. With no other work on it, four runs of
+four conversions and dac_tau at tt took 887 s of processor time, about 31 s a simulated
+microsecond (signoff sim at 14:00 on commit 3b8fb51). With more ngspice processes than cores (the
+timing runs of the other benches beside them) the whole ramp took 990 s, two runs of 8 517 and
+556 s, and eight runs of 2 about 240 s each, 55 to 60 s a microsecond whatever their length
+(signoff sim at tt on the working tree of commit 87e34d9). Small decks slow by only 10 % with
+eight copies at once (decide at ff_hot, 13.6 s alone, 14.5-15.0 s each of eight on an otherwise
+idle machine). Two runs of 8 conversions repeat one conversion (18 us against 25 us for four runs
+of 4), so the ramp, held and ramp_slopes take two (adcmeas::ramp_parts). The planted fault
+bridge_short runs the model bench on an idle machine, once on a clean copy and once patched, so
+its command sets RAMP_PARTS=4 and NGSPICE_PROCESSES=10: the ramp's four runs and the six
+parameter decks start at once. With eight runs and eight slots (CI 690f4d0) the ramp's runs took
+every slot first and the parameters waited for them, and the two runs took 519 and 438 s.
+
+### CI at commit 690f4d0: 38 min 13 s
+
+`bash .ci/run` with no HOME on a clean clone of commit 690f4d0 on this machine's eight cores, with
+nothing else running, took 2,293 s (CI 690f4d0, 16:45 to 17:23): 1,324 s of rows, 957 s of
+faults and about 12 s before them (CI 99b0380, the same benches with the line pull-ups at
+0.42/0.4, took 1,816 s: 1,293 s of rows and 513 s of faults). Seconds from the start of the rows,
+from signoff's run folders (tcl/run_times.tcl):
+
+| runs | start | seconds each |
+|---|---|---|
+| ramp at tt, ss_cold, ff_hot, with held's runs at tt and the fast ramp's at ss_cold, 13 ngspice runs through five slots | 0 | 1,116, 1,006, 598 (each run 348-537) |
+| trim, 93 runs, five at a time | 0-1,123 | 15-60 |
+| decide, energy, power, model (its ramp taken from bench ramp, waiting for it) | 501-523 | 12-47, 142, 174-583 |
+| ramp_slopes, held (their runs taken from bench ramp) | 621, 626 | 385, 490 |
+| dac_levels, dac_bridge | 651-1,004 | 72-75, 220-238 |
+| boot_stress, edge_order, track_res, metastable | 1,006-1,110 | 107-108, 32-34, 40, 149-160 |
+| dac_settle | 1,131-1,138 | 164-185 |
+| faults: dac_drive_swapped, the clean copy of bridge_short, then bridge_short patched | 1,323, 1,323, 1,842 | 292, 519, 438 |
+
+Most of the rows' time is the whole-ADC runs through their five slots (about 13 runs of 350 to
+540 s each), and the benches of the project rows that wait for them hold signoff's run slots
+until about 1,100 s, so the last deck benches start then. The faults then add the model bench
+twice, one copy after the other.
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
