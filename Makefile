@@ -19,7 +19,8 @@ all: typ
 # build/layout, and builds the sequencer's library where its benches co-simulate it.
 
 # The whole ADC on transistors at typical: the 16 ramp codes against their ideal values, then
-# code_err_lsb and conv_time_ns (signoff sim prints all that the bench prints).
+# code_err_lsb and conv_time_ns (signoff sim prints all that the bench prints). Bench ramp also
+# runs held's inputs at tt and the fast ramp at ss_cold beside its own (its --start in $(CONFIG)).
 typ: layout cosim
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 

@@ -358,6 +358,22 @@ Most of the rows' time is the whole-ADC runs through their five slots (about 13 
 until about 1,100 s, so the last deck benches start then. The faults then add the model bench
 twice, one copy after the other.
 
+### CI at commit 21826ed: on a slower machine
+
+CI 21826ed (the same benches as CI 690f4d0 but for the fault bridge_short's command, 17:25 on a
+clean clone, nothing else running) ended its rows OPEN after 2,713 s; its faults were still running 15 minutes later, past 60
+minutes in all, when this entry was written.
+Every deck ran 2.5 to 4 times as long as the same deck in CI 690f4d0 an hour before: dac_bridge
+545-707 s against 220-238 s, metastable 374-404 s against 149-160 s, boot_stress 302-365 s
+against 107-108 s, edge_order 138-144 s against 32-34 s, the whole-ADC runs 842-946 s against
+348-537 s. These are single ngspice processes on the same netlists, so the machine itself ran
+slower (CI 00711b3's whole-ADC decks also ran about twice as slow as in the runs before it,
+"CI over its 45 minutes" above). CI's time therefore follows
+the machine's speed by a factor of two or more, and CI 99b0380's 30 minutes and this run's are
+both readings of the same work. Open (pending: ci-time); next: less work in the rows that the
+faults repeat (the model bench's ramp), and the deck benches of project rows started before
+the benches that wait for whole-ADC runs take signoff's run slots.
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
@@ -625,9 +641,18 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   so the old delays passed by less than 0.3 ns; with the new delays and settle_dly's current
   source at w = 0.8 in place of 0.9 (t_settle 16.2 ns against 14.5 ns at tt) it is 479 again
   (scratch copies of CI's deck). A longer t_settle would pass row settle_time's 15 ns at ss_cold
-  (14.72 ns there now). Open (pending: ramp_typ, held_typ); next: settle_dly timed from the
-  plates' switching rather than from BUSY, or a sharper VALID into the sequencer so that b comes
-  sooner, with a settling budget that holds at the major carries (review finding R1).
+  (14.72 ns there now). Later runs weaken the settling reading. Every race starts at least 23
+  of the DAC's time constants after its plates switch (plate_race_taus 29.5 at tt, 23.4 at
+  ss_cold, 37.7 at ff_hot in CI 690f4d0), and the code moves with other sub-ns changes of the
+  loop: with pd_latch's line pull-ups at 0.42/0.4, which slowed the latch's reset by 0.15 ns at
+  tt and moved t_plate_race by only 0.03 ns, the ramp read 0.6697 LSB and held 0.6693 LSB at tt
+  (CI 99b0380); with minimum pull-ups and DECB's load, conversion 8 of the ramp reads 479 but
+  conversion 15 (x = 943.899) reads 945, 1.1007 LSB, while held's conversion 8 still reads 480,
+  1.2231 LSB (CI 690f4d0). The codes read high by 0.22 LSB on average over the 16 conversions, so
+  these decisions lack 1 to 2 mV that a static offset of 0.5 mV at trim 0000 does not explain.
+  Open (pending: ramp_typ, held_typ); next: the loop's waveforms at conversions 8 and 15 (the
+  comparator's offset at the DAC's common mode in the loop, its kickback on the floating top
+  plates, VCM's recovery) before a fix.
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
