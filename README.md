@@ -24,22 +24,20 @@ co-simulated in ngspice through d_cosim (Verilator). Full scale is 3 Vpp differe
 
 Run `CI 21826ed`: `bash .ci/run` with no HOME (the tcltests and the drawn comparator's sign-off
 by signoff/comparator.toml beside `signoff run signoff/partdsar.toml`) on a clean clone of commit
-21826ed, 2026-12-26, on 8 cores. The comparator's sign-off gave SIGNOFF PASS (DRC 0 in both
-decks, LVS match for both cells, the planted layout fault caught). The macro's rows ended OPEN
-after 2,713 s: every row that failed stands in signoff/pending with its cause. Its planted faults
-were still running 15 minutes later, on a machine that ran every deck 2.5 to 4 times as long as
-an hour before, when this page was written, so this run's verdict and time are not given here.
-In CI 690f4d0, on the same circuits, all four planted faults were caught (dac_drive_swapped,
-valid_both_lines, bridge_short, pointer_before_store). Every comparator row is met at every
-corner and mismatch sample on the drawn, extracted cells, row 5's energy at 414.03 fJ against
-500. Nothing is signed off.
+21826ed, 2026-12-26, on 8 cores, exit 0 in 61 min 5 s in all (rows 2,713 s, faults 937 s, on a
+machine that ran every deck 2.5 to 4 times as long as an hour before). The comparator's sign-off
+gave SIGNOFF PASS (DRC 0 in both decks, LVS match for both cells, the planted layout fault
+caught). The macro's ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its
+cause. All four planted faults were caught (dac_drive_swapped, valid_both_lines, bridge_short,
+pointer_before_store). Every comparator row is met at every corner and mismatch sample on the
+drawn, extracted cells, row 5's energy at 414.03 fJ against 500. Nothing is signed off.
 
 Missed: the whole ADC at tt (1.1007 LSB against 1, and 1.2231 LSB with held inputs; single
 decisions near a transition lack 1 to 2 mV, doc/design-notes.md), the project's 270 fJ energy
 budget (414.03 fJ, out of reach), DR4's bridge steps at the cap corners (0.198 LSB at ff_hot
 against 0.05, out of reach for a fixed bridge), the sampling path's input-dependent resistance
 (449 Ohm at ss_cold against 300), and CI's time (30 min 16 s in CI 99b0380 and 38 min 13 s in CI
-690f4d0 against 35 minutes; over 60 minutes in CI 21826ed on the slower machine).
+690f4d0 against 35 minutes; 61 min 5 s in CI 21826ed on the slower machine).
 
 vcdl and pd_latch are drawn and simulated from their extracted netlists in every bench that
 uses them (rows 3-5, the model's parameters and every comparator row below). signoff's status

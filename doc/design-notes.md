@@ -361,8 +361,7 @@ twice, one copy after the other.
 ### CI at commit 21826ed: on a slower machine
 
 CI 21826ed (the same benches as CI 690f4d0 but for the fault bridge_short's command, 17:25 on a
-clean clone, nothing else running) ended its rows OPEN after 2,713 s; its faults were still running 15 minutes later, past 60
-minutes in all, when this entry was written.
+clean clone, nothing else running) gave SIGNOFF OPEN, exit 0, in 3,665 s (61 min 5 s): 2,713 s of rows and 937 s of faults.
 Every deck ran 2.5 to 4 times as long as the same deck in CI 690f4d0 an hour before: dac_bridge
 545-707 s against 220-238 s, metastable 374-404 s against 149-160 s, boot_stress 302-365 s
 against 107-108 s, edge_order 138-144 s against 32-34 s, the whole-ADC runs 842-946 s against
