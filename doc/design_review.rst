@@ -440,7 +440,7 @@ the extracted cells.
      - serious
      - HOLD = NOT READY, a static inverter, and VALID from one 0.42/0.3 pfet with no node between series devices; no node of pd_latch floats. A 0.42/0.5 nfet's gate (about 2 fF) on DECB, so that QB's rise in reset does not kick DECB and READY past 1.98 V.
      - row cmp_latch_max (decide, the greatest voltage on pd_latch's nodes that drive gates)
-     - met: 1.965 V at ff_hot on the drawn cell with DECB's load (decide, signoff sim on the working tree of the commit after 99b0380); HOLD 1.948 V (build/fin1) against 2.149 V on the drawn HOLD circuit; DECB had reached 1.985 V and READY 1.980 V with no load on DECB (build/lmax)
+     - met: 1.96524 V at ff_hot on the drawn, extracted cell with DECB's load (decide, CI 21826ed); HOLD 1.948 V (build/fin1) against 2.149 V on the drawn HOLD circuit; DECB had reached 1.985 V and READY 1.980 V with no load on DECB (build/lmax)
    * - C4
      - VALID's 10-90 % edge is 0.97 ns at ff_hot, while the flow times the sequencer with 0.2 ns
        input edges.

@@ -20,8 +20,8 @@ XOBN DECB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XOBP DECB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/0.5 gate on VSS's channel, about 2 fF while DECB is high: QB's fast rise in the reset after
 * a race that line N won kicks DECB through the buffer's gate, and READY with it, to 1.985 and
-* 1.980 V at ff_hot with no load (1.962 and 1.967 V with 2 fF); 5 fF would move the offset at
-* trim 0000 from 0.58 to 0.77 mV at ff_hot
+* 1.980 V at ff_hot with no load (1.962 and 1.967 V with an ideal 2 fF in the extracted netlist,
+* 1.965 V at most drawn); 5 fF would move the offset at trim 0000 from 0.58 to 0.77 mV at ff_hot
 XCDB VSS DECB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** READY: high once the latch has resolved

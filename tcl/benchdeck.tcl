@@ -164,9 +164,11 @@ proc benchdeck::await {store key dir name} {
         error "$name: the same run in $source did not pass ($outcome)"
     }
     file copy -force $source.log [file join $dir $name.log]
+    set from "$name.log is a copy of $source.log: the same deck, header and netlist"
     set f [open [file join $dir $name.from] w]
-    puts $f "$name.log is a copy of $source.log: the same deck, header and netlist"
+    puts $f $from
     close $f
+    puts "shared run: $from"
     return [benchdeck::check_log $dir $name]
 }
 

@@ -501,8 +501,8 @@ the benches that wait for whole-ADC runs take signoff's run slots.
   pull-ups again and a load on DECB, an nfet of 0.42/0.5 (XCDB) whose channel gives about 2 fF
   while DECB is high. With an ideal capacitor on DECB in the extracted netlist at ff_hot, 2 fF gave
   1.967 V at most and the same 0.578 mV at trim 0000, 5 fF 1.958 V and 0.766 mV, 10 fF 1.951 V and
-  0.766 mV. On the drawn cell (signoff sim at tt, ss_cold and ff_hot on the working tree that
-  became the commit after 99b0380): 1.965 V at ff_hot, trim 0000 at 0.547 mV at ff_hot and
+  0.766 mV. On the drawn cell (signoff sim at tt, ss_cold and ff_hot on the tree of commit
+  690f4d0, the same figures in CI 21826ed): 1.965 V at ff_hot, trim 0000 at 0.547 mV at ff_hot and
   0.516 mV at tt, DEC final 0.472 ns before VALID in the metastable races at ff_hot, and
   414.03 fJ a decision at tt (410.14 fJ in CI 4dd92a6).
 
