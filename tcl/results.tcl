@@ -21,6 +21,7 @@ namespace eval results {
         track_res   "schematic"
         boot_stress "schematic"
         edge_order  "schematic"
+        boot_on     "schematic, 24 mismatch samples"
         settle      "schematic"
     }
 }
