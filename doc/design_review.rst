@@ -288,6 +288,12 @@ This issue's checks
        below the one under trial).
      - signoff's faults check (bridge_short: row sndr at tt; pointer_before_store: row logic_bench)
      - both caught: bridge_short at SNDR 51.62 dB at tt, pointer_before_store at 54265 failed checks (CI 00711b3)
+   * - Turn-on
+     - At ss_cold 7 of 24 mismatch seeds left a boot_sw off: CB rose with SMPD while XXP was fully on.
+     - serious
+     - CB held at VSS until BG is up (XBOT2).
+     - bench boot_on (row boot_on)
+     - met: least BG - IN 1.056 V (build/bo_new)
 
 Third round: the parts beyond the specification
 -----------------------------------------------

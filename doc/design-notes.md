@@ -519,7 +519,33 @@ the benches that wait for whole-ADC runs take signoff's run slots.
 - **2.0-2.1 V gate-to-top at turn-off:** BG fell faster than the capacitor's bottom node. Fix: BG
   discharges through the cascode into the bottom node, not to VSS.
 - **Bottom node, X, IN and the bus 0.3-0.5 V below VSS at track start:** the bottom node floated
-  while the top charged BG. Fix: a holding device on SMPD.
+  while the top charged BG. Fix: a holding device on SMPD (XBIN2, from the bottom node to IN),
+  removed later for the turn-on race below.
+- **boot_sw left off through a track phase by a mismatch draw at ss_cold.** Bench boot_on (cdac
+  with both switches, the sequencer's output cells, 24 fixed-seed mismatch samples at ss_cold)
+  found 7 samples with one switch off for a whole track phase, BG down to 1.475 V below IN
+  (samples 1, 4, 9, 10, 14, 20, 21, at mid-scale and near the top of either side's range,
+  build/bo_old at commit 41bfcbe). Cause: XBIN2 lifted CB, and CT with it, along SMPD's slow
+  edge, while XXP, gated by BG still at 0, was fully on and XXN1's drive (SMPD - CB) fell; a
+  draw that favoured XXP held X at CT, and XXP and XXN1 then emptied CBOOST into CB. The
+  outcome of seed 21 at mid-scale changed with the deck's stop time alone: a race.
+  Fix: XBIN2 removed, and XBOT2 holds CB at VSS until BG is up, off SMPB with its fall delayed,
+  so that XXN1 pulls X down against XXP while CT stays near VDD. Tries on the way, each in
+  the design runs of turn-on timing and of bench boot_stress:
+  - two w = 1 nfets in series (gates SMPD and the delayed SMPB): CB still 0.33-0.37 V below VSS
+    and a boost 15-30 mV lower than before;
+  - one w = 3 nfet with two long inverters for the delay: the inverters' outputs were kicked by
+    their inputs' edges to 2.09 V at tt and 2.25 V at ff_hot, and with four stages (the last
+    two short) still to 2.22 V; CB's 0.12 V dip put 2.0 V across XBOT2's gate and drain;
+  - kept: XBOT2 at w = 6 and the delay from a long pfet (0.42/0.5) into a 20 fF MIM, emptied
+    by a short nfet, then a short inverter. CB is released 0.84 ns (ff_hot) to 2.1 ns (ss_cold)
+    after SMPD rises, at least 0.68 ns after BG passes 1 V, and dips at most 0.08 V; a 1.5 V
+    input behind 1 kOhm dips to 1.01-1.07 V for a few ns (0.81-0.97 V with XBIN2); the boost 30
+    ns into track is within 8 mV of before. Row boot_on: every sample turns on, least BG - IN
+    1.056 V (build/bo_new). DR9: 1.972 / 1.977 / 1.972 V at ff_hot (build/blk3); the worst,
+    SMPB's rise at hold start, reads 1.891 V with 5 ps steps in place of the bench's 0.1 ns, so
+    it is the trapezoidal rule's overshoot. DR10 margins 1.76 and 3.66 ns, track_tau 1.788 ns,
+    track_r_var 324 Ohm at tt and 437 at ss_cold (319 and 449 before; build/blk4).
 - **X kicked to -0.4 V when BG fell** (the top-to-gate pfet stayed on; BG stalled at 0.14 V). Fix:
   a stronger X pull-up against a 2 um pull-down.
 - **Floating plates pushed to about 2.1 V** when the top nodes jumped back to VCM while the plates
