@@ -193,7 +193,10 @@ and DS_NAME, the run's name in the table and the plots' titles.
   node's buffer, rises only when DEC (or DECB) stands a threshold above its latch node, so a
   latch still near mid-rail holds VALID low, and at full scale the first line alone resolves
   it. Every node of pd_latch is driven both ways.
-- The nominal bias current into IBIAS is **0.3 uA** (benches/fixture.sp).
+- IBIAS: every figure here was simulated with 0.3 uA in parallel with 10 MOhm from VDD
+  (benches/fixture.sp, and the same source in each comparator bench), which puts 0.3 uA plus
+  (VDD - V(IBIAS)) / 10 MOhm into the pin. With exactly 0.3 uA into the pin the comparator
+  decides and a conversion ends later than the figures state.
 - The sequencer, rtl/sar_ctrl.sv, runs in ngspice through d_cosim (spice/sar_seq.spice, one
   netlist for partdsar and the energy bench). sar_seq gives each of its outputs the routed
   netlist's slow-corner delay up to the cell that drives it (flow/README.md), and

@@ -21,7 +21,7 @@ on silicon.
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | ground | |
 | VREF | input | DAC reference, 1.5 V; sets the full scale to 3 Vpp differential |
-| IBIAS | input | bias current into the comparator's diode, 0.3 uA nominal, sourced from VDD |
+| IBIAS | input | bias current into the comparator's diode, sourced from VDD; every figure here was simulated with 0.3 uA in parallel with 10 MOhm from VDD, which puts 0.3 uA plus (VDD - V(IBIAS)) / 10 MOhm into the pin |
 | CLK | input | sample clock, 1 MHz, 50 % duty; high is track |
 | RSTN | input | active-low reset, asynchronous |
 | VINP, VINN | input | analog inputs, 0.75 V common mode, -1.5 to +1.5 V differential |
@@ -76,8 +76,12 @@ next one.
 
 Each row is one figure of the specification or of the design's own budgets, at the corners
 that the row names (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high R and C; ff_hot: ff,
-1.89 V, 125 C, low R and C; VREF 1.5 V at every corner). Worst is the worst value over those
-corners and, where the row has them, over 30 fixed-seed mismatch samples a corner. Simulated
+1.89 V, 125 C, low R and C; VREF 1.5 V at every corner), with IBIAS fed from VDD by 0.3 uA in
+parallel with 10 MOhm (benches/fixture.sp), more than 0.3 uA into the pin. With less current
+into IBIAS, exactly 0.3 uA among them, the comparator decides and a conversion ends later than
+the rows state. Worst is the worst value over those corners and, where the row has them, over
+its fixed-seed mismatch samples (30 a corner for the comparator's trim, 24 at ss_cold for
+boot_sw's turn-on). Simulated
 says what each row's bench simulates. The status comes from the sign-off tool: it reads "on the
 schematic" on every row because every bench holds at least one block simulated from its
 SPICE netlist.
