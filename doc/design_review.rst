@@ -56,13 +56,13 @@ Plan review
      - plate switches on the boosted gate, a top short, a whole-path budget.
      - bench track_res (rows track_tau, track_r_var); bench ramp_slopes at ss_cold, the
        specification's slope and twice it (row ramp_two_slopes, lag printed)
-     - met: tau 1.67 ns, 282 Ohm at ss_cold on the old bench; the clocked bench (after the run) reads 449 Ohm (pending: track_r_var); two slopes within 0.673 LSB, tracking lag 0.0025 LSB (ss_cold)
+     - met: tau 1.67 ns, 282 Ohm at ss_cold on the old bench; the clocked bench reads 437 Ohm at ss_cold (CI 577ce46, pending: track_r_var); two slopes within 0.673 LSB, tracking lag 0.0025 LSB (ss_cold)
    * - DR7
      - Named errors summed to 0.74 LSB on top of quantisation.
      - serious
      - static budget, Vd at the sources at CLK falling, trim 0000.
      - ramp's signed errors; bench held (row held_typ)
-     - met: 0.562 LSB at tt
+     - open: held 1.2231 LSB at tt, the ramp 0.8993 LSB (CI 577ce46; pending: held_typ)
    * - DR8
      - The trim step moves 1.4-1.7x over temperature against a 1.46:1 window.
      - serious
@@ -74,13 +74,13 @@ Plan review
      - serious
      - the Vgs/Vgd/Vds rule, boost <= 0.85 VDD, staged turn-off.
      - bench boot_stress (rows boot_vgs, boot_vgd, boot_vds)
-     - met: 1.955 / 1.971 / 1.955 V at ff_hot
+     - met: 1.972 / 1.977 / 1.972 V at ff_hot (CI 577ce46)
    * - DR10
      - boot_sw could open before the top plates: 0.5 LSB at the ramp ends.
      - serious
      - cdac makes SMPD after its top switches open, the drivers after that.
      - bench edge_order (rows edge_top_to_boot, edge_boot_to_drv)
-     - met: 1.76 and 3.64 ns least margins (ff_hot)
+     - met: 1.76 and 3.66 ns least margins (ff_hot, CI 577ce46)
    * - DR11
      - At full scale the losing line never fires; VALID waiting for both stalls bit 9.
      - serious
@@ -293,7 +293,7 @@ This issue's checks
      - serious
      - CB held at VSS until BG is up (XBOT2).
      - bench boot_on (row boot_on)
-     - met: least BG - IN 1.056 V (build/bo_new)
+     - met: least BG - IN 1.056 V (CI 577ce46)
 
 Third round: the parts beyond the specification
 -----------------------------------------------

@@ -373,6 +373,16 @@ both readings of the same work. Open (pending: ci-time); next: less work in the 
 faults repeat (the model bench's ramp), and the deck benches of project rows started before
 the benches that wait for whole-ADC runs take signoff's run slots.
 
+### CI at commit 577ce46: bench boot_on added
+
+CI 577ce46 (bench boot_on's 24 runs at ss_cold added, 06:12 on a clean clone, nothing else
+running) took 75 min 0 s: 3,346 s of rows and 1,132 s of faults. It ended SIGNOFF FAIL on one
+item, the pending row of ramp_typ, which nothing failed under once the ramp at tt read 0.8993
+LSB. Its decks ran between the speeds of CI 690f4d0 and CI 21826ed (dac_bridge 414-499 s,
+boot_stress 235-255 s, edge_order 73-84 s, the whole-ADC runs 794-1,230 s). boot_on's runs took
+128-183 s each, 3,597 s of one core in all, from 2,173 s into the rows, beside the whole-ADC
+runs. Open (pending: ci-time).
+
 ## Comparator (vcdl, pd_latch, settle_dly)
 
 - **Trim capacitance on the selected line.** Steering one current source between the lines put
@@ -675,9 +685,13 @@ and row dac_bridge_steps stays unmet in signoff/pending with out_of_reach record
   conversion 15 (x = 943.899) reads 945, 1.1007 LSB, while held's conversion 8 still reads 480,
   1.2231 LSB (CI 690f4d0). The codes read high by 0.22 LSB on average over the 16 conversions, so
   these decisions lack 1 to 2 mV that a static offset of 0.5 mV at trim 0000 does not explain.
-  Open (pending: ramp_typ, held_typ); next: the loop's waveforms at conversions 8 and 15 (the
-  comparator's offset at the DAC's common mode in the loop, its kickback on the floating top
-  plates, VCM's recovery) before a fix.
+  With boot_sw holding CB at VSS at track start (CI 577ce46) the ramp at tt reads 0.8993 LSB
+  (conversion 15 reads 944, conversion 2 reads 81 at x = 80.101) and meets row ramp_typ, while
+  held's conversion 8 still reads 480, 1.2231 LSB; the ramp's codes still read 0.25 LSB high on
+  average, so row ramp_typ is met by the same thin margin that it missed by. Open (pending:
+  held_typ); next: the loop's waveforms at conversions 8 and 15 (the comparator's offset at the
+  DAC's common mode in the loop, its kickback on the floating top plates, VCM's recovery)
+  before a fix.
 - **pd_latch's resolution delay cost as much as its latch.** F fell when the first line fired,
   and a 0.42/1.8 pfet charged D1 slowly into a skewed inverter (a 0.42/1 pfet) to delay VALID
   past the latch's resolution: both long gates switch in every race, and F and the delay drew
