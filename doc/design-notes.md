@@ -381,7 +381,8 @@ item, the pending row of ramp_typ, which nothing failed under once the ramp at t
 LSB. Its decks ran between the speeds of CI 690f4d0 and CI 21826ed (dac_bridge 414-499 s,
 boot_stress 235-255 s, edge_order 73-84 s, the whole-ADC runs 794-1,230 s). boot_on's runs took
 128-183 s each, 3,597 s of one core in all, from 2,173 s into the rows, beside the whole-ADC
-runs. Open (pending: ci-time).
+runs. With that row removed, CI 28b9b7a gave SIGNOFF OPEN, exit 0, in 67 min 30 s (3,012 s of
+rows, 1,019 s of faults) and the same figures in every row. Open (pending: ci-time).
 
 ## Comparator (vcdl, pd_latch, settle_dly)
 
@@ -538,7 +539,8 @@ runs. Open (pending: ci-time).
   build/bo_old at commit 41bfcbe). Cause: XBIN2 lifted CB, and CT with it, along SMPD's slow
   edge, while XXP, gated by BG still at 0, was fully on and XXN1's drive (SMPD - CB) fell; a
   draw that favoured XXP held X at CT, and XXP and XXN1 then emptied CBOOST into CB. The
-  outcome of seed 21 at mid-scale changed with the deck's stop time alone: a race.
+  outcome of seed 21 at mid-scale differed between two decks alike up to the first track start
+  (design runs in build/hand, 2.62 us and 1.12 us long): a race.
   Fix: XBIN2 removed, and XBOT2 holds CB at VSS until BG is up, off SMPB with its fall delayed,
   so that XXN1 pulls X down against XXP while CT stays near VDD. Tries on the way, each in
   the design runs of turn-on timing and of bench boot_stress:
@@ -555,7 +557,9 @@ runs. Open (pending: ci-time).
     1.056 V (build/bo_new). DR9: 1.972 / 1.977 / 1.972 V at ff_hot (build/blk3); the worst,
     SMPB's rise at hold start, reads 1.891 V with 5 ps steps in place of the bench's 0.1 ns, so
     it is the trapezoidal rule's overshoot. DR10 margins 1.76 and 3.66 ns, track_tau 1.788 ns,
-    track_r_var 324 Ohm at tt and 437 at ss_cold (319 and 449 before; build/blk4).
+    track_r_var 324 Ohm at tt and 437 at ss_cold (319 and 449 before; build/blk4). Analog
+    power at tt rose by 0.23 uW, to 15.17 uW in CI 577ce46 from 14.94 uW in CI 21826ed, with
+    boot_sw the only block changed (the delay's capacitor and XBOT2's gate switch each period).
 - **X kicked to -0.4 V when BG fell** (the top-to-gate pfet stayed on; BG stalled at 0.14 V). Fix:
   a stronger X pull-up against a 2 um pull-down.
 - **Floating plates pushed to about 2.1 V** when the top nodes jumped back to VCM while the plates
