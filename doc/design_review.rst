@@ -56,7 +56,7 @@ Plan review
      - plate switches on the boosted gate, a top short, a whole-path budget.
      - bench track_res (rows track_tau, track_r_var); bench ramp_slopes at ss_cold, the
        specification's slope and twice it (row ramp_two_slopes, lag printed)
-     - met: tau 1.67 ns, 282 Ohm at ss_cold on the old bench; the clocked bench reads 437 Ohm at ss_cold (CI 577ce46, pending: track_r_var); two slopes within 0.673 LSB, tracking lag 0.0025 LSB (ss_cold)
+     - open: tau 1.788 ns at ss_cold (met), input-dependent resistance 437 Ohm at ss_cold against 300 (pending: track_r_var); both slopes within 0.6697 LSB, mean tracking lag -0.062 LSB (ss_cold); all CI 577ce46
    * - DR7
      - Named errors summed to 0.74 LSB on top of quantisation.
      - serious

@@ -20,7 +20,7 @@ XCHG1 CT BG chm NW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XW1 NW CT VDD NW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: charges only the well
 XW2 NW VDD CT NW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: charges only the well
 
-* CB: VSS in hold and for the first 1 to 2 ns of track, then IN. XBOT2 holds CB at VSS until BG
+* CB: VSS in hold and for the first nanoseconds of track, then IN. XBOT2 holds CB at VSS until BG
 * is up, so that CT stays near VDD while XXN1 pulls X down against XXP. A CB that rises with
 * SMPD lifts CT, turns XXP (gate BG, still 0) fully on and starves XXN1, and a mismatch draw
 * then leaves the switch off for the whole track phase. While CB is held, XBIN draws current

@@ -543,7 +543,9 @@ rows, 1,019 s of faults) and the same figures in every row. Open (pending: ci-ti
   (design runs in build/hand, 2.62 us and 1.12 us long): a race.
   Fix: XBIN2 removed, and XBOT2 holds CB at VSS until BG is up, off SMPB with its fall delayed,
   so that XXN1 pulls X down against XXP while CT stays near VDD. Tries on the way, each in
-  the design runs of turn-on timing and of bench boot_stress:
+  the design runs of turn-on timing (a deck of both switches and cdac, one track start at each
+  input end, nominal devices at tt, ss_cold and ff_hot, build/to_CORNER; the design before it
+  in build/hand/to_old_CORNER) and of bench boot_stress:
   - two w = 1 nfets in series (gates SMPD and the delayed SMPB): CB still 0.33-0.37 V below VSS
     and a boost 15-30 mV lower than before;
   - one w = 3 nfet with two long inverters for the delay: the inverters' outputs were kicked by
